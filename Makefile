@@ -1,0 +1,46 @@
+# bedside-balun build
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+CELLS := lna_stage lna_load lna_balun bias_gen trim_comparator
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists rtl sim test pytest signoff clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# xschem wants its own folder under HOME, and one run at a time
+build/netlists/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || (echo "no .subckt $* in $@"; rm -f $@; exit 1)
+
+rtl: build/rtl/trim_ctrl.vvp
+
+build/rtl/trim_ctrl.vvp: rtl/trim_ctrl_cosim.sv rtl/trim_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# the whole circuit at typical
+sim: netlists rtl
+	signoff sim signoff/bedside_balun.toml chip --corner tt
+
+pytest:
+	python3 -m pytest -v tests
+
+signoff: netlists rtl
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+test: netlists rtl pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,157 @@
+"""Shared set-up of the command benches"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+STAGE_NOMINAL_MA = 6.0
+BALUN_NOMINAL_MA = 8.0
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name, default=None):
+    value = os.environ.get(name, "")
+    if value == "":
+        if default is None:
+            raise BenchError(f"{name} is not set")
+        return default
+    return value
+
+
+def corner():
+    return {
+        "name": environment("SIGNOFF_CORNER"),
+        "vdd": float(environment("SIGNOFF_VDD")),
+        "temp": float(environment("SIGNOFF_TEMP")),
+        "dir": Path(environment("SIGNOFF_DIR")),
+        "header": Path(environment("SIGNOFF_HEADER")),
+        "netlist": Path(environment("SIGNOFF_NETLIST")),
+        "seed": os.environ.get("SIGNOFF_SEED", ""),
+    }
+
+
+def header_at(header, vdd, temp):
+    """The corner's header with its supply and temperature replaced."""
+    text = Path(header).read_text()
+    text, temps = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", text)
+    text, supplies = re.subn(r"(?m)^\.param vdd=\S+", f".param vdd={vdd:g}", text)
+    if temps != 1 or supplies != 1:
+        raise BenchError("the corner header has no single .temp and .param vdd line")
+    return text
+
+
+def includes(netlist, cosim=False):
+    files = [str(netlist), str(ROOT / "spice/coil.spice"), str(ROOT / "spice/lna.spice"),
+             str(ROOT / "spice/core.spice"), os.path.expandvars(STDCELLS)]
+    if cosim:
+        files.append(str(ROOT / "spice/bedside_balun.spice"))
+    return "\n".join(f".include {name}" for name in files)
+
+
+def check_current(label, value_ma, nominal_ma):
+    """Fail on a zero-current or runaway operating point."""
+    print(f"{label}_ma = {value_ma:.4f}")
+    if not nominal_ma / 2 <= value_ma <= nominal_ma * 2:
+        raise BenchError(f"{label} current {value_ma:.3f} mA lies outside half to twice {nominal_ma} mA")
+
+
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}f}")
+    sys.stdout.flush()
+
+
+def read_values(text, names):
+    """Values that the deck printed as 'name = number', each exactly once."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
+        if len(found) != 1:
+            raise BenchError(f"the deck printed {name} {len(found)} times")
+        try:
+            values[name] = float(found[0])
+        except ValueError as error:
+            raise BenchError(f"{name} = {found[0]} is no number") from error
+    return values
+
+
+CONTROLLER_DECK = """controller trim
+{header}
+{includes}
+.param vdd_logic={vdd}
+
+* supply ramp, reset, test mode and the tester's clock
+vsupply vdd 0 pwl(0 0 1u {vdd})
+vreset reset_source 0 pwl(0 0 1.5u 0 1.501u {vdd})
+rreset reset_source rst_n 50
+vmode mode_source 0 pwl(0 0 1.6u 0 1.601u {vdd})
+rmode mode_source test_mode 50
+vclock clock_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rclock clock_source trim_clk 50
+iref trim_iref 0 pwl(0 0 1u {reference}m)
+rref trim_iref 0 1meg
+
+* fuses blown to code 0, unused in test mode
+vfuse fuse 0 dc 0
+rload_done trim_done 0 1meg
+rload_err trim_err 0 1meg
+
+* RF port quiet, mixer load
+rsrc rfin 0 50
+cpad rfin 0 50f
+cloadp outp 0 150f
+cloadn outn 0 150f
+
+xchip rfin outp outn vdd 0 trim_iref test_mode trim_clk rst_n fuse fuse fuse fuse fuse
++ trim4 trim3 trim2 trim1 trim0 trim_done trim_err bedside_balun
+
+.control
+set num_threads=1
+tran 1n {stop}n uic
+{code_lines}
+meas tran done_level find v(trim_done) at={end}n
+meas tran error_level find v(trim_err) at={end}n
+meas tran done_at when v(trim_done)={half} rise=1
+echo controller_code = $&code
+echo controller_done = $&done_level
+echo controller_err = $&error_level
+echo controller_done_s = $&done_at
+quit 0
+.endc
+.end
+"""
+
+
+def place_controller(folder):
+    """Copy the compiled controller where the macro's d_cosim model looks for it."""
+    vvp = ROOT / "build/rtl/trim_ctrl.vvp"
+    if not vvp.exists():
+        raise BenchError(f"{vvp} is missing: run make rtl")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "trim_ctrl.vvp").write_bytes(vvp.read_bytes())
+
+
+def controller_trim(settings, folder, vdd=1.2, temp=27.0, reference_ma=2.0):
+    """Trim by the controller in d_cosim; returns its code, error flag and the time of TRIM_DONE."""
+    from rfextract.ngspice import run
+
+    place_controller(folder)
+    stop = 3200
+    code_lines = "\n".join(f"meas tran level{bit} find v(trim{bit}) at={stop - 5}n" for bit in range(5))
+    code_lines += "\nlet code = " + " + ".join(f"{2 ** bit} * (level{bit} gt {vdd / 2})" for bit in range(5))
+    deck = CONTROLLER_DECK.format(
+        header=header_at(settings["header"], vdd, temp), includes=includes(settings["netlist"], cosim=True),
+        vdd=vdd, reference=reference_ma, stop=stop, end=stop - 5, half=vdd / 2, code_lines=code_lines)
+    path = folder / "controller.sp"
+    path.write_text(deck)
+    print("running the controller's trim in d_cosim")
+    log = run(path)
+    values = read_values(log, ["controller_code", "controller_done", "controller_err", "controller_done_s"])
+    if values["controller_done"] < vdd / 2:
+        raise BenchError("TRIM_DONE never rose")
+    return int(values["controller_code"]), values["controller_err"] > vdd / 2, values["controller_done_s"] * 1e9

@@ -1,0 +1,322 @@
+"""rf bench: trim search at 1.2 V and 27 C, then match, gain, noise and stability at the corner"""
+
+import re
+import sys
+
+import numpy as np
+
+from common import (BALUN_NOMINAL_MA, STAGE_NOMINAL_MA, BenchError, check_current, corner, figure,
+                    header_at, includes, read_values)
+
+sys.path.insert(0, str(__import__("common").ROOT))
+from rfextract import band, noise, rawfile, sparams  # noqa: E402
+from rfextract.ngspice import SimulationError, run  # noqa: E402
+
+TRIM_VDD = 1.2
+TRIM_TEMP = 27.0
+BAND = (3.1e9, 10.6e9)
+MIDDLE_CODE = 16
+REFERENCE_MA = 2.0
+CODE_SOURCES = ["vcode4", "vcode3", "vcode2", "vcode1", "vcode0"]
+
+DECK = """rf bench
+{header}
+{includes}
+
+* supply and tester reference
+vsupply vdd 0 dc {trim_vdd}
+iref trim_iref 0 dc {reference}m
+rref trim_iref 0 1meg
+
+* controller outputs, set by the search below
+vcode4 lcode4 0 dc 0
+vcode3 lcode3 0 dc 0
+vcode2 lcode2 0 dc 0
+vcode1 lcode1 0 dc 0
+vcode0 lcode0 0 dc 0
+vtest ltest_en 0 dc {trim_vdd}
+vstrobe lstrobe 0 dc 0 pwl(0 0 30n 0 30.1n {trim_vdd})
+
+* 50 ohm source, pad and mixer load
+vsrc src 0 dc 0 ac 1
+rsrc src rfin 50
+cpad rfin 0 50f
+cloadp outp 0 150f
+cloadn outn 0 150f
+
+* current injection for the Z matrix
+iport1 0 rfin dc 0 ac 0
+iport2 0 outp dc 0 ac 0
+iport3 0 outn dc 0 ac 0
+
+xcore rfin outp outn trim_iref lcode4 lcode3 lcode2 lcode1 lcode0 lstrobe ltest_en cmp vdd 0 balun_core
+
+.control
+set num_threads=1
+set filetype=ascii
+option temp={trim_temp}
+
+* search MSB first, as the controller does
+set result = 0
+set weight = 16
+while $weight >= 1
+  let sum = $result + $weight
+  set code_now = "$&sum"
+  set level_now = {trim_vdd}
+{set_trial}
+  tran 0.1n 60n
+  let decision = -1
+  meas tran decision find v(cmp) at=58n
+  echo trial $code_now decision $&decision
+  if decision < 0
+    echo trial_failed = 1
+    quit 1
+  end
+  if decision > {trim_vdd} * 0.7
+    set result = $code_now
+  else
+    if decision > {trim_vdd} * 0.3
+      echo undecided = $code_now
+      quit 1
+    end
+  end
+  let next = $weight / 2
+  set weight = "$&next"
+  if $weight < 1
+    set weight = 0
+  end
+end
+
+* check strobe above the result, or at code 0
+set check = -1
+if $result < 31
+  let sum = $result + 1
+  set code_now = "$&sum"
+  if $result = 0
+    set code_now = 0
+  end
+  set level_now = {trim_vdd}
+{set_trial}
+  tran 0.1n 60n
+  let decision = -1
+  meas tran decision find v(cmp) at=58n
+  set check = "$&decision"
+end
+echo search_result = $result
+echo check_decision = $check
+
+* replica against M1 at the trim point
+set code_now = $result
+set level_now = {trim_vdd}
+{set_trial}
+op
+let now = {stage_current_ma}
+echo trim_stage_ma = $&now
+
+* corner's supply and temperature, test mode off
+alter vtest dc = 0
+alter vsupply dc = {vdd}
+option temp={temp}
+set level_now = {vdd}
+{set_trial}
+op
+let now = {stage_current_ma}
+echo stage_ma = $&now
+echo balun_show_begin
+{balun_show}
+echo balun_show_end
+ac lin 151 3.1e9 10.6e9
+write band.raw v(src) v(rfin) v(outp) v(outn)
+noise v(outp,outn) vsrc lin 76 3.1e9 10.6e9
+setplot previous
+write noise.raw inoise_spectrum onoise_spectrum
+noise v(outp,outn) vsrc lin 3 3.1e9 10.6e9 1
+setplot previous
+write share.raw all
+
+* Z matrix with the source taken away
+alter rsrc = 1e12
+alter vsrc acmag = 0
+alter iport1 acmag = 1
+ac dec 40 1e8 30e9
+write port1.raw v(rfin) v(outp) v(outn)
+alter iport1 acmag = 0
+alter iport2 acmag = 1
+ac dec 40 1e8 30e9
+write port2.raw v(rfin) v(outp) v(outn)
+alter iport2 acmag = 0
+alter iport3 acmag = 1
+ac dec 40 1e8 30e9
+write port3.raw v(rfin) v(outp) v(outn)
+alter iport3 acmag = 0
+alter rsrc = 50
+alter vsrc acmag = 1
+
+* middle code, before trim
+set code_now = {middle}
+{set_trial}
+op
+ac lin 151 3.1e9 10.6e9
+write untrimmed.raw v(src) v(rfin) v(outp) v(outn)
+quit 0
+.endc
+.end
+"""
+
+
+def set_trial_lines():
+    lines = ["  let trial = $code_now", "  let level = $level_now"]
+    for index, source in enumerate(CODE_SOURCES):
+        weight = 2 ** (4 - index)
+        lines.append(f"  let bit = floor(trial / {weight}) - 2 * floor(trial / {2 * weight})")
+        lines.append("  let bitlevel = bit * level")
+        lines.append(f"  alter {source} dc = $&bitlevel")
+    return "\n".join(lines)
+
+
+def balun_show_lines(netlist):
+    """One show command for each unit of the balun's tail, which carries the balun's whole current."""
+    text = open(netlist).read()
+    body = text.split(".subckt lna_balun", 1)[1].split(".ends", 1)[0]
+    units = re.findall(r"(?m)^(XM6\S*)\s", body)
+    if not units:
+        raise BenchError("no tail units XM6 in lna_balun")
+    return "\n".join(f"show n.xcore.xlna.xbalun.{unit.lower()}.nsg13_lv_nmos : ids" for unit in units)
+
+
+def balun_current_ma(log):
+    section = log.split("balun_show_begin", 1)[1].split("balun_show_end", 1)[0]
+    currents = [float(value) for value in re.findall(r"(?m)^\s*ids\s+(\S+)", section)]
+    if not currents:
+        raise BenchError("the deck showed no tail current")
+    return 1000.0 * sum(currents)
+
+
+def band_figures(path):
+    plot = rawfile.read_one(path)
+    frequency = plot["frequency"].real
+    z_in = sparams.input_impedance(plot["v(rfin)"], plot["v(src)"])
+    s11_db = sparams.db20(sparams.reflection(z_in))
+    gain_db = sparams.differential_gain_db(plot["v(outp)"], plot["v(outn)"], plot["v(rfin)"])
+    phase = sparams.phase_error_deg(plot["v(outp)"], plot["v(outn)"])
+    return frequency, s11_db, gain_db, phase
+
+
+BLOCKS = [("source", "onoise_rsrc"), ("stage", ".xlna.xstage."), ("load", ".xlna.xload."),
+          ("coils", ".xlna.xl"), ("balun", ".xlna.xbalun."), ("bias", ".xbias.")]
+
+
+def noise_shares(path):
+    """Share of the differential output noise power from each block, at 3.1, 6.85 and 10.6 GHz."""
+    plot = rawfile.read_one(path)
+    total = plot["onoise_spectrum"] ** 2
+    shares = {name: np.zeros_like(total) for name, _ in BLOCKS}
+    shares["other"] = np.zeros_like(total)
+    names = set(plot.variables)
+    for variable in names:
+        if not variable.startswith("onoise_") or variable == "onoise_spectrum":
+            continue
+
+        # Skip the parts of a device whose total is listed too
+        cuts = [index for index, letter in enumerate(variable) if letter == "_" and index > len("onoise_")]
+        if any(variable[:index] in names for index in cuts):
+            continue
+        block = next((name for name, key in BLOCKS if key in variable), "other")
+        shares[block] = shares[block] + plot[variable] ** 2
+    return plot["frequency"], {name: value / total for name, value in shares.items()}
+
+
+def stability(folder):
+    columns = [rawfile.read_one(folder / f"port{port}.raw") for port in (1, 2, 3)]
+    frequency = columns[0]["frequency"].real
+    z = np.zeros((frequency.size, 3, 3), dtype=complex)
+    for column, plot in enumerate(columns):
+        if not np.allclose(plot["frequency"].real, frequency):
+            raise BenchError("the port runs differ in frequency")
+        for row, node in enumerate(("v(rfin)", "v(outp)", "v(outn)")):
+            z[:, row, column] = plot[node]
+    two_port = sparams.single_to_differential(sparams.z_to_s(z))
+    return frequency, sparams.mu(two_port)
+
+
+def main():
+    settings = corner()
+    folder = settings["dir"]
+    folder.mkdir(parents=True, exist_ok=True)
+    print(f"rf bench at {settings['name']}: trim at {TRIM_VDD} V {TRIM_TEMP} C, "
+          f"measure at {settings['vdd']} V {settings['temp']} C, seed {settings['seed'] or 'none'}")
+
+    stage = "i(l.xcore.xlna.xl5.l1)"
+    deck = DECK.format(
+        header=header_at(settings["header"], TRIM_VDD, TRIM_TEMP),
+        includes=includes(settings["netlist"]),
+        trim_vdd=TRIM_VDD, trim_temp=TRIM_TEMP, reference=REFERENCE_MA,
+        vdd=settings["vdd"], temp=settings["temp"], middle=MIDDLE_CODE,
+        set_trial=set_trial_lines(),
+        stage_current_ma=f"abs({stage})*1000",
+        balun_show=balun_show_lines(settings["netlist"]),
+    )
+    deck_path = folder / "rf.sp"
+    deck_path.write_text(deck)
+    print("running the trim search and the corner's analyses")
+    log = run(deck_path)
+
+    # Trim result
+    values = read_values(log, ["search_result", "check_decision", "trim_stage_ma", "stage_ma"])
+    values["balun_ma"] = balun_current_ma(log)
+    code = int(values["search_result"])
+    check = values["check_decision"]
+    if code == 31:
+        trim_error = True
+    elif code == 0:
+        trim_error = check < 0.5 * TRIM_VDD
+    else:
+        trim_error = check > 0.5 * TRIM_VDD
+    figure("trim_code", code, 0)
+    figure("trim_err", int(trim_error), 0)
+    check_current("stage", values["stage_ma"], STAGE_NOMINAL_MA)
+    check_current("balun", values["balun_ma"], BALUN_NOMINAL_MA)
+    figure("trim_stage_ma", values["trim_stage_ma"])
+
+    # Figures after trim
+    frequency, s11_db, gain_db, phase = band_figures(folder / "band.raw")
+    s11_max = band.greatest(frequency, s11_db, *BAND)
+    gain_min = band.least(frequency, gain_db, *BAND)
+    figure("s11_max_db", s11_max)
+    figure("gain_min_db", gain_min)
+    figure("flatness_db", band.spread(frequency, gain_db, *BAND))
+    figure("phase_error_deg", band.greatest(frequency, np.abs(phase), *BAND))
+    for label, point in (("3g1", 3.1e9), ("6g85", 6.85e9), ("10g6", 10.6e9)):
+        figure(f"gain_{label}_db", float(np.interp(point, frequency, gain_db)))
+
+    noise_plot = rawfile.read_one(folder / "noise.raw")
+    nf_db = noise.noise_figure_db(noise_plot["inoise_spectrum"], 50.0, settings["temp"])
+    figure("nf_max_db", band.greatest(noise_plot["frequency"], nf_db, *BAND))
+
+    frequency, shares = noise_shares(folder / "share.raw")
+    for index, point in enumerate(frequency):
+        text = ", ".join(f"{name} {100 * share[index]:.0f}%" for name, share in shares.items())
+        print(f"noise share at {point / 1e9:.2f} GHz: {text}")
+
+    mu_frequency, mu_values = stability(folder)
+    figure("mu_min", band.least(mu_frequency, mu_values, 0.1e9, 30e9))
+
+    # Figures at the middle code, before trim
+    frequency, s11_db, gain_db, _ = band_figures(folder / "untrimmed.raw")
+    figure("s11_untrimmed_db", band.greatest(frequency, s11_db, *BAND))
+    figure("gain_untrimmed_db", band.least(frequency, gain_db, *BAND))
+
+    # Mismatch sample verdict against the limits that the row passes
+    s11_limit = __import__("os").environ.get("SIGNOFF_S11_LIMIT_DB", "")
+    gain_limit = __import__("os").environ.get("SIGNOFF_GAIN_LIMIT_DB", "")
+    if s11_limit and gain_limit:
+        passed = s11_max <= float(s11_limit) and gain_min >= float(gain_limit) and not trim_error
+        figure("match_pass", int(passed), 0)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, SimulationError, rawfile.RawFileError, ValueError) as error:
+        print(f"rf bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

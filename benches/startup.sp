@@ -1,0 +1,28 @@
+start-up on a 1 us supply ramp
+.include $ROOT/spice/coil.spice
+.include $ROOT/spice/lna.spice
+.include $ROOT/spice/core.spice
+.include $ROOT/benches/startup_fixture.spice
+
+vsupply vdd 0 pwl(0 0 1u {vdd})
+
+.control
+set num_threads=1
+tran 2n 20u uic
+let stage = abs(i(l.xcore.xlna.xl5.l1)) * 1000
+meas tran final_ma avg stage from=19u to=20u
+let deviation = abs(stage - final_ma) / abs(final_ma)
+let outside = time * (deviation gt 0.02)
+let settle = vecmax(outside) * 1e6
+echo stage_final_ma = $&final_ma
+op
+let live_ma = abs(i(l.xcore.xlna.xl5.l1)) * 1000
+echo stage_op_ma = $&live_ma
+let agree = abs(final_ma - live_ma) / live_ma
+if final_ma > 3 & final_ma < 12 & agree < 0.05
+  echo settle_us = $&settle
+else
+  echo the stage never reached its live operating point
+end
+.endc
+.end

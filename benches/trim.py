@@ -1,0 +1,109 @@
+"""trim bench: the controller's code against a linear sweep of the comparator, at 1.2 V and 27 C"""
+
+import sys
+
+import common
+from common import BenchError, controller_trim, corner, figure, header_at, includes, read_values
+
+sys.path.insert(0, str(common.ROOT))
+from rfextract.ngspice import SimulationError, run  # noqa: E402
+
+VDD = 1.2
+TEMP = 27.0
+REFERENCE_MA = 2.0
+CODE_SOURCES = ["vcode4", "vcode3", "vcode2", "vcode1", "vcode0"]
+
+DECK = """linear sweep of the trim comparator
+{header}
+{includes}
+
+vsupply vdd 0 dc {vdd}
+iref trim_iref 0 dc {reference}m
+rref trim_iref 0 1meg
+vcode4 lcode4 0 dc 0
+vcode3 lcode3 0 dc 0
+vcode2 lcode2 0 dc 0
+vcode1 lcode1 0 dc 0
+vcode0 lcode0 0 dc 0
+vtest ltest_en 0 dc {vdd}
+vstrobe lstrobe 0 dc 0 pwl(0 0 30n 0 30.1n {vdd})
+rsrc rfin 0 50
+cpad rfin 0 50f
+cloadp outp 0 150f
+cloadn outn 0 150f
+xcore rfin outp outn trim_iref lcode4 lcode3 lcode2 lcode1 lcode0 lstrobe ltest_en cmp vdd 0 balun_core
+
+.control
+set num_threads=1
+set code_now = 0
+set level_now = {vdd}
+while $code_now < 32
+{set_trial}
+  tran 0.1n 60n
+  let decision = -1
+  meas tran decision find v(cmp) at=58n
+  echo sweep $code_now $&decision
+  let next = $code_now + 1
+  set code_now = "$&next"
+end
+quit 0
+.endc
+.end
+"""
+
+
+def main():
+    settings = corner()
+    folder = settings["dir"]
+    print(f"trim bench at {settings['name']} process, {VDD} V {TEMP} C")
+    code, trim_error, _ = controller_trim(settings, folder / "controller", VDD, TEMP, REFERENCE_MA)
+
+    lines = ["  let trial = $code_now", "  let level = $level_now"]
+    for index, source in enumerate(CODE_SOURCES):
+        weight = 2 ** (4 - index)
+        lines.append(f"  let bit = floor(trial / {weight}) - 2 * floor(trial / {2 * weight})")
+        lines.append("  let bitlevel = bit * level")
+        lines.append(f"  alter {source} dc = $&bitlevel")
+    deck = DECK.format(header=header_at(settings["header"], VDD, TEMP), includes=includes(settings["netlist"]),
+                       vdd=VDD, reference=REFERENCE_MA, set_trial="\n".join(lines))
+    path = folder / "sweep.sp"
+    path.write_text(deck)
+    print("running the linear sweep")
+    log = run(path)
+
+    # Read every decision, then take the last code before the flip
+    decisions = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "sweep":
+            decisions[int(float(fields[1]))] = float(fields[2])
+    if sorted(decisions) != list(range(32)):
+        raise BenchError(f"the sweep gave {len(decisions)} of 32 decisions")
+    below = []
+    for trial in range(32):
+        level = decisions[trial]
+        if VDD * 0.3 < level < VDD * 0.7 or level < 0:
+            raise BenchError(f"code {trial} gave no clean decision ({level:g} V)")
+        below.append(level > VDD / 2)
+    flips = [trial for trial in range(1, 32) if below[trial - 1] != below[trial]]
+    print("sweep decisions, code 0 to 31:", "".join("b" if value else "a" for value in below))
+    if len(flips) > 1:
+        raise BenchError(f"the comparator flips {len(flips)} times over the sweep")
+    if not below[0]:
+        sweep_code = 0
+    elif not flips:
+        sweep_code = 31
+    else:
+        sweep_code = flips[0] - 1
+    figure("controller_code", code, 0)
+    figure("controller_err", int(trim_error), 0)
+    figure("sweep_code", sweep_code, 0)
+    figure("code_error", abs(code - sweep_code), 0)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, SimulationError, ValueError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

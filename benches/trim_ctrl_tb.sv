@@ -1,0 +1,116 @@
+// Trim controller testbench
+
+`timescale 1ns / 1ps
+
+module trim_ctrl_tb;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b0;
+    logic       test_mode = 1'b0;
+    logic       cmp_below = 1'b0;
+    logic [4:0] fuse = 5'd0;
+    logic [4:0] dac_code;
+    logic       strobe;
+    logic       test_en;
+    logic [4:0] trim_code;
+    logic       trim_done;
+    logic       trim_err;
+
+    integer failures = 0;
+    integer unknown_outputs = 0;
+    integer flip = 0;
+    integer strobes = 0;
+    integer cycles = 0;
+
+    trim_ctrl dut (.*);
+
+    always #50 clk = ~clk;
+
+    // Comparator model: decides at the strobe's rising edge and holds, like the SR latch
+    always @(posedge strobe) begin
+        strobes = strobes + 1;
+        #20 cmp_below = ($signed({1'b0, dac_code}) <= flip);
+    end
+
+    task automatic check(input bit condition, input string message);
+        if (!condition) begin
+            failures = failures + 1;
+            $display("FAIL: %s", message);
+        end
+    endtask
+
+    task automatic count_unknown(input string when);
+        if ((^{dac_code, strobe, test_en, trim_code, trim_done, trim_err}) === 1'bx) begin
+            unknown_outputs = unknown_outputs + 1;
+            $display("FAIL: unknown output %s", when);
+        end
+    endtask
+
+    // Run one conversion with the flip after code flip_code (-1: code 0 already reads above)
+    task automatic convert(input integer flip_code);
+        integer expected_code;
+        bit expected_err;
+        flip = flip_code;
+        strobes = 0;
+        cycles = 0;
+        expected_err = (flip_code < 0) || (flip_code >= 31);
+        expected_code = (flip_code < 0) ? 0 : (flip_code > 31 ? 31 : flip_code);
+        @(negedge clk) test_mode = 1'b1;
+        while (!trim_done && cycles < 40) begin
+            @(posedge clk);
+            cycles = cycles + 1;
+            #1;
+        end
+        check(trim_done, $sformatf("flip %0d: TRIM_DONE never rose", flip_code));
+        check(cycles == (flip_code >= 31 ? 12 : 13), $sformatf("flip %0d: done after %0d cycles", flip_code, cycles));
+        check(strobes == (flip_code >= 31 ? 5 : 6), $sformatf("flip %0d: %0d strobes", flip_code, strobes));
+        check(trim_code == expected_code, $sformatf("flip %0d: code %0d, expected %0d",
+                                                    flip_code, trim_code, expected_code));
+        check(trim_err == expected_err, $sformatf("flip %0d: TRIM_ERR %0b, expected %0b",
+                                                  flip_code, trim_err, expected_err));
+        check(dac_code == trim_code, $sformatf("flip %0d: DAC holds %0d after the search", flip_code, dac_code));
+        count_unknown($sformatf("after conversion with flip %0d", flip_code));
+        @(negedge clk) test_mode = 1'b0;
+        #1;
+        check(dac_code == fuse, $sformatf("flip %0d: DAC not on FUSE after test mode", flip_code));
+        check(!strobe && !test_en, "strobe or test enable left high after test mode");
+        @(negedge clk);
+    endtask
+
+    initial begin
+        // Outputs with reset never asserted: the fused code must reach the DAC
+        fuse = 5'd19;
+        rst_n = 1'b1;
+        #1;
+        check(dac_code == 5'd19, "DAC does not follow FUSE without a reset");
+        check(strobe === 1'b0 && test_en === 1'b0, "strobe or test enable not low without a reset");
+        if ((^{dac_code, strobe, test_en}) === 1'bx) begin
+            unknown_outputs = unknown_outputs + 1;
+            $display("FAIL: unknown DAC, strobe or test enable without a reset");
+        end
+
+        // Reset, then every output must be known
+        rst_n = 1'b0;
+        #120;
+        count_unknown("during reset");
+        rst_n = 1'b1;
+        @(negedge clk);
+        count_unknown("after reset");
+
+        // Flip at both ends of the range, beyond it, and across the middle
+        for (integer code = -1; code <= 32; code = code + 1) begin
+            $display("conversion with flip after code %0d", code);
+            convert(code);
+        end
+
+        // FUSE acts combinationally outside test mode
+        fuse = 5'd7;
+        #1;
+        check(dac_code == 5'd7, "DAC does not follow a new FUSE");
+
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule

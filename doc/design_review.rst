@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it and worked
+concrete cases through it by hand. A second reading of the plan and the specification
+added cases S1 to S3. Each case below held for the plan, and the table gives the fix
+and the test or run that now covers it. Runs are named by configuration and bench, so
+``rf`` is the bench of that name in ``signoff/bedside_balun.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 33 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - On a 100 us supply ramp the stage conducts only after 70 to 80 us, so a start-up
+       time counted from the ramp's start can never meet 5 us.
+     - serious
+     - The specification's start-up row is measured on a 1 us ramp. The 100 us ramp is
+       timed from the end of the ramp and held to 5 us by a row of the project's own.
+     - ``startup`` and ``startup_slow`` at every corner
+   * - R2
+     - A balun gain of gm R = 1.8 with about 210 fF per output puts the output pole near
+       12.5 GHz, and the flatness reaches 4.1 to 4.6 dB.
+     - serious
+     - Load resistors near 30 ohm with gm near 40 mS, the output pole well above the
+       band, and the stage's load tilted up to absorb the balun's droop.
+     - ``rf`` flatness at every corner, ``balun_alone`` gain at 3.1 and 10.6 GHz
+   * - R3
+     - A small replica, its drain at the comparison node and the source coil's DC drop
+       give 4 to 10% of error each, so 19 of 20 trimmed samples pass only 23 to 70% of
+       the time.
+     - serious
+     - Replica of 5.72 um2 in four units beside M1's units, cascoded like M1, with an
+       rsil copy of the source drop and its gate on the bias device's node.
+     - ``rf`` mismatch row, which prints M1's and the replica's current at the trim point
+   * - R4
+     - A chip bench that trims inside the corner's own transient trims at -20 C and 1.08 V,
+       7 to 12 steps away from the code that a fused part has.
+     - serious
+     - The chip bench trims with the controller at 1.2 V and 27 C, then runs the corner
+       with FUSE set to that code and TEST_MODE low.
+     - ``chip`` at every corner, printing the trim code and the code that the DAC took
+   * - R5
+     - The only configuration is of kind models, which runs no DRC or LVS, so a layout
+       fault could not fail anything.
+     - serious
+     - A configuration of kind analog for the drawn core, with its own locked limits.
+     - not built yet (listed in ``signoff/pending``)
+   * - R6
+     - An MSB-first search returns the last code below the reference and a sweep the
+       first code above it, so the trim row would always read one step.
+     - serious
+     - One definition everywhere: the trim code is the largest code at which the
+       comparator reads the replica below the reference. TRIM_ERR flags either end.
+     - ``trim`` at every corner, ``logic`` with the flip at every code and beyond the range
+   * - R7
+     - The balun's input noise resistance and the load's resistors were left out of the
+       noise budget, which then reached 6.1 to 7.2 dB at the worst corner.
+     - serious
+     - The budget is kept in noise factor with every term, and the balun's current
+       rises to 8 mA.
+     - ``rf`` noise figure at every corner, with each block's share printed at 3.1, 6.85
+       and 10.6 GHz
+   * - R8
+     - A DAC range of 0.65 to 1.35 corrects -26% to +54%.
+     - minor
+     - 0.72 to 1.48 of nominal in 31 steps of 2.45%.
+     - ``trim`` at the slow and fast corners, which prints the code
+   * - R9
+     - The phase bound left out M4's gate-drain capacitance, which feeds the input
+       forward.
+     - minor
+     - The balun's gates sit at VDD, and a small capacitor at the common source sets the
+       balance.
+     - ``rf`` phase error at every corner
+   * - R10
+     - The trim window was stated in current, which the constant-gm bias moves by design
+       over temperature.
+     - minor
+     - The window is stated in gm at the trim point.
+     - ``rf`` at the hot and cold corners
+   * - R11
+     - M1's Miller capacitance and the pad were left out of the match.
+     - minor
+     - Ls is sized with both in place.
+     - ``rf`` S11 with the 50 fF pad
+   * - R12
+     - Three tones in sequence would take three windows of CPU time.
+     - minor
+     - The three tones run together in one 20 ns window, with no global step limit.
+     - ``chip``, with its CPU time in the design notes
+   * - R13
+     - A fault planted in a block moves the model and the transistors alike, so the model
+       row stays met.
+     - minor
+     - The model's fault must fail a row through a model figure.
+     - not built yet (listed in ``signoff/pending``)
+   * - R14
+     - A part that never sees RST_N could run on an unknown code.
+     - minor
+     - The DAC takes FUSE combinationally whenever TEST_MODE is low, and the strobe is
+       gated by TEST_MODE.
+     - ``logic`` (RST_N high from time zero), ``chip`` (reset never asserted)
+   * - R15
+     - An operating point can land on the zero-current state, and a failed measure keeps
+       its old value.
+     - minor
+     - Every operating point prints the stage's and the balun's currents and fails
+       outside half to twice nominal. Every decision is cleared before it is read.
+     - ``rf``, ``chip``, ``trim``
+   * - R16
+     - Behind the 5 kohm gate resistor the replica's gate would lag a 100 ns settling
+       cycle.
+     - minor
+     - The replica's gate is taken from the bias device's node.
+     - ``chip`` and ``trim`` at every corner
+   * - S1
+     - When every bit is cleared the controller strobes code 1, never code 0, so a part
+       below the DAC's range is fused without TRIM_ERR. At result 31, plus one wraps to 0.
+     - serious
+     - The check strobe is at code 0 when the result is 0, and code 31 raises TRIM_ERR
+       without a check strobe.
+     - ``logic`` with the flip at codes -1, 0, 1, 30, 31 and beyond, and the planted fault
+       ``zero_code_unchecked``
+   * - S2
+     - A bias core that never starts leaves a steady leakage current, which is within 2%
+       of its own final value and passes both start-up rows.
+     - serious
+     - Both start-up decks print a settling time only when the final stage current lies
+       within half and twice nominal and agrees with the operating point.
+     - ``startup`` and ``startup_slow`` at every corner
+   * - S3
+     - A comparison threshold of 0.4 to 0.8 V leaves the replica's cascode in triode, so
+       the replica's current density differs from M1's by 2 to 5%.
+     - serious
+     - The threshold sits near 0.85 V, above M1's drain plus the cascode's saturation
+       voltage, and the comparator is designed for that level.
+     - ``rf`` trim point (replica against M1 current density), ``trim``

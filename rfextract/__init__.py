@@ -1,0 +1,1 @@
+"""RF figures from ngspice results."""

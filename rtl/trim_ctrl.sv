@@ -1,0 +1,129 @@
+// Trim controller
+
+`timescale 1ns / 1ps
+
+module trim_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       test_mode,
+    input  logic       cmp_below,
+    input  logic [4:0] fuse,
+    output logic [4:0] dac_code,
+    output logic       strobe,
+    output logic       test_en,
+    output logic [4:0] trim_code,
+    output logic       trim_done,
+    output logic       trim_err
+);
+
+    typedef enum logic [2:0] {
+        IDLE,
+        SET_BIT,
+        STROBE_BIT,
+        SET_CHECK,
+        STROBE_CHECK,
+        DONE
+    } state_t;
+
+    state_t     state;
+    logic [2:0] bit_index;
+    logic [4:0] result;
+    logic [4:0] trial;
+    logic [4:0] kept;
+    logic [4:0] check_code;
+    logic [4:0] search_code;
+    logic       strobe_q;
+
+    assign trial = result | (5'd1 << bit_index);
+    assign kept  = cmp_below ? trial : result;
+
+    // Check the flip above the result, or code 0 itself when every bit was cleared
+    always_comb begin
+        if (kept == 5'd0)       check_code = 5'd0;
+        else if (kept == 5'd31) check_code = 5'd31;
+        else                    check_code = kept + 5'd1;
+    end
+
+    // Search sequence
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state       <= IDLE;
+            bit_index   <= 3'd4;
+            result      <= 5'd0;
+            search_code <= 5'd0;
+            strobe_q    <= 1'b0;
+            trim_code   <= 5'd0;
+            trim_done   <= 1'b0;
+            trim_err    <= 1'b0;
+        end else if (!test_mode) begin
+            state       <= IDLE;
+            bit_index   <= 3'd4;
+            search_code <= 5'd0;
+            strobe_q    <= 1'b0;
+            trim_done   <= 1'b0;
+            trim_err    <= 1'b0;
+        end else begin
+            case (state)
+                IDLE: begin
+                    result      <= 5'd0;
+                    bit_index   <= 3'd4;
+                    search_code <= 5'b10000;
+                    trim_done   <= 1'b0;
+                    trim_err    <= 1'b0;
+                    state       <= SET_BIT;
+                end
+
+                SET_BIT: begin
+                    strobe_q <= 1'b1;
+                    state    <= STROBE_BIT;
+                end
+
+                STROBE_BIT: begin
+                    strobe_q <= 1'b0;
+                    result <= kept;
+                    if (bit_index == 3'd0) begin
+                        search_code <= check_code;
+                        state       <= SET_CHECK;
+                    end else begin
+                        search_code <= kept | (5'd1 << (bit_index - 3'd1));
+                        bit_index   <= bit_index - 3'd1;
+                        state       <= SET_BIT;
+                    end
+                end
+
+                // Code 31 reading below has no flip in range, so it is flagged without a check strobe
+                SET_CHECK: begin
+                    if (result == 5'd31) begin
+                        search_code <= result;
+                        trim_code   <= result;
+                        trim_err    <= 1'b1;
+                        trim_done   <= 1'b1;
+                        state       <= DONE;
+                    end else begin
+                        strobe_q <= 1'b1;
+                        state  <= STROBE_CHECK;
+                    end
+                end
+
+                STROBE_CHECK: begin
+                    strobe_q    <= 1'b0;
+                    search_code <= result;
+                    trim_code   <= result;
+                    trim_err    <= (result == 5'd0) ? !cmp_below : cmp_below;
+                    trim_done   <= 1'b1;
+                    state       <= DONE;
+                end
+
+                DONE: ;
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+    // Fused code whenever test mode is low, with no reset needed
+    assign test_en  = test_mode;
+    assign strobe   = test_mode & strobe_q;
+    assign dac_code = test_mode ? search_code : fuse;
+
+endmodule

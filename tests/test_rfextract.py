@@ -1,0 +1,193 @@
+"""Tests of the RF extraction"""
+
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rfextract import band, noise, rawfile, sparams, tones
+from rfextract.ngspice import SimulationError, run
+
+CASES = Path(__file__).parent / "cases"
+
+
+def simulate(tmp_path, case, replace=None):
+    text = (CASES / case).read_text()
+    for old, new in (replace or {}).items():
+        text = text.replace(old, new)
+    deck = tmp_path / case
+    deck.write_text(text)
+    print(f"running ngspice on {case}")
+    run(deck)
+    return tmp_path
+
+
+def load_reflection_db(tmp_path, resistance):
+    folder = simulate(tmp_path, "load.sp", {"{rload}": str(resistance)})
+    plot = rawfile.read_one(folder / "load.raw")
+    z_in = sparams.input_impedance(plot["v(port)"], plot["v(src)"])
+    return sparams.db20(sparams.reflection(z_in))
+
+
+def test_matched_load_reflects_nothing(tmp_path):
+    assert np.all(load_reflection_db(tmp_path, 50) < -40)
+
+
+def test_double_load_reflects_a_third(tmp_path):
+    assert load_reflection_db(tmp_path, 100) == pytest.approx(20 * np.log10(1 / 3), abs=0.01)
+
+
+def test_half_load_reflects_a_third_too(tmp_path):
+    assert load_reflection_db(tmp_path, 25) == pytest.approx(-9.54, abs=0.01)
+
+
+def test_z_matrix_of_loads():
+    z = np.zeros((2, 1, 1), dtype=complex)
+    z[0, 0, 0] = 50
+    z[1, 0, 0] = 100
+    s = sparams.z_to_s(z)
+    assert abs(s[0, 0, 0]) < 1e-9
+    assert s[1, 0, 0].real == pytest.approx(1 / 3)
+
+
+def test_attenuator_noise_figure_at_290_kelvin(tmp_path):
+    folder = simulate(tmp_path, "attenuator.sp", {".control": ".temp 16.85\n.control"})
+    plot = rawfile.read_one(folder / "noise.raw")
+    figure = noise.noise_figure_db(plot["inoise_spectrum"], 50.0, 16.85)
+    assert figure == pytest.approx(10 * np.log10(2), abs=0.02)
+
+
+def test_attenuator_noise_figure_when_hot(tmp_path):
+    folder = simulate(tmp_path, "attenuator.sp", {".control": ".temp 85\n.control"})
+    plot = rawfile.read_one(folder / "noise.raw")
+    figure = noise.noise_figure_db(plot["inoise_spectrum"], 50.0, 85.0)
+    expected = 10 * np.log10(1 + (358.15 / 290.0))
+    assert figure == pytest.approx(expected, abs=0.02)
+
+
+def test_noise_factor_below_one_fails():
+    density = np.sqrt(4 * noise.BOLTZMANN * noise.T0 * 50.0 * 0.5)
+    with pytest.raises(ValueError):
+        noise.noise_figure_db([density], 50.0, 16.85)
+
+
+def test_swapped_outputs_shift_phase_by_half_a_turn(tmp_path):
+    folder = simulate(tmp_path, "outputs.sp")
+    plot = rawfile.read_one(folder / "outputs.raw")
+    straight = sparams.differential_phase_deg(plot["v(outp)"], plot["v(outn)"], plot["v(in)"])
+    swapped = sparams.differential_phase_deg(plot["v(outn)"], plot["v(outp)"], plot["v(in)"])
+    shift = np.mod(swapped - straight, 360.0)
+    assert np.allclose(shift, 180.0)
+    assert np.allclose(sparams.phase_error_deg(plot["v(outp)"], plot["v(outn)"]), 0.0)
+    assert np.allclose(sparams.differential_gain_db(plot["v(outp)"], plot["v(outn)"], plot["v(in)"]),
+                       20 * np.log10(3.0))
+
+
+def test_phase_error_of_skewed_outputs():
+    plus = np.array([np.exp(1j * np.radians(100.0))])
+    minus = np.array([np.exp(1j * np.radians(-70.0))])
+    assert sparams.phase_error_deg(plus, minus)[0] == pytest.approx(10.0)
+    assert sparams.phase_error_deg(minus, plus)[0] == pytest.approx(10.0)
+
+
+def test_missing_output_fails(tmp_path):
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(tmp_path / "absent.raw")
+
+
+def test_truncated_output_fails(tmp_path):
+    folder = simulate(tmp_path, "load.sp", {"{rload}": "50"})
+    lines = (folder / "load.raw").read_text().splitlines()
+    cut = folder / "cut.raw"
+    cut.write_text("\n".join(lines[:-4]) + "\n")
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(cut)
+
+
+def test_garbled_output_fails(tmp_path):
+    folder = simulate(tmp_path, "load.sp", {"{rload}": "50"})
+    text = (folder / "load.raw").read_text().replace("e+09", "x+09", 1)
+    garbled = folder / "garbled.raw"
+    garbled.write_text(text)
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read(garbled)
+
+
+def test_missing_vector_fails(tmp_path):
+    folder = simulate(tmp_path, "load.sp", {"{rload}": "50"})
+    with pytest.raises(rawfile.RawFileError):
+        rawfile.read_one(folder / "load.raw")["v(outp)"]
+
+
+def test_failed_simulation_raises(tmp_path):
+    deck = tmp_path / "broken.sp"
+    deck.write_text("broken deck\nr1 a 0 {undefined}\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(SimulationError):
+        run(deck)
+
+
+def test_worst_values_in_both_orders():
+    frequency = np.array([1e9, 3.1e9, 6e9, 10.6e9, 20e9])
+    rising = np.array([100.0, 1.0, 2.0, 5.0, -100.0])
+    falling = np.array([100.0, 5.0, 2.0, 1.0, -100.0])
+    for values in (rising, falling):
+        assert band.greatest(frequency, values, 3.1e9, 10.6e9) == 5.0
+        assert band.least(frequency, values, 3.1e9, 10.6e9) == 1.0
+        assert band.spread(frequency, values, 3.1e9, 10.6e9) == 4.0
+
+
+def test_empty_band_fails():
+    with pytest.raises(ValueError):
+        band.least(np.array([1e9, 2e9]), np.array([1.0, 2.0]), 3.1e9, 10.6e9)
+
+
+def test_mu_of_unilateral_two_ports():
+    s = np.zeros((2, 2, 2), dtype=complex)
+    s[:, 0, 0] = 0.5
+    s[0, 1, 1] = 0.5
+    s[1, 1, 1] = 2.0
+    s[:, 1, 0] = 3.0
+    assert sparams.mu(s) == pytest.approx([2.0, 0.5])
+
+
+def test_mu_of_feedback_two_port():
+    s = np.array([[[0.2, 0.4], [0.4, 0.2]]], dtype=complex)
+    expected = (1 - 0.04) / (abs(0.2 - (0.04 - 0.16) * 0.2) + 0.16)
+    assert sparams.mu(s)[0] == pytest.approx(expected)
+
+
+def test_ideal_balun_into_differential_mode():
+    s = np.zeros((1, 3, 3), dtype=complex)
+    s[0, 1, 0] = 0.5
+    s[0, 2, 0] = -0.5
+    mixed = sparams.single_to_differential(s)
+    assert mixed[0, 1, 0] == pytest.approx(0.5 * np.sqrt(2))
+    s[0, 2, 0] = 0.5
+    assert abs(sparams.single_to_differential(s)[0, 1, 0]) < 1e-12
+
+
+def test_tones_from_a_transient(tmp_path):
+    folder = simulate(tmp_path, "tones.sp")
+    plot = rawfile.read_one(folder / "tones.raw")
+    phasors = tones.amplitudes(plot["time"], plot["v(sum)"], [3.1e9, 6.85e9, 10.6e9], 2e-9, 22e-9)
+    assert np.abs(phasors) == pytest.approx([0.010, 0.020, 0.005], rel=0.01)
+
+
+def test_tones_need_whole_periods():
+    time = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(ValueError):
+        tones.amplitudes(time, np.sin(2 * np.pi * 1e9 * time), [3.125e9], 0, 19.9e-9)
+
+
+def test_missing_controller_fails(tmp_path):
+    deck = tmp_path / "cosim.sp"
+    deck.write_text("controller missing\n"
+                    ".model controller d_cosim simulation=\"ivlng\" sim_args=[\"absent.vvp\"]\n"
+                    ".model bit adc_bridge in_low=0.5 in_high=0.5\n"
+                    "vin in 0 pulse(0 1 1n 1n 1n 5n 10n)\n"
+                    "ain [in] [din] bit\n"
+                    "actrl [din] [dout] controller\n"
+                    ".control\ntran 1n 20n\n.endc\n.end\n")
+    with pytest.raises(SimulationError):
+        run(deck)

@@ -1,0 +1,95 @@
+"""Types out bias_gen.sch."""
+import sys
+from sch import Sch
+
+P = dict(wc='8u', lc='0.5u', lq='2u', wp='4u', lp='1u', wn='4u', ln='1u', lr='14.9u', wr='1u',
+         wfix='16.79u', ngfix=4, wtail='32.07u', ngtail=8, lrs='17.3u')
+for arg in sys.argv[2:]:
+    key, value = arg.split('=')
+    P[key] = value
+
+s = Sch('Constant-gm bias, start-up, 5-bit trim DAC', 'bias_gen.py')
+s.pins(-400, -300, [('ipin', f'CODE{i}') for i in (4, 3, 2, 1, 0)] +
+       [('opin', 'VB'), ('opin', 'ITAIL'), ('iopin', 'VDD'), ('iopin', 'VSS')])
+
+# constant-gm core
+s.mos('p', 0, -150, 'MP2[7:0]', 'VP', 'VP', 'VDD', 'VDD', P['wp'], P['lp'],
+      note='eight units: PMOS diode, same unit as every DAC and tail cell')
+s.mos('p', 0, 100, 'MP1[7:0]', 'VN', 'VP', 'VDD', 'VDD', P['wp'], P['lp'],
+      note='eight units: 1:1 mirror into the NMOS diode')
+s.mos('n', 0, 350, 'MN1', 'VN', 'VN', 'VSS', 'VSS', P['wn'], P['ln'],
+      note='one unit: gm set by R1, long L for supply rejection')
+s.mos('n', 0, 475, 'MC2', 'VP', 'VC', 'NC2', 'VSS', P['wc'], P['lc'],
+      note='cascode: MN2 drain no longer follows VDD')
+s.mos('n', 0, 600, 'MN2[3:0]', 'NC2', 'VN', 'NR', 'VSS', P['wn'], P['ln'],
+      note='four units: K=4, so gm of MN1 is about 1/R1')
+s.res('rppd', 0, 850, 'R1', 'NR', 'VSS', P['wr'], P['lr'],
+      note='rppd like the balun loads: gm R tracks over process')
+
+# start-up
+s.mos('p', 600, -150, 'MS1', 'S', 'VSS', 'VDD', 'VDD', '0.15u', '10u',
+      note='weak pull-up, under 1 uA once running')
+s.mos('n', 600, 100, 'MS2', 'S', 'VN', 'VSS', 'VSS', '1u', '1u',
+      note='senses core current, holds S low')
+s.mos('n', 600, 350, 'MS3', 'VP', 'S', 'VSS', 'VSS', '1u', '0.5u',
+      note='pulls VP down while the core is off')
+
+# gate line buffer
+s.mos('n', 300, 225, 'MC3', 'VPD', 'VC', 'NC3', 'VSS', P['wc'], P['lc'],
+      note='cascode, same reason')
+s.mos('n', 300, 350, 'MN3[1:0]', 'NC3', 'VN', 'VSS', 'VSS', P['wn'], P['ln'],
+      note='two units: 49 uA into the gate line diode')
+s.mos('p', 300, -150, 'MP3[15:0]', 'VPD', 'VPD', 'VDD', 'VDD', P['wp'], P['lp'],
+      note='sixteen units: low-impedance gate line outside the core loop, so DAC kicks settle in ns')
+
+# cascode bias
+s.mos('p', 900, -150, 'MQ', 'VC', 'VPD', 'VDD', 'VDD', P['wp'], P['lp'],
+      note='one unit feeds the cascode bias stack')
+s.mos('n', 900, 100, 'MQ1', 'VC', 'VC', 'NQ', 'VSS', '1u', P['lq'],
+      note='narrow and long: VC sits one Vgs above VN')
+s.mos('n', 900, 350, 'MQ0', 'NQ', 'NQ', 'VSS', 'VSS', P['wn'], P['ln'])
+
+# balun tail reference
+s.mos('p', 1200, -150, 'MT[7:0]', 'ITAIL', 'VPD', 'VDD', 'VDD', P['wtail'], P['lp'], ng=P['ngtail'],
+      note='eight cells of eight units: 200 uA out of ITAIL')
+
+# DAC current cells
+cells = [('MD0', 0), ('MD1[1:0]', 1), ('MD2[3:0]', 2), ('MD3[7:0]', 3), ('MD4[15:0]', 4)]
+for i, (name, bit) in enumerate(cells):
+    x = 1800 + 500 * i
+    s.mos('p', x, -150, name, f'DS{bit}', 'VPD', 'VDD', 'VDD', P['wp'], P['lp'],
+          note=f'{1 << bit} unit{"s" if bit else ""} of 2.45% of I_nom')
+    w = 2 * (1 << bit)
+    s.mos('p', x, 100, f'MW{bit}', 'VB', f'CB{bit}', f'DS{bit}', 'VDD', f'{w}u', '0.13u', ng=1 << bit,
+          note='switch, scaled with the cell')
+    s.mos('p', x, 350, f'MX{bit}', 'VX', f'CT{bit}', f'DS{bit}', 'VDD', f'{w}u', '0.13u', ng=1 << bit,
+          note='steers the cell into VX while the bit is 0')
+    s.mos('p', x, 600, f'MIP{bit}', f'CB{bit}', f'CODE{bit}', 'VDD', 'VDD', '1u', '0.13u')
+    s.mos('n', x, 800, f'MIN{bit}', f'CB{bit}', f'CODE{bit}', 'VSS', 'VSS', '0.5u', '0.13u',
+          note='inverter: a 1 closes MW')
+    s.mos('p', x, 1050, f'MJP{bit}', f'CT{bit}', f'CB{bit}', 'VDD', 'VDD', '1u', '0.13u')
+    s.mos('n', x, 1250, f'MJN{bit}', f'CT{bit}', f'CB{bit}', 'VSS', 'VSS', '0.5u', '0.13u',
+          note='second inverter: MX opens as MW closes')
+x = 1800 + 500 * 5
+s.mos('p', x, -150, 'MF[6:0]', 'DF', 'VPD', 'VDD', 'VDD', P['wfix'], P['lp'], ng=P['ngfix'],
+      note='fixed part, seven cells of 4.2 units: 0.72 of I_nom')
+s.mos('p', x, 100, 'MWF', 'VB', 'VSS', 'DF', 'VDD', '58.8u', '0.13u', ng=28,
+      note='always-on switch: same drop as the switched cells')
+
+# bias device
+x = 1800 + 500 * 6
+s.mos('n', x, 350, 'MB', 'VB', 'VB', 'NS', 'VSS', '2.75u', '0.13u', rf=True,
+      note='one finger of M1: M1 carries 48 times the DAC current')
+s.mos('n', x + 500, 350, 'MDX', 'VX', 'VX', 'VSS', 'VSS', '2.75u', '0.13u', rf=True,
+      note='dump diode: holds the idle cells near VB, so VP sees no kick')
+s.mos('p', x + 500, 100, 'MK', 'VX', 'VPD', 'VDD', 'VDD', P['wp'], P['lp'],
+      note='one unit keeps VX alive at code 31')
+s.res('rsil', x, 600, 'RS', 'NS', 'VSS', '1u', P['lrs'],
+      note='130 ohm: the source coil drop at 1/48 of the current')
+
+# wire loads
+s.wire_load(-300, 400, 'CW1', 'VPD', '30f', note='VPD runs along the DAC')
+s.wire_load(-300, 600, 'CW2', 'VB', '20f')
+s.wire_load(-300, 800, 'CW3', 'ITAIL', '20f')
+
+s.write(sys.argv[1])
