@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 import common
-from common import (STAGE_NOMINAL_MA, BenchError, check_current, controller_trim, corner, figure, header_at,
+from common import (BALUN_NOMINAL_MA, STAGE_NOMINAL_MA, BenchError, check_current, controller_trim, corner, figure, header_at,
                     includes, place_controller, read_values)
 
 sys.path.insert(0, str(common.ROOT))
@@ -73,7 +73,9 @@ meas tran stage_average avg {stage_current} from={quiet_from}n to={quiet_to}n
 {code_lines}
 let supply_ma = -supply_average * 1000
 let stage_ma = abs(stage_average) * 1000
+let balun_ma = supply_ma - stage_ma
 echo supply_ma = $&supply_ma
+echo balun_and_bias_ma = $&balun_ma
 echo stage_ma = $&stage_ma
 echo fused_code = $&fused
 write tones.raw v(rfin) v(outp) v(outn)
@@ -110,11 +112,14 @@ def main():
     path.write_text(deck)
     print("running the fused macro with three tones")
     log = run(path)
-    values = read_values(log, ["supply_ma", "stage_ma", "fused_code"])
+    values = read_values(log, ["supply_ma", "stage_ma", "balun_and_bias_ma", "fused_code"])
     figure("fused_code", values["fused_code"], 0)
     if int(values["fused_code"]) != code:
         raise BenchError(f"the DAC took code {values['fused_code']:g}, not the fused {code}")
     check_current("stage", values["stage_ma"], STAGE_NOMINAL_MA)
+
+    # The bias generator's half milliampere rides on the balun's share here
+    check_current("balun_and_bias", values["balun_and_bias_ma"], BALUN_NOMINAL_MA)
     figure("power_mw", values["supply_ma"] * vdd)
 
     plot = rawfile.read_one(folder / "tones.raw")

@@ -155,3 +155,31 @@ def controller_trim(settings, folder, vdd=1.2, temp=27.0, reference_ma=2.0):
     if values["controller_done"] < vdd / 2:
         raise BenchError("TRIM_DONE never rose")
     return int(values["controller_code"]), values["controller_err"] > vdd / 2, values["controller_done_s"] * 1e9
+
+
+def units(netlist, cell, prefix):
+    """Instance names and widths of a cell's units whose names start with prefix."""
+    text = open(netlist).read()
+    if f".subckt {cell} " not in text:
+        raise BenchError(f"no subcircuit {cell} in the netlist")
+    body = text.split(f".subckt {cell} ", 1)[1].split(".ends", 1)[0]
+    found = re.findall(rf"(?m)^({re.escape(prefix)}\[\d+\]|{re.escape(prefix)})\s.*\sw=(\S+?)u\s", body)
+    if not found:
+        raise BenchError(f"no units {prefix} in {cell}")
+    return [(name.lower(), float(width)) for name, width in found]
+
+
+def show_lines(netlist, cell, instance, prefix, marker):
+    lines = [f"echo {marker}_begin"]
+    lines += [f"show n.{instance}.{name}.nsg13_lv_nmos : ids" for name, _ in units(netlist, cell, prefix)]
+    lines.append(f"echo {marker}_end")
+    return "\n".join(lines)
+
+
+def shown_current(log, marker):
+    """Sum of the drain currents that one group of show commands printed, in A."""
+    section = log.split(f"{marker}_begin", 1)[1].split(f"{marker}_end", 1)[0]
+    currents = [float(value) for value in re.findall(r"(?m)^\s*ids\s+(\S+)", section)]
+    if not currents:
+        raise BenchError(f"the deck showed no current for {marker}")
+    return sum(currents)

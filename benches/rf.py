@@ -1,12 +1,11 @@
 """rf bench: trim search at 1.2 V and 27 C, then match, gain, noise and stability at the corner"""
 
-import re
 import sys
 
 import numpy as np
 
 from common import (BALUN_NOMINAL_MA, STAGE_NOMINAL_MA, BenchError, check_current, corner, figure,
-                    header_at, includes, read_values)
+                    header_at, includes, read_values, show_lines, shown_current, units)
 
 sys.path.insert(0, str(__import__("common").ROOT))
 from rfextract import band, noise, rawfile, sparams  # noqa: E402
@@ -112,6 +111,8 @@ set level_now = {trim_vdd}
 op
 let now = {stage_current_ma}
 echo trim_stage_ma = $&now
+{m1_show}
+{replica_show}
 
 * corner's supply and temperature, test mode off
 alter vtest dc = 0
@@ -122,9 +123,7 @@ set level_now = {vdd}
 op
 let now = {stage_current_ma}
 echo stage_ma = $&now
-echo balun_show_begin
 {balun_show}
-echo balun_show_end
 ac lin 151 3.1e9 10.6e9
 write band.raw v(src) v(rfin) v(outp) v(outn)
 noise v(outp,outn) vsrc lin 76 3.1e9 10.6e9
@@ -172,24 +171,6 @@ def set_trial_lines():
         lines.append("  let bitlevel = bit * level")
         lines.append(f"  alter {source} dc = $&bitlevel")
     return "\n".join(lines)
-
-
-def balun_show_lines(netlist):
-    """One show command for each unit of the balun's tail, which carries the balun's whole current."""
-    text = open(netlist).read()
-    body = text.split(".subckt lna_balun", 1)[1].split(".ends", 1)[0]
-    units = re.findall(r"(?m)^(XM6\S*)\s", body)
-    if not units:
-        raise BenchError("no tail units XM6 in lna_balun")
-    return "\n".join(f"show n.xcore.xlna.xbalun.{unit.lower()}.nsg13_lv_nmos : ids" for unit in units)
-
-
-def balun_current_ma(log):
-    section = log.split("balun_show_begin", 1)[1].split("balun_show_end", 1)[0]
-    currents = [float(value) for value in re.findall(r"(?m)^\s*ids\s+(\S+)", section)]
-    if not currents:
-        raise BenchError("the deck showed no tail current")
-    return 1000.0 * sum(currents)
 
 
 def band_figures(path):
@@ -254,7 +235,9 @@ def main():
         vdd=settings["vdd"], temp=settings["temp"], middle=MIDDLE_CODE,
         set_trial=set_trial_lines(),
         stage_current_ma=f"abs({stage})*1000",
-        balun_show=balun_show_lines(settings["netlist"]),
+        balun_show=show_lines(settings["netlist"], "lna_balun", "xcore.xlna.xbalun", "XM6", "balun"),
+        m1_show=show_lines(settings["netlist"], "lna_stage", "xcore.xlna.xstage", "XM1", "input"),
+        replica_show=show_lines(settings["netlist"], "lna_stage", "xcore.xlna.xstage", "XMR", "replica"),
     )
     deck_path = folder / "rf.sp"
     deck_path.write_text(deck)
@@ -263,7 +246,10 @@ def main():
 
     # Trim result
     values = read_values(log, ["search_result", "check_decision", "trim_stage_ma", "stage_ma"])
-    values["balun_ma"] = balun_current_ma(log)
+    values["balun_ma"] = 1000.0 * shown_current(log, "balun")
+    input_width = sum(width for _, width in units(settings["netlist"], "lna_stage", "XM1"))
+    replica_width = sum(width for _, width in units(settings["netlist"], "lna_stage", "XMR"))
+    density_ratio = (shown_current(log, "replica") / replica_width) / (shown_current(log, "input") / input_width)
     code = int(values["search_result"])
     check = values["check_decision"]
     if code == 31:
@@ -277,6 +263,7 @@ def main():
     check_current("stage", values["stage_ma"], STAGE_NOMINAL_MA)
     check_current("balun", values["balun_ma"], BALUN_NOMINAL_MA)
     figure("trim_stage_ma", values["trim_stage_ma"])
+    figure("replica_density_ratio", density_ratio)
 
     # Figures after trim
     frequency, s11_db, gain_db, phase = band_figures(folder / "band.raw")

@@ -3,7 +3,8 @@
 import sys
 
 import common
-from common import BenchError, controller_trim, corner, figure, header_at, includes, read_values
+from common import (BALUN_NOMINAL_MA, STAGE_NOMINAL_MA, BenchError, check_current, controller_trim, corner, figure,
+                    header_at, includes, read_values, show_lines, shown_current)
 
 sys.path.insert(0, str(common.ROOT))
 from rfextract.ngspice import SimulationError, run  # noqa: E402
@@ -35,6 +36,17 @@ xcore rfin outp outn trim_iref lcode4 lcode3 lcode2 lcode1 lcode0 lstrobe ltest_
 
 .control
 set num_threads=1
+
+* operating point at the middle code
+set code_now = 16
+set level_now = {vdd}
+{set_trial}
+op
+let now = abs(i(l.xcore.xlna.xl5.l1)) * 1000
+echo stage_ma = $&now
+{balun_show}
+
+* every code in turn
 set code_now = 0
 set level_now = {vdd}
 while $code_now < 32
@@ -65,11 +77,15 @@ def main():
         lines.append("  let bitlevel = bit * level")
         lines.append(f"  alter {source} dc = $&bitlevel")
     deck = DECK.format(header=header_at(settings["header"], VDD, TEMP), includes=includes(settings["netlist"]),
-                       vdd=VDD, reference=REFERENCE_MA, set_trial="\n".join(lines))
+                       vdd=VDD, reference=REFERENCE_MA, set_trial="\n".join(lines),
+                       balun_show=show_lines(settings["netlist"], "lna_balun", "xcore.xlna.xbalun", "XM6", "balun"))
     path = folder / "sweep.sp"
     path.write_text(deck)
     print("running the linear sweep")
     log = run(path)
+
+    check_current("stage", read_values(log, ["stage_ma"])["stage_ma"], STAGE_NOMINAL_MA)
+    check_current("balun", 1000.0 * shown_current(log, "balun"), BALUN_NOMINAL_MA)
 
     # Read every decision, then take the last code before the flip
     decisions = {}

@@ -1,0 +1,75 @@
+# Design notes
+
+Each note gives a failure met while the first cut was built, its cause and its fix. Figures come from the schematic netlists unless a note says otherwise.
+
+## Cascode stage and load
+
+**Unbounded sizing search.** A free search over the stage's passives returned 9 nH coils, 23 pF capacitors and a mu of 0.984 at 0.56 GHz. Every value is now bounded, and the search is penalised for mu below 1.2 above 1 GHz.
+
+**One large instance against units.** The kit adds a fixed gate-resistance offset to each instance, so a single 48-finger M1 showed 41 ohm of gate resistance against 4.5 ohm for twelve units. M1 and M2 are built from units, and the stage was re-tuned on that structure (S11 moved from -12.3 to -9.2 dB when M2 went to units as well).
+
+**Replica source resistor too narrow.** At w = 2 um the rsil's contact resistance (4.5 ohm) is more than the 1.6 ohm that copies the source coil's drop, which gave a negative length and stopped ngspice. The resistor is 10 um wide.
+
+**Bias current for 6 mA.** M1's drain sits at 0.46 V against the bias device's 0.69 V, so 125 uA in the bias device gives only about 5.5 mA in M1. About 137 uA is needed. The trim absorbs the difference, because the replica and M1 share the gate line.
+
+**Source inductance sensitivity.** S11 degrades to -7.6 dB with Ls at zero, so Ls carries the upper-band match, and every ground-return inductance of the layout adds to it. Ls is held at 0.1 nH or more.
+
+## Active balun
+
+**Mirror gate coupling.** M6's gate overlap (about 160 fF) carried the tail signal onto the mirror's gate, a node of only about 500 ohm, and gave 6 degrees of phase error at 0.5 GHz. A 10 kohm and 1.35 pF filter now sits between M7's and M6's gates.
+
+**Phase error of the opposite sign.** The kit's gate overlap is about 0.5 fF/um, so twice M4's Cgd outweighs the common-source capacitance and OUTP led by 9.5 degrees at 10.6 GHz. A capacitor from M4's gate to OUTP would have made it worse. A 54 fF capacitor from the tail to VSS balances the pair instead.
+
+**M5's gate not grounded enough.** With 2.4 pF the gain at 3.1 GHz was 0.25 dB low. The decoupling capacitor is 5.4 pF.
+
+**Input capacitance far above the plan.** The pair needs 200 um a side for 40 mS at 4 mA in this kit, which puts 250 to 270 fF on the stage's output node instead of the 60 fF that the stage was tuned for. Together the two blocks missed the S11 and flatness rows at typical (-7.72 dB and 4.65 dB in the rf bench). The stage, load and balun are tuned together as one path.
+
+## Bias generator and DAC
+
+**Core current 1.22 times too high.** R1 was too small and was re-tuned twice (rppd 1 um by 14.9 um).
+
+**Slow VB settling on large code steps.** Switched-off DAC cells swung to VDD and kicked the core's PMOS gate line, whose impedance is high inside the core loop, and VB took 107 to 180 ns. The DAC now steers its current into a dump diode, and its gate line is buffered from the core. Settling is 27 to 36 ns for code 0 to 31.
+
+**DAC current moved 9% over the supply range.** MN2's and MN3's drains followed VDD. NMOS cascodes bring it to -3.8% and +3.2%.
+
+## Trim comparator
+
+**Divider threshold at 0.919 V.** The series divider was drawn as one vector instance, which netlists its units in parallel. The units are separate instances on a chain of nets, and the threshold is 0.852 V.
+
+**StrongARM decided on the latch's state.** The NAND latch loaded the two outputs unequally depending on its state. The StrongARM now drives inverters, its tail is weaker, and a NOR latch holds the result.
+
+**Capacitor across a divider unit.** The threshold capacitor's pins landed on a divider unit's label points, so kickback of 260 mV made the flip 0.8 step late. The capacitor was moved, and xschem/gen/overlap.py reports label points that two nets share.
+
+**Mirror too small.** With a Vsg of 0.78 V the output cascode fell into triode at 0.85 V. Each side has eight units of 80/0.3 um.
+
+**Mirror ratio 0.8% low.** The offset device was widened from 7.84 to 12.8 um.
+
+## Controller and co-simulation
+
+**Two rising edges a clock.** With an undefined band between in_low and in_high, the input bridge passed each clock edge through X, and Verilog counts both 0 to X and X to 1 as rising edges. The controller finished in 6 cycles instead of 13 and returned code 16 where the search gave 12. The bridges have one threshold at half the supply.
+
+**Missing controller image.** When the compiled controller is not in the run folder, d_cosim loads nothing, ngspice runs on with a dead controller, and a later run hung. Each bench copies the image into its own folder, and the ngspice runner stops at the first line that marks a failed run.
+
+**TRIM_DONE left high.** A second conversion read the first one's result, because TRIM_DONE stayed high after test mode. TRIM_DONE and TRIM_ERR now clear while TEST_MODE is low.
+
+## Benches
+
+**Vectors lost between plots.** ngspice keeps each analysis's vectors in its own plot, so a search variable made with let before a tran was gone after it. The benches keep loop state in control variables (set).
+
+**A comparison read as a redirect.** In a let, ngspice reads > as output redirection. The decks use gt.
+
+**Operating point of a ramped supply.** A supply given only as a PWL has 0 V at the operating point, so the start-up decks' live current read 0. The supply has a DC value of its own beside its ramp.
+
+## CPU time
+
+Times are one thread, at typical, from `signoff sim ... --corner tt --samples 0` on the schematic.
+
+| Bench | CPU time |
+|---|---|
+| rf | 41 s |
+| chip | 230 s |
+| trim | 130 s |
+| startup | 49 s |
+| startup_slow | 60 s |
+| logic | under 1 s |
+| balun_alone | under 1 s |
