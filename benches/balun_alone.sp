@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 * drive through the coupling capacitor
 vsource source 0 dc 0 ac 1
 rsource source drive 100
-xcouple drive in cap_cmim w=31.6u l=31.6u
+xcouple drive in cap_cmim w=35.91u l=35.91u
 
 * feed the tail reference from its own supply
 vreference reference 0 {vdd}

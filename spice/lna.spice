@@ -6,12 +6,12 @@
 xstage RFIN LGIN G S X OUT VB VREP TEST_EN VDD VSS lna_stage
 
 * input coils
-xlg LGIN G coil l=0.92n
-xls S VSS coil l=0.1n
+xlg LGIN G coil l=0.97n
+xls S VSS coil l=0.073n
 
 * two-resonance load
-xl5 X VDD coil l=5n
-xl6 X A coil l=1.47n
+xl5 X VDD coil l=4.67n
+xl6 X A coil l=1.72n
 xload A VSS lna_load
 
 * active balun

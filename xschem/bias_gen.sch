@@ -338,10 +338,10 @@ C {lab_pin.sym} 5280 100 0 0 {name=l229 lab=VPD}
 C {lab_pin.sym} 5320 130 0 1 {name=l230 lab=VX}
 C {lab_pin.sym} 5320 100 0 1 {name=l231 lab=VDD}
 T {one unit keeps VX alive at code 31} 5370 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 4800 600 0 0 {name=RS w=1u l=17.3u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 4800 600 0 0 {name=RS w=1u l=1.44u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4800 570 0 0 {name=l232 lab=NS}
 C {lab_pin.sym} 4800 630 0 0 {name=l233 lab=VSS}
-T {130 ohm: the source coil drop at 1/48 of the current} 4830 580 0 0 0.2 0.2 {}
+T {19 ohm: the source coil drop at 1/48 of the current} 4830 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -300 400 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} -300 370 0 0 {name=l234 lab=VPD}
 C {lab_pin.sym} -300 430 0 0 {name=l235 lab=VSS}

@@ -5,17 +5,17 @@ V {}
 S {}
 E {}
 T {differential-pair active balun} -640 -520 0 0 0.5 0.5 {}
-T {ten units each: gm near 40 mS at 4 mA for the input noise resistance} -120 40 0 0 0.2 0.2 {}
-T {ten units matched to M4, gate AC grounded} 380 40 0 0 0.2 0.2 {}
-T {33.6 ohm rppd: gm R about 1.2, same type as the constant-gm resistor} 40 -350 0 0 0.2 0.2 {}
-T {33.6 ohm rppd, matched to R3} 440 -350 0 0 0.2 0.2 {}
-T {forty units of M7: 8 mA at Vdsat near 0.22 V, L 0.3 um for the mirror's accuracy} 240 300 0 0 0.2 0.2 {}
+T {seven units each: less load on X than ten, gm near 38 mS at 4.4 mA} -120 40 0 0 0.2 0.2 {}
+T {seven units matched to M4, gate AC grounded} 380 40 0 0 0.2 0.2 {}
+T {48.4 ohm rppd: gm R about 1.8, same type as the constant-gm resistor} 40 -350 0 0 0.2 0.2 {}
+T {48.4 ohm rppd, matched to R3} 440 -350 0 0 0.2 0.2 {}
+T {forty-four units of M7: 8.8 mA at Vdsat near 0.22 V, L 0.3 um for the mirror's accuracy} 240 300 0 0 0.2 0.2 {}
 T {diode of M6's unit geometry, takes the 200 uA reference} -440 300 0 0 0.2 0.2 {}
 T {10 kohm and 1.35 pF: keep the tail signal off the mirror's gate} -240 420 0 0 0.2 0.2 {}
 T {10 kohm from the bias node: light load on X} -440 -200 0 0 0.2 0.2 {}
 T {10 kohm from VDD: gates near VDD leave room for M6} 620 -350 0 0 0.2 0.2 {}
 T {5.4 pF: AC ground of M5's gate at 3.1 GHz} 620 100 0 0 0.2 0.2 {}
-T {54 fF: sets the tail capacitance against 2 Cgd of M4 for phase balance} 420 300 0 0 0.2 0.2 {}
+T {10.8 fF: tops up the tail capacitance against 2 Cgd of M4 for phase balance} 420 300 0 0 0.2 0.2 {}
 T {wire loads of the array's drain, tail and gate lines} 820 -350 0 0 0.2 0.2 {}
 
 C {ipin.sym} -600 -440 0 0 {name=p1 lab=IN}
@@ -29,23 +29,23 @@ C {sg13g2_pr/rppd.sym} -200 -100 0 0 {name=R5 w=0.5e-6 l=20e-6 model=rppd body=V
 C {lab_pin.sym} -200 -130 0 0 {name=p10 lab=BIAS}
 C {lab_pin.sym} -200 -70 0 0 {name=p11 lab=IN}
 
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M4[9:0] l=0.13u w=20u ng=8 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M4[6:0] l=0.13u w=20u ng=8 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=p12 lab=OUTN}
 C {lab_pin.sym} -20 0 0 0 {name=p13 lab=IN}
 C {lab_pin.sym} 20 30 0 1 {name=p14 lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=p15 lab=VSS}
 
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 0 0 0 {name=M5[9:0] l=0.13u w=20u ng=8 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 0 0 0 {name=M5[6:0] l=0.13u w=20u ng=8 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=p16 lab=OUTP}
 C {lab_pin.sym} 380 0 0 0 {name=p17 lab=BIAS}
 C {lab_pin.sym} 420 30 0 1 {name=p18 lab=TAIL}
 C {lab_pin.sym} 420 0 0 1 {name=p19 lab=VSS}
 
-C {sg13g2_pr/rppd.sym} 20 -260 0 0 {name=R4 w=16e-6 l=1.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 -260 0 0 {name=R4 w=16e-6 l=2.7102e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -290 0 0 {name=p20 lab=VDD}
 C {lab_pin.sym} 20 -230 0 0 {name=p21 lab=OUTN}
 
-C {sg13g2_pr/rppd.sym} 420 -260 0 0 {name=R3 w=16e-6 l=1.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 -260 0 0 {name=R3 w=16e-6 l=2.7102e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 -290 0 0 {name=p22 lab=VDD}
 C {lab_pin.sym} 420 -230 0 0 {name=p23 lab=OUTP}
 
@@ -57,13 +57,13 @@ C {sg13g2_pr/cap_cmim.sym} 600 50 0 0 {name=C2 model=cap_cmim w=60e-6 l=60e-6 m=
 C {lab_pin.sym} 600 20 0 0 {name=p26 lab=BIAS}
 C {lab_pin.sym} 600 80 0 0 {name=p27 lab=VSS}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=M6[39:0] l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 250 0 0 {name=M6[43:0] l=0.3u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 220 0 1 {name=p28 lab=TAIL}
 C {lab_pin.sym} 180 250 0 0 {name=p29 lab=MIRROR}
 C {lab_pin.sym} 220 280 0 1 {name=p30 lab=VSS}
 C {lab_pin.sym} 220 250 0 1 {name=p31 lab=VSS}
 
-C {sg13g2_pr/cap_cmim.sym} 400 250 0 0 {name=C3 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 250 0 0 {name=C3 model=cap_cmim w=2.63e-6 l=2.63e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 220 0 0 {name=p32 lab=TAIL}
 C {lab_pin.sym} 400 280 0 0 {name=p33 lab=VSS}
 

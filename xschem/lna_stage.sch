@@ -17,8 +17,8 @@ C {ipin.sym} -760 -360 0 0 {name=p9 lab=TEST_EN}
 C {iopin.sym} -760 -330 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -760 -300 0 0 {name=p11 lab=VSS}
 
-T {3 pF: DC block, sets the low-band match with Lg and the pad} -640 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -560 0 0 0 {name=Cin model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
+T {4.08 pF: DC block, sets the low-band match with Lg and the pad} -640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -560 0 0 0 {name=Cin model=cap_cmim w=52.1e-6 l=52.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -560 -30 0 0 {name=p12 lab=RFIN}
 C {lab_pin.sym} -560 30 0 0 {name=p13 lab=LGIN}
 
@@ -41,8 +41,8 @@ C {lab_pin.sym} -220 -120 0 0 {name=p21 lab=VDD}
 C {lab_pin.sym} -180 -90 0 1 {name=p22 lab=CASC}
 C {lab_pin.sym} -180 -120 0 1 {name=p23 lab=VSS}
 
-T {328 ohm: shunt-series feedback, matches the lower band} 0 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 60 -280 0 0 {name=Rf w=2e-6 l=2.26e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {325 ohm: shunt-series feedback, matches the lower band} 0 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 60 -280 0 0 {name=Rf w=2e-6 l=2.2375e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 60 -310 0 0 {name=p24 lab=X}
 C {lab_pin.sym} 60 -250 0 0 {name=p25 lab=FB}
 
@@ -51,8 +51,8 @@ C {sg13g2_pr/cap_cmim.sym} 60 -180 0 0 {name=Cf model=cap_cmim w=31.6e-6 l=31.6e
 C {lab_pin.sym} 60 -210 0 0 {name=p26 lab=FB}
 C {lab_pin.sym} 60 -150 0 0 {name=p27 lab=G}
 
-T {2 pF: couples X to the balun, 0.25 dB better than 1 pF} 200 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 -280 0 0 {name=Cc model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {1.94 pF: couples X to the balun, ten times its input capacitance} 200 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 -280 0 0 {name=Cc model=cap_cmim w=35.91e-6 l=35.91e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 260 -310 0 0 {name=p28 lab=X}
 C {lab_pin.sym} 260 -250 0 0 {name=p29 lab=OUT}
 
@@ -88,7 +88,7 @@ C {lab_pin.sym} 280 0 0 0 {name=p45 lab=TEST_EN}
 C {lab_pin.sym} 320 30 0 1 {name=p46 lab=RCASC}
 C {lab_pin.sym} 320 0 0 1 {name=p47 lab=VSS}
 
-T {1.61 ohm: three times Ls's coil resistance, copies its DC drop at a third of the current} 160 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 320 190 0 0 {name=Rrep w=10e-6 l=1.02e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {1.18 ohm: three times Ls's coil resistance, copies its DC drop at a third of the current} 160 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 320 190 0 0 {name=Rrep w=14e-6 l=1.07e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 160 0 0 {name=p48 lab=RS}
 C {lab_pin.sym} 320 220 0 0 {name=p49 lab=VSS}

@@ -3,7 +3,7 @@ import sys
 from sch import Sch
 
 P = dict(wc='8u', lc='0.5u', lq='2u', wp='4u', lp='1u', wn='4u', ln='1u', lr='14.9u', wr='1u',
-         wfix='16.79u', ngfix=4, wtail='32.07u', ngtail=8, lrs='17.3u')
+         wfix='16.79u', ngfix=4, wtail='32.07u', ngtail=8, lrs='1.44u')
 for arg in sys.argv[2:]:
     key, value = arg.split('=')
     P[key] = value
@@ -85,7 +85,7 @@ s.mos('n', x + 500, 350, 'MDX', 'VX', 'VX', 'VSS', 'VSS', '2.75u', '0.13u', rf=T
 s.mos('p', x + 500, 100, 'MK', 'VX', 'VPD', 'VDD', 'VDD', P['wp'], P['lp'],
       note='one unit keeps VX alive at code 31')
 s.res('rsil', x, 600, 'RS', 'NS', 'VSS', '1u', P['lrs'],
-      note='130 ohm: the source coil drop at 1/48 of the current')
+      note='19 ohm: the source coil drop at 1/48 of the current')
 
 # wire loads
 s.wire_load(-300, 400, 'CW1', 'VPD', '30f', note='VPD runs along the DAC')
