@@ -176,10 +176,11 @@ def show_lines(netlist, cell, instance, prefix, marker):
     return "\n".join(lines)
 
 
-def shown_current(log, marker):
-    """Sum of the drain currents that one group of show commands printed, in A."""
+def shown_current(log, marker, count):
+    """Sum of the drain currents that one group of count show commands printed, in A."""
     section = log.split(f"{marker}_begin", 1)[1].split(f"{marker}_end", 1)[0]
+    section = re.sub(r"Note:[^\n]*", "", section)
     currents = [float(value) for value in re.findall(r"(?m)^\s*ids\s+(\S+)", section)]
-    if not currents:
-        raise BenchError(f"the deck showed no current for {marker}")
+    if len(currents) != count:
+        raise BenchError(f"the deck showed {len(currents)} of {count} currents for {marker}")
     return sum(currents)

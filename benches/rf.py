@@ -1,5 +1,6 @@
 """rf bench: trim search at 1.2 V and 27 C, then match, gain, noise and stability at the corner"""
 
+import re
 import sys
 
 import numpy as np
@@ -113,6 +114,9 @@ let now = {stage_current_ma}
 echo trim_stage_ma = $&now
 {m1_show}
 {replica_show}
+echo draw_trim_begin
+show {replica_unit} : delvto
+echo draw_trim_end
 
 * corner's supply and temperature, test mode off
 alter vtest dc = 0
@@ -124,6 +128,9 @@ op
 let now = {stage_current_ma}
 echo stage_ma = $&now
 {balun_show}
+echo draw_corner_begin
+show {replica_unit} : delvto
+echo draw_corner_end
 ac lin 151 3.1e9 10.6e9
 write band.raw v(src) v(rfin) v(outp) v(outn)
 noise v(outp,outn) vsrc lin 76 3.1e9 10.6e9
@@ -238,6 +245,7 @@ def main():
         balun_show=show_lines(settings["netlist"], "lna_balun", "xcore.xlna.xbalun", "XM6", "balun"),
         m1_show=show_lines(settings["netlist"], "lna_stage", "xcore.xlna.xstage", "XM1", "input"),
         replica_show=show_lines(settings["netlist"], "lna_stage", "xcore.xlna.xstage", "XMR", "replica"),
+        replica_unit=f"n.xcore.xlna.xstage.{units(settings['netlist'], 'lna_stage', 'XMR')[0][0]}.nsg13_lv_nmos",
     )
     deck_path = folder / "rf.sp"
     deck_path.write_text(deck)
@@ -246,10 +254,13 @@ def main():
 
     # Trim result
     values = read_values(log, ["search_result", "check_decision", "trim_stage_ma", "stage_ma"])
-    values["balun_ma"] = 1000.0 * shown_current(log, "balun")
-    input_width = sum(width for _, width in units(settings["netlist"], "lna_stage", "XM1"))
-    replica_width = sum(width for _, width in units(settings["netlist"], "lna_stage", "XMR"))
-    density_ratio = (shown_current(log, "replica") / replica_width) / (shown_current(log, "input") / input_width)
+    netlist = settings["netlist"]
+    tail, inputs, replica = (units(netlist, "lna_balun", "XM6"), units(netlist, "lna_stage", "XM1"),
+                             units(netlist, "lna_stage", "XMR"))
+    values["balun_ma"] = 1000.0 * shown_current(log, "balun", len(tail))
+    input_density = shown_current(log, "input", len(inputs)) / sum(width for _, width in inputs)
+    replica_density = shown_current(log, "replica", len(replica)) / sum(width for _, width in replica)
+    density_ratio = replica_density / input_density
     code = int(values["search_result"])
     check = values["check_decision"]
     if code == 31:
@@ -264,6 +275,13 @@ def main():
     check_current("balun", values["balun_ma"], BALUN_NOMINAL_MA)
     figure("trim_stage_ma", values["trim_stage_ma"])
     figure("replica_density_ratio", density_ratio)
+
+    # Same mismatch draw in the search and the measurement
+    draws = [re.findall(r"(?m)^\s*delvto\s+(\S+)", log.split(f"draw_{phase}_begin", 1)[1].split(f"draw_{phase}_end", 1)[0])
+             for phase in ("trim", "corner")]
+    if any(len(draw) != 1 for draw in draws) or draws[0] != draws[1]:
+        raise BenchError(f"the replica's threshold draw differs between search and measurement: {draws}")
+    figure("replica_delvto_mv", 1000.0 * float(draws[0][0]), 3)
 
     # Figures after trim
     frequency, s11_db, gain_db, phase = band_figures(folder / "band.raw")

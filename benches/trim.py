@@ -4,7 +4,7 @@ import sys
 
 import common
 from common import (BALUN_NOMINAL_MA, STAGE_NOMINAL_MA, BenchError, check_current, controller_trim, corner, figure,
-                    header_at, includes, read_values, show_lines, shown_current)
+                    header_at, includes, read_values, show_lines, shown_current, units)
 
 sys.path.insert(0, str(common.ROOT))
 from rfextract.ngspice import SimulationError, run  # noqa: E402
@@ -85,7 +85,8 @@ def main():
     log = run(path)
 
     check_current("stage", read_values(log, ["stage_ma"])["stage_ma"], STAGE_NOMINAL_MA)
-    check_current("balun", 1000.0 * shown_current(log, "balun"), BALUN_NOMINAL_MA)
+    tail = units(settings["netlist"], "lna_balun", "XM6")
+    check_current("balun", 1000.0 * shown_current(log, "balun", len(tail)), BALUN_NOMINAL_MA)
 
     # Read every decision, then take the last code before the flip
     decisions = {}

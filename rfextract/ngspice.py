@@ -32,7 +32,11 @@ def run(deck_path, log_path=None):
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     bad = []
     with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+        # Line-buffer ngspice's output so that its notes on stderr do not split printed values
+        command = ["ngspice", "-b", deck_path.name]
+        if shutil.which("stdbuf"):
+            command = ["stdbuf", "-oL"] + command
+        process = subprocess.Popen(command, cwd=deck_path.parent,
                                    stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                    env=environment, text=True, errors="replace")
         for line in process.stdout:

@@ -108,12 +108,12 @@ C {lab_pin.sym} 1180 -150 0 0 {name=l69 lab=VPD}
 C {lab_pin.sym} 1220 -120 0 1 {name=l70 lab=ITAIL}
 C {lab_pin.sym} 1220 -150 0 1 {name=l71 lab=VDD}
 T {eight cells of eight units: 200 uA out of ITAIL} 1270 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -150 0 0 {name=MD0 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -150 0 0 {name=MD0 l=1u w=5.06u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -180 0 1 {name=l72 lab=VDD}
 C {lab_pin.sym} 1780 -150 0 0 {name=l73 lab=VPD}
 C {lab_pin.sym} 1820 -120 0 1 {name=l74 lab=DS0}
 C {lab_pin.sym} 1820 -150 0 1 {name=l75 lab=VDD}
-T {1 unit of 2.45% of I_nom} 1870 -170 0 0 0.2 0.2 {}
+T {1 unit of 3.1% of I_nom} 1870 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 100 0 0 {name=MW0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 70 0 1 {name=l76 lab=DS0}
 C {lab_pin.sym} 1780 100 0 0 {name=l77 lab=CB0}
@@ -148,12 +148,12 @@ C {lab_pin.sym} 1780 1250 0 0 {name=l97 lab=CB0}
 C {lab_pin.sym} 1820 1280 0 1 {name=l98 lab=VSS}
 C {lab_pin.sym} 1820 1250 0 1 {name=l99 lab=VSS}
 T {second inverter: MX opens as MW closes} 1870 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -150 0 0 {name=MD1[1:0] l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -150 0 0 {name=MD1[1:0] l=1u w=5.06u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -180 0 1 {name=l100 lab=VDD}
 C {lab_pin.sym} 2280 -150 0 0 {name=l101 lab=VPD}
 C {lab_pin.sym} 2320 -120 0 1 {name=l102 lab=DS1}
 C {lab_pin.sym} 2320 -150 0 1 {name=l103 lab=VDD}
-T {2 units of 2.45% of I_nom} 2370 -170 0 0 0.2 0.2 {}
+T {2 units of 3.1% of I_nom} 2370 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 100 0 0 {name=MW1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 70 0 1 {name=l104 lab=DS1}
 C {lab_pin.sym} 2280 100 0 0 {name=l105 lab=CB1}
@@ -188,12 +188,12 @@ C {lab_pin.sym} 2280 1250 0 0 {name=l125 lab=CB1}
 C {lab_pin.sym} 2320 1280 0 1 {name=l126 lab=VSS}
 C {lab_pin.sym} 2320 1250 0 1 {name=l127 lab=VSS}
 T {second inverter: MX opens as MW closes} 2370 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -150 0 0 {name=MD2[3:0] l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -150 0 0 {name=MD2[3:0] l=1u w=5.06u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -180 0 1 {name=l128 lab=VDD}
 C {lab_pin.sym} 2780 -150 0 0 {name=l129 lab=VPD}
 C {lab_pin.sym} 2820 -120 0 1 {name=l130 lab=DS2}
 C {lab_pin.sym} 2820 -150 0 1 {name=l131 lab=VDD}
-T {4 units of 2.45% of I_nom} 2870 -170 0 0 0.2 0.2 {}
+T {4 units of 3.1% of I_nom} 2870 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 100 0 0 {name=MW2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 70 0 1 {name=l132 lab=DS2}
 C {lab_pin.sym} 2780 100 0 0 {name=l133 lab=CB2}
@@ -228,12 +228,12 @@ C {lab_pin.sym} 2780 1250 0 0 {name=l153 lab=CB2}
 C {lab_pin.sym} 2820 1280 0 1 {name=l154 lab=VSS}
 C {lab_pin.sym} 2820 1250 0 1 {name=l155 lab=VSS}
 T {second inverter: MX opens as MW closes} 2870 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -150 0 0 {name=MD3[7:0] l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -150 0 0 {name=MD3[7:0] l=1u w=5.06u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 -180 0 1 {name=l156 lab=VDD}
 C {lab_pin.sym} 3280 -150 0 0 {name=l157 lab=VPD}
 C {lab_pin.sym} 3320 -120 0 1 {name=l158 lab=DS3}
 C {lab_pin.sym} 3320 -150 0 1 {name=l159 lab=VDD}
-T {8 units of 2.45% of I_nom} 3370 -170 0 0 0.2 0.2 {}
+T {8 units of 3.1% of I_nom} 3370 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 100 0 0 {name=MW3 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 70 0 1 {name=l160 lab=DS3}
 C {lab_pin.sym} 3280 100 0 0 {name=l161 lab=CB3}
@@ -268,12 +268,12 @@ C {lab_pin.sym} 3280 1250 0 0 {name=l181 lab=CB3}
 C {lab_pin.sym} 3320 1280 0 1 {name=l182 lab=VSS}
 C {lab_pin.sym} 3320 1250 0 1 {name=l183 lab=VSS}
 T {second inverter: MX opens as MW closes} 3370 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -150 0 0 {name=MD4[15:0] l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -150 0 0 {name=MD4[15:0] l=1u w=5.06u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 -180 0 1 {name=l184 lab=VDD}
 C {lab_pin.sym} 3780 -150 0 0 {name=l185 lab=VPD}
 C {lab_pin.sym} 3820 -120 0 1 {name=l186 lab=DS4}
 C {lab_pin.sym} 3820 -150 0 1 {name=l187 lab=VDD}
-T {16 units of 2.45% of I_nom} 3870 -170 0 0 0.2 0.2 {}
+T {16 units of 3.1% of I_nom} 3870 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3800 100 0 0 {name=MW4 l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 70 0 1 {name=l188 lab=DS4}
 C {lab_pin.sym} 3780 100 0 0 {name=l189 lab=CB4}
@@ -308,12 +308,12 @@ C {lab_pin.sym} 3780 1250 0 0 {name=l209 lab=CB4}
 C {lab_pin.sym} 3820 1280 0 1 {name=l210 lab=VSS}
 C {lab_pin.sym} 3820 1250 0 1 {name=l211 lab=VSS}
 T {second inverter: MX opens as MW closes} 3870 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -150 0 0 {name=MF[6:0] l=1u w=16.79u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -150 0 0 {name=MF[6:0] l=1u w=14.46u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4320 -180 0 1 {name=l212 lab=VDD}
 C {lab_pin.sym} 4280 -150 0 0 {name=l213 lab=VPD}
 C {lab_pin.sym} 4320 -120 0 1 {name=l214 lab=DF}
 C {lab_pin.sym} 4320 -150 0 1 {name=l215 lab=VDD}
-T {fixed part, seven cells of 4.2 units: 0.72 of I_nom} 4370 -170 0 0 0.2 0.2 {}
+T {fixed part, seven cells of 2.86 units: 0.62 of I_nom} 4370 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4300 100 0 0 {name=MWF l=0.13u w=58.8u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4320 70 0 1 {name=l216 lab=DF}
 C {lab_pin.sym} 4280 100 0 0 {name=l217 lab=VSS}

@@ -41,12 +41,12 @@ C {lab_pin.sym} 580 -150 0 0 {name=l23 lab=NG}
 C {lab_pin.sym} 620 -120 0 1 {name=l24 lab=NB}
 C {lab_pin.sym} 620 -150 0 1 {name=l25 lab=VDD}
 T {output units, matched to MR1} 670 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -150 0 0 {name=MOX l=0.3u w=12.8u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -150 0 0 {name=MOX l=0.3u w=14.9u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -180 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 980 -150 0 0 {name=l27 lab=NG}
 C {lab_pin.sym} 1020 -120 0 1 {name=l28 lab=NB}
 C {lab_pin.sym} 1020 -150 0 1 {name=l29 lab=VDD}
-T {+1.225%: half a DAC step of offset, sized up 0.8% for the cascode Vds error} 1070 -170 0 0 0.2 0.2 {}
+T {+1.55%: half a DAC step of offset, sized up 0.8% for the cascode Vds error} 1070 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=MO2[7:0] l=0.13u w=80u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 1 {name=l30 lab=NB}
 C {lab_pin.sym} 580 100 0 0 {name=l31 lab=IREF}

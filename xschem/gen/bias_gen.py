@@ -3,7 +3,7 @@ import sys
 from sch import Sch
 
 P = dict(wc='8u', lc='0.5u', lq='2u', wp='4u', lp='1u', wn='4u', ln='1u', lr='14.9u', wr='1u',
-         wfix='16.79u', ngfix=4, wtail='32.07u', ngtail=8, lrs='1.44u')
+         wfix='14.46u', ngfix=4, wdac='5.06u', wtail='32.07u', ngtail=8, lrs='1.44u')
 for arg in sys.argv[2:]:
     key, value = arg.split('=')
     P[key] = value
@@ -57,8 +57,8 @@ s.mos('p', 1200, -150, 'MT[7:0]', 'ITAIL', 'VPD', 'VDD', 'VDD', P['wtail'], P['l
 cells = [('MD0', 0), ('MD1[1:0]', 1), ('MD2[3:0]', 2), ('MD3[7:0]', 3), ('MD4[15:0]', 4)]
 for i, (name, bit) in enumerate(cells):
     x = 1800 + 500 * i
-    s.mos('p', x, -150, name, f'DS{bit}', 'VPD', 'VDD', 'VDD', P['wp'], P['lp'],
-          note=f'{1 << bit} unit{"s" if bit else ""} of 2.45% of I_nom')
+    s.mos('p', x, -150, name, f'DS{bit}', 'VPD', 'VDD', 'VDD', P['wdac'], P['lp'],
+          note=f'{1 << bit} unit{"s" if bit else ""} of 3.1% of I_nom')
     w = 2 * (1 << bit)
     s.mos('p', x, 100, f'MW{bit}', 'VB', f'CB{bit}', f'DS{bit}', 'VDD', f'{w}u', '0.13u', ng=1 << bit,
           note='switch, scaled with the cell')
@@ -72,7 +72,7 @@ for i, (name, bit) in enumerate(cells):
           note='second inverter: MX opens as MW closes')
 x = 1800 + 500 * 5
 s.mos('p', x, -150, 'MF[6:0]', 'DF', 'VPD', 'VDD', 'VDD', P['wfix'], P['lp'], ng=P['ngfix'],
-      note='fixed part, seven cells of 4.2 units: 0.72 of I_nom')
+      note='fixed part, seven cells of 2.86 units: 0.62 of I_nom')
 s.mos('p', x, 100, 'MWF', 'VB', 'VSS', 'DF', 'VDD', '58.8u', '0.13u', ng=28,
       note='always-on switch: same drop as the switched cells')
 

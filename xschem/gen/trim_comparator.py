@@ -2,7 +2,7 @@
 import sys
 from sch import Sch
 
-P = dict(wt='1u', lt='0.13u', wm='80u', lm='0.3u', ngm=16, nunit=8, wx='12.8u', ngx=3, wc='80u', lc='0.13u', ngc=16,
+P = dict(wt='1u', lt='0.13u', wm='80u', lm='0.3u', ngm=16, nunit=8, wx='14.9u', ngx=3, wc='80u', lc='0.13u', ngc=16,
          lrb='4u', wrb='10u', win='8u', lin='0.26u', ngin=2, ccap='17u')
 for arg in sys.argv[2:]:
     key, value = arg.split('=')
@@ -27,7 +27,7 @@ s.mos('p', -300, -150, 'MEP', 'NG', 'EN', 'VDD', 'VDD', '2u', '0.13u',
 s.mos('p', 600, -150, f'MO1[{n-1}:0]', 'NB', 'NG', 'VDD', 'VDD', P['wm'], P['lm'], ng=P['ngm'],
       note='output units, matched to MR1')
 s.mos('p', 1000, -150, 'MOX', 'NB', 'NG', 'VDD', 'VDD', P['wx'], P['lm'], ng=P['ngx'],
-      note='+1.225%: half a DAC step of offset, sized up 0.8% for the cascode Vds error')
+      note='+1.55%: half a DAC step of offset, sized up 0.8% for the cascode Vds error')
 s.mos('p', 600, 100, f'MO2[{n-1}:0]', 'VREP', 'IREF', 'NB', 'VDD', P['wc'], P['lc'], ng=P['ngc'],
       note='cascode: tens of kohm at VREP')
 s.mos('n', 600, 350, 'MPD', 'VREP', 'ENB', 'VSS', 'VSS', '1u', '0.13u',

@@ -1,0 +1,90 @@
+# bedside-balun
+
+bedside-balun is a 3.1 to 10.6 GHz ultra-wideband low-noise amplifier with a single-ended 50 ohm input and a balanced output into a mixer (150 fF per side). It is a hard macro on IHP SG13G2 at 1.2 V for the UWB link and ranging receiver of a wearable patch.
+
+A cascode common-source stage is matched by two feedback paths at once: inductive source degeneration matches the upper band, and a shunt-series feedback resistor matches the lower band. A two-resonance load (a shunt coil against the output capacitance, plus a series RLC branch) flattens the gain with no second stage and no current reuse. A differential-pair active balun turns the stage's output into a balanced pair. A constant-gm bias with a 5-bit current DAC sets the input device's current, and the trim code is found once in production by a StrongARM comparator and a successive-approximation controller. The topology follows "Feedback ultra-wideband amplifier with unbalanced input and balanced output" (E. V. Balashov, A. S. Korotkov), section "Inductively degenerated common-source amplifier with shunt-series feedback and two resonance load circuit".
+
+```
+                 VDD                           VDD      VDD
+                  |                             |        |
+                 L5                            R3       R4
+                  |                             |        |
+ RFIN --Cin--Lg--+--M1/M2 cascode--X--Cc--> M4 gate     M5 gate (AC ground)
+  (50 fF pad)    |            |    |            \        /
+                 +--Cf--Rf----+    L6--C1--R2--VSS  tail M6
+                 M1 source--Ls--VSS               OUTN = M4 drain, OUTP = M5 drain
+
+ bias_gen: constant-gm core, start-up, 5-bit DAC --> bias device (VB) --> M1 gate through 10 kohm
+                                                                     --> replica, cascoded like M1
+ trim_comparator: tester reference mirror into VREP, StrongARM, SR latch --> trim_ctrl (SystemVerilog)
+```
+
+## Blocks
+
+| Block | Source | Contents |
+|---|---|---|
+| Cascode stage | xschem/lna_stage.sch | M1 (12 units), cascode M2, Rf and Cf, gate resistor, Cin, Cc, the trim replica and its cascode |
+| Two-resonance load | xschem/lna_load.sch | series C1 and R2 |
+| Active balun | xschem/lna_balun.sch | M4 and M5 (7 units each), loads R3 and R4, tail M6 and its mirror |
+| Bias generator | xschem/bias_gen.sch | constant-gm core, start-up, 5-bit steering DAC, bias device, balun tail reference |
+| Trim comparator | xschem/trim_comparator.sch | reference mirror, threshold divider, StrongARM, SR latch |
+| RF path | spice/lna.spice | stage, load, balun and the four coils |
+| Analog core | spice/core.spice | RF path, bias generator, comparator and the kit buffers from the controller |
+| Macro | spice/bedside_balun.spice | analog core and the controller in d_cosim |
+| Trim controller | rtl/trim_ctrl.sv | SAR search, check strobe, TRIM_ERR, fused code path |
+
+The coils are lumped, with a series resistance that gives a Q of 8 at 6.85 GHz (spice/coil.spice), and stay outside the drawn core. The bias generator's and comparator's schematics are typed out by the scripts in xschem/gen.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| RFIN | input | RF input, driven from 50 ohm |
+| OUTP, OUTN | output | balanced output into the mixer, 150 fF per side |
+| VDD, VSS | supply | 1.2 V, 1.08 to 1.32 V |
+| TRIM_IREF | input | tester reference current (2 mA sunk by the tester), test mode only |
+| TEST_MODE | input | enters the trim |
+| TRIM_CLK | input | tester clock for the controller, 10 MHz |
+| RST_N | input | asynchronous reset of the controller, active low |
+| FUSE[4:0] | input | fused trim code, taken by the DAC whenever TEST_MODE is low |
+| TRIM_CODE[4:0] | output | code found by the controller |
+| TRIM_DONE | output | the code is valid (cleared when TEST_MODE falls) |
+| TRIM_ERR | output | the flip lies outside the DAC's range |
+
+The trim code is the largest code at which the comparator reads the replica's current below the reference. A conversion takes 13 cycles of TRIM_CLK.
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+The project needs the `signoff` command, which is its sign-off: it runs the benches at every corner and holds each figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The project also needs ngspice 45 with XSPICE and the Icarus co-simulation library (ivlng), Icarus Verilog, xschem, the IHP SG13G2 PDK under $PDK_ROOT, and Python 3 with numpy, scikit-rf and pytest.
+
+Two commands do all the work on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make sim` | netlists the cells, compiles the controller and runs the whole circuit at typical through the chip bench: power-up, trim by the controller, then three tones with the fused code |
+| `make test` | runs the Python tests, then `signoff run` on every configuration in signoff/ |
+
+`bash .ci/run` installs the Python packages and runs `make test`. While you design, run one bench at one corner, for example `signoff sim signoff/bedside_balun.toml rf --corner tt --samples 0`.
+
+## Benches
+
+| Bench | Form | Figures |
+|---|---|---|
+| rf | benches/rf.py | trim search at 1.2 V and 27 C on the transistor comparator, then at the corner: abs S11, gain, flatness, noise figure, phase error, mu, the figures at the middle code, each block's share of the output noise, and the mismatch verdict |
+| chip | benches/chip.py | the controller trims in d_cosim at 1.2 V and 27 C, then the macro runs at the corner with FUSE set to that code and reset never asserted: supply power and the gain of three tones at 3.1, 6.85 and 10.6 GHz in one 20 ns window |
+| trim | benches/trim.py | the controller's code against a linear sweep of the comparator |
+| startup, startup_slow | benches/startup.sp, benches/startup_slow.sp | settling of the input stage's current after a 1 us ramp (from its start) and a 100 us ramp (from its end) |
+| logic | benches/logic.sh | the controller's self-checking bench and reset test in Icarus |
+| balun_alone | benches/balun_alone.sp | the balun's own gain at 3.1 and 10.6 GHz |
+
+The S-parameter, stability, noise-figure and tone extraction is in rfextract/ and is tested by tests/test_rfextract.py. The noise figure follows the IEEE definition with the source at 290 K, so the source resistor's noise, which ngspice gives at the simulation's temperature, is corrected. Every operating point prints the stage's and the balun's currents, and a bench fails when either lies outside half to twice its nominal value.
+
+## Documents
+
+- doc/design_review.rst: the cases found in the plan and where each is covered.
+- doc/design_notes.md: the failures met in design, with their causes and fixes, and the benches' CPU times.
+- signoff/pending: every figure not met yet and every part not built yet.
