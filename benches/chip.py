@@ -6,11 +6,11 @@ import numpy as np
 
 import common
 from common import (BALUN_NOMINAL_MA, STAGE_NOMINAL_MA, BenchError, check_current, controller_trim, corner, figure, header_at,
-                    includes, place_controller, read_values)
+                    entry, includes, place_controller, read_values)
 
 sys.path.insert(0, str(common.ROOT))
 from rfextract import rawfile, tones  # noqa: E402
-from rfextract.ngspice import SimulationError, run  # noqa: E402
+from rfextract.ngspice import run  # noqa: E402
 
 TONES = [3.1e9, 6.85e9, 10.6e9]
 TONE_MV = 5.0
@@ -134,8 +134,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, SimulationError, rawfile.RawFileError, ValueError) as error:
-        print(f"chip bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    entry(main, "chip")

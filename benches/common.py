@@ -184,3 +184,42 @@ def shown_current(log, marker, count):
     if len(currents) != count:
         raise BenchError(f"the deck showed {len(currents)} of {count} currents for {marker}")
     return sum(currents)
+
+
+CODE_SOURCES = ["vcode4", "vcode3", "vcode2", "vcode1", "vcode0"]
+
+
+def controller_sources(vdd, reference_ma):
+    """Tester reference and the controller's outputs as bench sources, for searches run by the deck."""
+    return f"""vsupply vdd 0 dc {vdd}
+iref trim_iref 0 dc {reference_ma}m
+rref trim_iref 0 1meg
+vcode4 lcode4 0 dc 0
+vcode3 lcode3 0 dc 0
+vcode2 lcode2 0 dc 0
+vcode1 lcode1 0 dc 0
+vcode0 lcode0 0 dc 0
+vtest ltest_en 0 dc {vdd}
+vstrobe lstrobe 0 dc 0 pwl(0 0 30n 0 30.1n {vdd})"""
+
+
+def set_trial_lines():
+    """Control lines that put the code in $code_now on the code sources at the level $level_now."""
+    lines = ["  let trial = $code_now", "  let level = $level_now"]
+    for index, source in enumerate(CODE_SOURCES):
+        weight = 2 ** (4 - index)
+        lines.append(f"  let bit = floor(trial / {weight}) - 2 * floor(trial / {2 * weight})")
+        lines.append("  let bitlevel = bit * level")
+        lines.append(f"  alter {source} dc = $&bitlevel")
+    return "\n".join(lines)
+
+
+def entry(main, bench):
+    """Run a bench's main and turn a failure into a message and a non-zero exit."""
+    from rfextract.ngspice import SimulationError
+    from rfextract.rawfile import RawFileError
+    try:
+        main()
+    except (BenchError, SimulationError, RawFileError, ValueError) as error:
+        print(f"{bench} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

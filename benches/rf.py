@@ -6,36 +6,25 @@ import sys
 import numpy as np
 
 from common import (BALUN_NOMINAL_MA, STAGE_NOMINAL_MA, BenchError, check_current, corner, figure,
-                    header_at, includes, read_values, show_lines, shown_current, units)
+                    ROOT, controller_sources, entry, header_at, includes, read_values, set_trial_lines, show_lines,
+                    shown_current, units)
 
-sys.path.insert(0, str(__import__("common").ROOT))
+sys.path.insert(0, str(ROOT))
 from rfextract import band, noise, rawfile, sparams  # noqa: E402
-from rfextract.ngspice import SimulationError, run  # noqa: E402
+from rfextract.ngspice import run  # noqa: E402
 
 TRIM_VDD = 1.2
 TRIM_TEMP = 27.0
 BAND = (3.1e9, 10.6e9)
 MIDDLE_CODE = 16
 REFERENCE_MA = 2.0
-CODE_SOURCES = ["vcode4", "vcode3", "vcode2", "vcode1", "vcode0"]
 
 DECK = """rf bench
 {header}
 {includes}
 
-* supply and tester reference
-vsupply vdd 0 dc {trim_vdd}
-iref trim_iref 0 dc {reference}m
-rref trim_iref 0 1meg
-
-* controller outputs, set by the search below
-vcode4 lcode4 0 dc 0
-vcode3 lcode3 0 dc 0
-vcode2 lcode2 0 dc 0
-vcode1 lcode1 0 dc 0
-vcode0 lcode0 0 dc 0
-vtest ltest_en 0 dc {trim_vdd}
-vstrobe lstrobe 0 dc 0 pwl(0 0 30n 0 30.1n {trim_vdd})
+* supply, tester reference and controller outputs, set by the search below
+{sources}
 
 * 50 ohm source, pad and mixer load
 vsrc src 0 dc 0 ac 1
@@ -170,16 +159,6 @@ quit 0
 """
 
 
-def set_trial_lines():
-    lines = ["  let trial = $code_now", "  let level = $level_now"]
-    for index, source in enumerate(CODE_SOURCES):
-        weight = 2 ** (4 - index)
-        lines.append(f"  let bit = floor(trial / {weight}) - 2 * floor(trial / {2 * weight})")
-        lines.append("  let bitlevel = bit * level")
-        lines.append(f"  alter {source} dc = $&bitlevel")
-    return "\n".join(lines)
-
-
 def band_figures(path):
     plot = rawfile.read_one(path)
     frequency = plot["frequency"].real
@@ -238,7 +217,7 @@ def main():
     deck = DECK.format(
         header=header_at(settings["header"], TRIM_VDD, TRIM_TEMP),
         includes=includes(settings["netlist"]),
-        trim_vdd=TRIM_VDD, trim_temp=TRIM_TEMP, reference=REFERENCE_MA,
+        sources=controller_sources(TRIM_VDD, REFERENCE_MA), trim_vdd=TRIM_VDD, trim_temp=TRIM_TEMP,
         vdd=settings["vdd"], temp=settings["temp"], middle=MIDDLE_CODE,
         set_trial=set_trial_lines(),
         stage_current_ma=f"abs({stage})*1000",
@@ -320,8 +299,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, SimulationError, rawfile.RawFileError, ValueError) as error:
-        print(f"rf bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    entry(main, "rf")

@@ -4,30 +4,21 @@ import sys
 
 import common
 from common import (BALUN_NOMINAL_MA, STAGE_NOMINAL_MA, BenchError, check_current, controller_trim, corner, figure,
-                    header_at, includes, read_values, show_lines, shown_current, units)
+                    controller_sources, entry, header_at, includes, read_values, set_trial_lines, show_lines,
+                    shown_current, units)
 
 sys.path.insert(0, str(common.ROOT))
-from rfextract.ngspice import SimulationError, run  # noqa: E402
+from rfextract.ngspice import run  # noqa: E402
 
 VDD = 1.2
 TEMP = 27.0
 REFERENCE_MA = 2.0
-CODE_SOURCES = ["vcode4", "vcode3", "vcode2", "vcode1", "vcode0"]
 
 DECK = """linear sweep of the trim comparator
 {header}
 {includes}
 
-vsupply vdd 0 dc {vdd}
-iref trim_iref 0 dc {reference}m
-rref trim_iref 0 1meg
-vcode4 lcode4 0 dc 0
-vcode3 lcode3 0 dc 0
-vcode2 lcode2 0 dc 0
-vcode1 lcode1 0 dc 0
-vcode0 lcode0 0 dc 0
-vtest ltest_en 0 dc {vdd}
-vstrobe lstrobe 0 dc 0 pwl(0 0 30n 0 30.1n {vdd})
+{sources}
 rsrc rfin 0 50
 cpad rfin 0 50f
 cloadp outp 0 150f
@@ -70,14 +61,8 @@ def main():
     print(f"trim bench at {settings['name']} process, {VDD} V {TEMP} C")
     code, trim_error, _ = controller_trim(settings, folder / "controller", VDD, TEMP, REFERENCE_MA)
 
-    lines = ["  let trial = $code_now", "  let level = $level_now"]
-    for index, source in enumerate(CODE_SOURCES):
-        weight = 2 ** (4 - index)
-        lines.append(f"  let bit = floor(trial / {weight}) - 2 * floor(trial / {2 * weight})")
-        lines.append("  let bitlevel = bit * level")
-        lines.append(f"  alter {source} dc = $&bitlevel")
     deck = DECK.format(header=header_at(settings["header"], VDD, TEMP), includes=includes(settings["netlist"]),
-                       vdd=VDD, reference=REFERENCE_MA, set_trial="\n".join(lines),
+                       sources=controller_sources(VDD, REFERENCE_MA), vdd=VDD, set_trial=set_trial_lines(),
                        balun_show=show_lines(settings["netlist"], "lna_balun", "xcore.xlna.xbalun", "XM6", "balun"))
     path = folder / "sweep.sp"
     path.write_text(deck)
@@ -119,8 +104,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, SimulationError, ValueError) as error:
-        print(f"trim bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    entry(main, "trim")

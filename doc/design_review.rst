@@ -27,8 +27,8 @@ and the test or run that now covers it. Runs are named by configuration and benc
      - A balun gain of gm R = 1.8 with about 210 fF per output puts the output pole near
        12.5 GHz, and the flatness reaches 4.1 to 4.6 dB.
      - serious
-     - Load resistors near 30 ohm with gm near 40 mS, the output pole well above the
-       band, and the stage's load tilted up to absorb the balun's droop.
+     - The balun and the stage are tuned together as one path. The balun has 48 ohm loads
+       on a pair of seven units, and the stage's load tilts up to absorb the balun's droop.
      - ``rf`` flatness at every corner, ``balun_alone`` gain at 3.1 and 10.6 GHz
    * - R3
      - A small replica, its drain at the comparison node and the source coil's DC drop
@@ -63,14 +63,16 @@ and the test or run that now covers it. Runs are named by configuration and benc
        noise budget, which then reached 6.1 to 7.2 dB at the worst corner.
      - serious
      - The budget is kept in noise factor with every term, and the balun's current
-       rises to 8 mA.
+       rises to 8.7 mA.
      - ``rf`` noise figure at every corner, with each block's share printed at 3.1, 6.85
        and 10.6 GHz
    * - R8
      - A DAC range of 0.65 to 1.35 corrects -26% to +54%.
      - minor
-     - 0.72 to 1.48 of nominal in 31 steps of 2.45%.
-     - ``trim`` at the slow and fast corners, which prints the code
+     - 0.62 to 1.58 of nominal in 31 steps of 3.1%, wider than planned because the bias
+       device's mismatch uses DAC range too.
+     - ``trim`` at the slow and fast corners, which prints the code, and the ``rf``
+       mismatch row, which prints each sample's code
    * - R9
      - The phase bound left out M4's gate-drain capacitance, which feeds the input
        forward.

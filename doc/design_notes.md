@@ -24,7 +24,18 @@ Each note gives a failure met while the first cut was built, its cause and its f
 
 **Input capacitance far above the plan.** The pair needs 200 um a side for 40 mS at 4 mA in this kit, which puts 250 to 270 fF on the stage's output node instead of the 60 fF that the stage was tuned for. Together the two blocks missed the S11 and flatness rows at typical (-7.72 dB and 4.65 dB in the rf bench). The stage, load and balun are tuned together as one path.
 
+## Stage and balun together
+
+**Gain at slow and cold fell to 5.8 dB.** The trim code is held from 1.2 V and 27 C, so at 1.08 V and -20 C the stage carries about 4.4 mA and the balun 5 mA, and the balun's gain fell to -1.1 dB at 10.6 GHz. The balun's loads were raised to 48.4 ohm, its tail to 8.7 mA, and its pair narrowed to seven units a side, which also lightens the stage's output node. The least gain at that corner is now 9.3 dB in the rf bench.
+
+**Phase error of 9.3 degrees with a narrow pair.** The tail node's capacitance is mostly M6's own drains, so the tail capacitor alone cannot balance a pair of six units. The pair has seven units and the tail capacitor is cut to 10.8 fF.
+
 ## Bias generator and DAC
+
+**Bias device's source resistor five times too large.** It copied a 130 ohm drop, while the source coil of 0.073 nH has 0.39 ohm, or 19 ohm at 1/48 of the current. The resistor is 19 ohm, and the typical trim code moved from 12 to 16.
+
+**DAC range too narrow for mismatch.** At slow, 1.08 V and -20 C, the 20 mismatch samples needed codes 17 to 31 (4.3 codes of spread, one sigma), and three of them reached code 31 with TRIM_ERR. The bias device is one finger, and its own mismatch cancels in the trim but still uses DAC range. The DAC now steps by 3.1% from 0.62 of nominal (0.62 to 1.58), the comparator's reference carries half of that step (1.55%), and the codes at 1.2 V and 27 C are 16 at typical, 23 at slow and 9 at fast. Quantisation grows from 0.7% to 0.9% of current (one sigma). With this, 19 of 20 samples pass and one still reaches code 31, so the row is met with no sample to spare. A larger bias device would cut the spread and is the next step.
+
 
 **Core current 1.22 times too high.** R1 was too small and was re-tuned twice (rppd 1 um by 14.9 um).
 
@@ -57,6 +68,8 @@ Each note gives a failure met while the first cut was built, its cause and its f
 **Vectors lost between plots.** ngspice keeps each analysis's vectors in its own plot, so a search variable made with let before a tran was gone after it. The benches keep loop state in control variables (set).
 
 **A comparison read as a redirect.** In a let, ngspice reads > as output redirection. The decks use gt.
+
+**Shown currents split by notes.** ngspice writes its notes on stderr, unbuffered, so a note on gmin stepping landed between a device's name and its current, and one mismatch sample failed to parse. ngspice runs line-buffered, the notes are taken out before the currents are read, and the count of currents read must equal the count of units shown.
 
 **Operating point of a ramped supply.** A supply given only as a PWL has 0 V at the operating point, so the start-up decks' live current read 0. The supply has a DC value of its own beside its ramp.
 
