@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists rtl sim test pytest signoff clean
+.PHONY: all netlists rtl sim test pytest signoff crossings clean
 
 all: netlists rtl
 
@@ -44,3 +44,7 @@ test: netlists rtl pytest signoff
 
 clean:
 	rm -rf build
+
+# the shortest benches at the crossings of the ranges, outside CI
+crossings: netlists rtl
+	bash benches/crossings/run.sh

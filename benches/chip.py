@@ -1,4 +1,4 @@
-"""chip bench: the controller trims at 1.2 V and 27 C, then the fused macro amplifies at the corner"""
+"""chip bench"""
 
 import sys
 

@@ -1,4 +1,4 @@
-"""rf bench: trim search at 1.2 V and 27 C, then match, gain, noise and stability at the corner"""
+"""rf bench"""
 
 import re
 import sys

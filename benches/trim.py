@@ -1,4 +1,4 @@
-"""trim bench: the controller's code against a linear sweep of the comparator, at 1.2 V and 27 C"""
+"""trim bench"""
 
 import sys
 

@@ -142,4 +142,5 @@ and the test or run that now covers it. Runs are named by configuration and benc
      - serious
      - The threshold sits near 0.85 V, above M1's drain plus the cascode's saturation
        voltage, and the comparator is designed for that level.
-     - ``rf`` trim point (replica against M1 current density), ``trim``
+     - ``rf`` row ``replica_density`` (replica against M1 current density at the trim point,
+       within 1%), ``trim``

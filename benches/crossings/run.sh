@@ -1,0 +1,33 @@
+#!/bin/bash
+# Shortest benches at the crossings of the ranges
+set -uo pipefail
+
+corners="ss_1p32V_m20C ff_1p08V_85C ss_bcs_1p08V_m20C ff_wcs_1p08V_85C"
+benches="rf startup trim balun_alone"
+out=build/crossings
+record=benches/crossings/results.txt
+mkdir -p "$out"
+
+# Run four at a time, each in its own folder
+for corner in $corners; do
+    for bench in $benches; do
+        echo "$bench $corner"
+    done
+done | xargs -P 4 -n 2 sh -c '
+    echo "running $0 at $1"
+    signoff sim benches/crossings/crossings.toml "$0" --corner "$1" --samples 0 --out "'"$out"'/$0-$1" \
+        > "'"$out"'/$0-$1.txt" 2>&1
+    echo "exit $?" >> "'"$out"'/$0-$1.txt"'
+
+# Collect in a fixed order; a run that printed no figures is kept as it failed
+{
+    echo "Shortest benches at the crossings, schematic netlists, from make crossings"
+    for corner in $corners; do
+        for bench in $benches; do
+            echo
+            echo "== $bench at $corner"
+            grep -E "^($bench $corner|row |exit )" "$out/$bench-$corner.txt" || echo "no result: see $out/$bench-$corner.txt"
+        done
+    done
+} > "$record"
+echo "recorded in $record"

@@ -80,9 +80,11 @@ Times are one thread, at typical, from `signoff sim ... --corner tt --samples 0`
 | Bench | CPU time |
 |---|---|
 | rf | 41 s |
-| chip | 230 s |
-| trim | 130 s |
-| startup | 49 s |
-| startup_slow | 60 s |
+| chip | 212 s |
+| trim | 174 s |
+| startup | 43 s |
+| startup_slow | 58 s |
 | logic | under 1 s |
 | balun_alone | under 1 s |
+
+The 20 mismatch samples of the rf bench take about 14 CPU minutes, and a whole run of `signoff run` took 49 CPU minutes, or 7 minutes on 8 cores.
