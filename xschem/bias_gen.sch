@@ -15,40 +15,40 @@ C {opin.sym} -400 -200 0 0 {name=p6 lab=VB}
 C {opin.sym} -400 -180 0 0 {name=p7 lab=ITAIL}
 C {iopin.sym} -400 -160 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -400 -140 0 0 {name=p9 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MP2[7:0] l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MP2[7:0] l=3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l10 lab=VDD}
 C {lab_pin.sym} -20 -150 0 0 {name=l11 lab=VP}
 C {lab_pin.sym} 20 -120 0 1 {name=l12 lab=VP}
 C {lab_pin.sym} 20 -150 0 1 {name=l13 lab=VDD}
-T {eight units: PMOS diode, same unit as every DAC and tail cell} 70 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MP1[7:0] l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {eight units: PMOS diode, 3 um long to keep the mirror error under a code} 70 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MP1[7:0] l=3u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l14 lab=VDD}
 C {lab_pin.sym} -20 100 0 0 {name=l15 lab=VP}
 C {lab_pin.sym} 20 130 0 1 {name=l16 lab=VN}
 C {lab_pin.sym} 20 100 0 1 {name=l17 lab=VDD}
 T {eight units: 1:1 mirror into the NMOS diode} 70 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 350 0 0 {name=MN1 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 350 0 0 {name=MN1 l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 320 0 1 {name=l18 lab=VN}
 C {lab_pin.sym} -20 350 0 0 {name=l19 lab=VN}
 C {lab_pin.sym} 20 380 0 1 {name=l20 lab=VSS}
 C {lab_pin.sym} 20 350 0 1 {name=l21 lab=VSS}
-T {one unit: gm set by R1, long L for supply rejection} 70 330 0 0 0.2 0.2 {}
+T {one unit: gm set by R1, 4 um long because its offset against MN2 spent DAC range} 70 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 475 0 0 {name=MC2 l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 445 0 1 {name=l22 lab=VP}
 C {lab_pin.sym} -20 475 0 0 {name=l23 lab=VC}
 C {lab_pin.sym} 20 505 0 1 {name=l24 lab=NC2}
 C {lab_pin.sym} 20 475 0 1 {name=l25 lab=VSS}
 T {cascode: MN2 drain no longer follows VDD} 70 455 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN2[3:0] l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN2[3:0] l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l26 lab=NC2}
 C {lab_pin.sym} -20 600 0 0 {name=l27 lab=VN}
 C {lab_pin.sym} 20 630 0 1 {name=l28 lab=NR}
 C {lab_pin.sym} 20 600 0 1 {name=l29 lab=VSS}
 T {four units: K=4, so gm of MN1 is about 1/R1} 70 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 850 0 0 {name=R1 w=1u l=14.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 850 0 0 {name=R1 w=2u l=30.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 820 0 0 {name=l30 lab=NR}
 C {lab_pin.sym} 0 880 0 0 {name=l31 lab=VSS}
-T {rppd like the balun loads: gm R tracks over process} 30 830 0 0 0.2 0.2 {}
+T {rppd like the balun loads: gm R tracks over process, 2 um wide for matching} 30 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -150 0 0 {name=MS1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -180 0 1 {name=l32 lab=VDD}
 C {lab_pin.sym} 580 -150 0 0 {name=l33 lab=VSS}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 280 225 0 0 {name=l45 lab=VC}
 C {lab_pin.sym} 320 255 0 1 {name=l46 lab=NC3}
 C {lab_pin.sym} 320 225 0 1 {name=l47 lab=VSS}
 T {cascode, same reason} 370 205 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 350 0 0 {name=MN3[1:0] l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 350 0 0 {name=MN3[1:0] l=4u w=16u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 320 0 1 {name=l48 lab=NC3}
 C {lab_pin.sym} 280 350 0 0 {name=l49 lab=VN}
 C {lab_pin.sym} 320 380 0 1 {name=l50 lab=VSS}
@@ -102,25 +102,26 @@ C {lab_pin.sym} 920 320 0 1 {name=l64 lab=NQ}
 C {lab_pin.sym} 880 350 0 0 {name=l65 lab=NQ}
 C {lab_pin.sym} 920 380 0 1 {name=l66 lab=VSS}
 C {lab_pin.sym} 920 350 0 1 {name=l67 lab=VSS}
+T {kept at 4u/1u: it only sets the cascode bias} 970 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -150 0 0 {name=MT[7:0] l=1u w=32.07u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -180 0 1 {name=l68 lab=VDD}
 C {lab_pin.sym} 1180 -150 0 0 {name=l69 lab=VPD}
 C {lab_pin.sym} 1220 -120 0 1 {name=l70 lab=ITAIL}
 C {lab_pin.sym} 1220 -150 0 1 {name=l71 lab=VDD}
 T {eight cells of eight units: 200 uA out of ITAIL} 1270 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -150 0 0 {name=MD0 l=1u w=5.06u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -150 0 0 {name=MD0 l=1u w=15.18u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -180 0 1 {name=l72 lab=VDD}
 C {lab_pin.sym} 1780 -150 0 0 {name=l73 lab=VPD}
 C {lab_pin.sym} 1820 -120 0 1 {name=l74 lab=DS0}
 C {lab_pin.sym} 1820 -150 0 1 {name=l75 lab=VDD}
-T {1 unit of 3.1% of I_nom} 1870 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 100 0 0 {name=MW0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1 unit of 3.1% of I_nom, one finger for each bias finger} 1870 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 100 0 0 {name=MW0 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 70 0 1 {name=l76 lab=DS0}
 C {lab_pin.sym} 1780 100 0 0 {name=l77 lab=CB0}
 C {lab_pin.sym} 1820 130 0 1 {name=l78 lab=VB}
 C {lab_pin.sym} 1820 100 0 1 {name=l79 lab=VDD}
 T {switch, scaled with the cell} 1870 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 350 0 0 {name=MX0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 350 0 0 {name=MX0 l=0.13u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 320 0 1 {name=l80 lab=DS0}
 C {lab_pin.sym} 1780 350 0 0 {name=l81 lab=CT0}
 C {lab_pin.sym} 1820 380 0 1 {name=l82 lab=VX}
@@ -148,19 +149,19 @@ C {lab_pin.sym} 1780 1250 0 0 {name=l97 lab=CB0}
 C {lab_pin.sym} 1820 1280 0 1 {name=l98 lab=VSS}
 C {lab_pin.sym} 1820 1250 0 1 {name=l99 lab=VSS}
 T {second inverter: MX opens as MW closes} 1870 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -150 0 0 {name=MD1[1:0] l=1u w=5.06u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -150 0 0 {name=MD1[1:0] l=1u w=15.18u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -180 0 1 {name=l100 lab=VDD}
 C {lab_pin.sym} 2280 -150 0 0 {name=l101 lab=VPD}
 C {lab_pin.sym} 2320 -120 0 1 {name=l102 lab=DS1}
 C {lab_pin.sym} 2320 -150 0 1 {name=l103 lab=VDD}
-T {2 units of 3.1% of I_nom} 2370 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 100 0 0 {name=MW1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2 units of 3.1% of I_nom, one finger for each bias finger} 2370 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 100 0 0 {name=MW1 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 70 0 1 {name=l104 lab=DS1}
 C {lab_pin.sym} 2280 100 0 0 {name=l105 lab=CB1}
 C {lab_pin.sym} 2320 130 0 1 {name=l106 lab=VB}
 C {lab_pin.sym} 2320 100 0 1 {name=l107 lab=VDD}
 T {switch, scaled with the cell} 2370 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 350 0 0 {name=MX1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 350 0 0 {name=MX1 l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 320 0 1 {name=l108 lab=DS1}
 C {lab_pin.sym} 2280 350 0 0 {name=l109 lab=CT1}
 C {lab_pin.sym} 2320 380 0 1 {name=l110 lab=VX}
@@ -188,19 +189,19 @@ C {lab_pin.sym} 2280 1250 0 0 {name=l125 lab=CB1}
 C {lab_pin.sym} 2320 1280 0 1 {name=l126 lab=VSS}
 C {lab_pin.sym} 2320 1250 0 1 {name=l127 lab=VSS}
 T {second inverter: MX opens as MW closes} 2370 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -150 0 0 {name=MD2[3:0] l=1u w=5.06u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -150 0 0 {name=MD2[3:0] l=1u w=15.18u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -180 0 1 {name=l128 lab=VDD}
 C {lab_pin.sym} 2780 -150 0 0 {name=l129 lab=VPD}
 C {lab_pin.sym} 2820 -120 0 1 {name=l130 lab=DS2}
 C {lab_pin.sym} 2820 -150 0 1 {name=l131 lab=VDD}
-T {4 units of 3.1% of I_nom} 2870 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 100 0 0 {name=MW2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4 units of 3.1% of I_nom, one finger for each bias finger} 2870 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 100 0 0 {name=MW2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 70 0 1 {name=l132 lab=DS2}
 C {lab_pin.sym} 2780 100 0 0 {name=l133 lab=CB2}
 C {lab_pin.sym} 2820 130 0 1 {name=l134 lab=VB}
 C {lab_pin.sym} 2820 100 0 1 {name=l135 lab=VDD}
 T {switch, scaled with the cell} 2870 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 350 0 0 {name=MX2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 350 0 0 {name=MX2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 320 0 1 {name=l136 lab=DS2}
 C {lab_pin.sym} 2780 350 0 0 {name=l137 lab=CT2}
 C {lab_pin.sym} 2820 380 0 1 {name=l138 lab=VX}
@@ -228,19 +229,19 @@ C {lab_pin.sym} 2780 1250 0 0 {name=l153 lab=CB2}
 C {lab_pin.sym} 2820 1280 0 1 {name=l154 lab=VSS}
 C {lab_pin.sym} 2820 1250 0 1 {name=l155 lab=VSS}
 T {second inverter: MX opens as MW closes} 2870 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -150 0 0 {name=MD3[7:0] l=1u w=5.06u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -150 0 0 {name=MD3[7:0] l=1u w=15.18u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 -180 0 1 {name=l156 lab=VDD}
 C {lab_pin.sym} 3280 -150 0 0 {name=l157 lab=VPD}
 C {lab_pin.sym} 3320 -120 0 1 {name=l158 lab=DS3}
 C {lab_pin.sym} 3320 -150 0 1 {name=l159 lab=VDD}
-T {8 units of 3.1% of I_nom} 3370 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 100 0 0 {name=MW3 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {8 units of 3.1% of I_nom, one finger for each bias finger} 3370 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 100 0 0 {name=MW3 l=0.13u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 70 0 1 {name=l160 lab=DS3}
 C {lab_pin.sym} 3280 100 0 0 {name=l161 lab=CB3}
 C {lab_pin.sym} 3320 130 0 1 {name=l162 lab=VB}
 C {lab_pin.sym} 3320 100 0 1 {name=l163 lab=VDD}
 T {switch, scaled with the cell} 3370 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 350 0 0 {name=MX3 l=0.13u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 350 0 0 {name=MX3 l=0.13u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 320 0 1 {name=l164 lab=DS3}
 C {lab_pin.sym} 3280 350 0 0 {name=l165 lab=CT3}
 C {lab_pin.sym} 3320 380 0 1 {name=l166 lab=VX}
@@ -268,19 +269,19 @@ C {lab_pin.sym} 3280 1250 0 0 {name=l181 lab=CB3}
 C {lab_pin.sym} 3320 1280 0 1 {name=l182 lab=VSS}
 C {lab_pin.sym} 3320 1250 0 1 {name=l183 lab=VSS}
 T {second inverter: MX opens as MW closes} 3370 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -150 0 0 {name=MD4[15:0] l=1u w=5.06u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -150 0 0 {name=MD4[15:0] l=1u w=15.18u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 -180 0 1 {name=l184 lab=VDD}
 C {lab_pin.sym} 3780 -150 0 0 {name=l185 lab=VPD}
 C {lab_pin.sym} 3820 -120 0 1 {name=l186 lab=DS4}
 C {lab_pin.sym} 3820 -150 0 1 {name=l187 lab=VDD}
-T {16 units of 3.1% of I_nom} 3870 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 100 0 0 {name=MW4 l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {16 units of 3.1% of I_nom, one finger for each bias finger} 3870 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 100 0 0 {name=MW4 l=0.13u w=96u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 70 0 1 {name=l188 lab=DS4}
 C {lab_pin.sym} 3780 100 0 0 {name=l189 lab=CB4}
 C {lab_pin.sym} 3820 130 0 1 {name=l190 lab=VB}
 C {lab_pin.sym} 3820 100 0 1 {name=l191 lab=VDD}
 T {switch, scaled with the cell} 3870 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 350 0 0 {name=MX4 l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 350 0 0 {name=MX4 l=0.13u w=96u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 320 0 1 {name=l192 lab=DS4}
 C {lab_pin.sym} 3780 350 0 0 {name=l193 lab=CT4}
 C {lab_pin.sym} 3820 380 0 1 {name=l194 lab=VX}
@@ -308,45 +309,45 @@ C {lab_pin.sym} 3780 1250 0 0 {name=l209 lab=CB4}
 C {lab_pin.sym} 3820 1280 0 1 {name=l210 lab=VSS}
 C {lab_pin.sym} 3820 1250 0 1 {name=l211 lab=VSS}
 T {second inverter: MX opens as MW closes} 3870 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -150 0 0 {name=MF[6:0] l=1u w=14.46u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -150 0 0 {name=MF[6:0] l=1u w=43.38u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4320 -180 0 1 {name=l212 lab=VDD}
 C {lab_pin.sym} 4280 -150 0 0 {name=l213 lab=VPD}
 C {lab_pin.sym} 4320 -120 0 1 {name=l214 lab=DF}
 C {lab_pin.sym} 4320 -150 0 1 {name=l215 lab=VDD}
 T {fixed part, seven cells of 2.86 units: 0.62 of I_nom} 4370 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4300 100 0 0 {name=MWF l=0.13u w=58.8u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 100 0 0 {name=MWF l=0.13u w=176.4u ng=84 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4320 70 0 1 {name=l216 lab=DF}
 C {lab_pin.sym} 4280 100 0 0 {name=l217 lab=VSS}
 C {lab_pin.sym} 4320 130 0 1 {name=l218 lab=VB}
 C {lab_pin.sym} 4320 100 0 1 {name=l219 lab=VDD}
 T {always-on switch: same drop as the switched cells} 4370 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 4800 350 0 0 {name=MB l=0.13u w=2.75u ng=1 m=1 model=sg13_lv_nmos rfmode=1 lvs_model=rfnmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 4800 350 0 0 {name=MB[2:0] l=0.13u w=2.75u ng=1 m=1 model=sg13_lv_nmos rfmode=1 lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 4820 320 0 1 {name=l220 lab=VB}
 C {lab_pin.sym} 4780 350 0 0 {name=l221 lab=VB}
 C {lab_pin.sym} 4820 380 0 1 {name=l222 lab=NS}
 C {lab_pin.sym} 4820 350 0 1 {name=l223 lab=VSS}
-T {one finger of M1: M1 carries 48 times the DAC current} 4870 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 5300 350 0 0 {name=MDX l=0.13u w=2.75u ng=1 m=1 model=sg13_lv_nmos rfmode=1 lvs_model=rfnmos spiceprefix=X}
+T {three fingers of M1, each its own unit: M1 carries 16 times the DAC current. One finger alone spent two codes of trim range on its offset, and a fourth would take bias_gen past 1 mA} 4870 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 5300 350 0 0 {name=MDX l=0.13u w=8.25u ng=3 m=1 model=sg13_lv_nmos rfmode=1 lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 5320 320 0 1 {name=l224 lab=VX}
 C {lab_pin.sym} 5280 350 0 0 {name=l225 lab=VX}
 C {lab_pin.sym} 5320 380 0 1 {name=l226 lab=VSS}
 C {lab_pin.sym} 5320 350 0 1 {name=l227 lab=VSS}
-T {dump diode: holds the idle cells near VB, so VP sees no kick} 5370 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5300 100 0 0 {name=MK l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {dump diode, three fingers like MB: holds the idle cells near VB, so VP sees no kick} 5370 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5300 100 0 0 {name=MK l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5320 70 0 1 {name=l228 lab=VDD}
 C {lab_pin.sym} 5280 100 0 0 {name=l229 lab=VPD}
 C {lab_pin.sym} 5320 130 0 1 {name=l230 lab=VX}
 C {lab_pin.sym} 5320 100 0 1 {name=l231 lab=VDD}
-T {one unit keeps VX alive at code 31} 5370 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 4800 600 0 0 {name=RS w=1u l=1.44u model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {three fingers keep VX alive at code 31} 5370 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 4800 600 0 0 {name=RS w=3u l=1.44u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4800 570 0 0 {name=l232 lab=NS}
 C {lab_pin.sym} 4800 630 0 0 {name=l233 lab=VSS}
-T {19 ohm: the source coil drop at 1/48 of the current} 4830 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -300 400 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
+T {6.4 ohm: the source coil drop at 1/16 of the current} 4830 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -300 400 0 0 {name=CW1 model=cparasitic C=60f spiceprefix=X}
 C {lab_pin.sym} -300 370 0 0 {name=l234 lab=VPD}
 C {lab_pin.sym} -300 430 0 0 {name=l235 lab=VSS}
 T {VPD runs along the DAC} -270 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -300 600 0 0 {name=CW2 model=cparasitic C=20f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -300 600 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} -300 570 0 0 {name=l236 lab=VB}
 C {lab_pin.sym} -300 630 0 0 {name=l237 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} -300 800 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}

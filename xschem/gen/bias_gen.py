@@ -2,8 +2,8 @@
 import sys
 from sch import Sch
 
-P = dict(wc='8u', lc='0.5u', lq='2u', wp='4u', lp='1u', wn='4u', ln='1u', lr='14.9u', wr='1u',
-         wfix='14.46u', ngfix=4, wdac='5.06u', wtail='32.07u', ngtail=8, lrs='1.44u')
+P = dict(wc='8u', lc='0.5u', lq='2u', wp='4u', lp='1u', wcp='12u', lcp='3u', wn='16u', ln='4u', lr='30.4u',
+         wr='2u', wfix='43.38u', ngfix=12, wdac='15.18u', ngdac=3, wtail='32.07u', ngtail=8, wrs='3u', lrs='1.44u')
 for arg in sys.argv[2:]:
     key, value = arg.split('=')
     P[key] = value
@@ -13,18 +13,18 @@ s.pins(-400, -300, [('ipin', f'CODE{i}') for i in (4, 3, 2, 1, 0)] +
        [('opin', 'VB'), ('opin', 'ITAIL'), ('iopin', 'VDD'), ('iopin', 'VSS')])
 
 # constant-gm core
-s.mos('p', 0, -150, 'MP2[7:0]', 'VP', 'VP', 'VDD', 'VDD', P['wp'], P['lp'],
-      note='eight units: PMOS diode, same unit as every DAC and tail cell')
-s.mos('p', 0, 100, 'MP1[7:0]', 'VN', 'VP', 'VDD', 'VDD', P['wp'], P['lp'],
+s.mos('p', 0, -150, 'MP2[7:0]', 'VP', 'VP', 'VDD', 'VDD', P['wcp'], P['lcp'],
+      note='eight units: PMOS diode, 3 um long to keep the mirror error under a code')
+s.mos('p', 0, 100, 'MP1[7:0]', 'VN', 'VP', 'VDD', 'VDD', P['wcp'], P['lcp'],
       note='eight units: 1:1 mirror into the NMOS diode')
 s.mos('n', 0, 350, 'MN1', 'VN', 'VN', 'VSS', 'VSS', P['wn'], P['ln'],
-      note='one unit: gm set by R1, long L for supply rejection')
+      note='one unit: gm set by R1, 4 um long because its offset against MN2 spent DAC range')
 s.mos('n', 0, 475, 'MC2', 'VP', 'VC', 'NC2', 'VSS', P['wc'], P['lc'],
       note='cascode: MN2 drain no longer follows VDD')
 s.mos('n', 0, 600, 'MN2[3:0]', 'NC2', 'VN', 'NR', 'VSS', P['wn'], P['ln'],
       note='four units: K=4, so gm of MN1 is about 1/R1')
 s.res('rppd', 0, 850, 'R1', 'NR', 'VSS', P['wr'], P['lr'],
-      note='rppd like the balun loads: gm R tracks over process')
+      note='rppd like the balun loads: gm R tracks over process, 2 um wide for matching')
 
 # start-up
 s.mos('p', 600, -150, 'MS1', 'S', 'VSS', 'VDD', 'VDD', '0.15u', '10u',
@@ -47,7 +47,8 @@ s.mos('p', 900, -150, 'MQ', 'VC', 'VPD', 'VDD', 'VDD', P['wp'], P['lp'],
       note='one unit feeds the cascode bias stack')
 s.mos('n', 900, 100, 'MQ1', 'VC', 'VC', 'NQ', 'VSS', '1u', P['lq'],
       note='narrow and long: VC sits one Vgs above VN')
-s.mos('n', 900, 350, 'MQ0', 'NQ', 'NQ', 'VSS', 'VSS', P['wn'], P['ln'])
+s.mos('n', 900, 350, 'MQ0', 'NQ', 'NQ', 'VSS', 'VSS', '4u', '1u',
+      note='kept at 4u/1u: it only sets the cascode bias')
 
 # balun tail reference
 s.mos('p', 1200, -150, 'MT[7:0]', 'ITAIL', 'VPD', 'VDD', 'VDD', P['wtail'], P['lp'], ng=P['ngtail'],
@@ -57,12 +58,12 @@ s.mos('p', 1200, -150, 'MT[7:0]', 'ITAIL', 'VPD', 'VDD', 'VDD', P['wtail'], P['l
 cells = [('MD0', 0), ('MD1[1:0]', 1), ('MD2[3:0]', 2), ('MD3[7:0]', 3), ('MD4[15:0]', 4)]
 for i, (name, bit) in enumerate(cells):
     x = 1800 + 500 * i
-    s.mos('p', x, -150, name, f'DS{bit}', 'VPD', 'VDD', 'VDD', P['wdac'], P['lp'],
-          note=f'{1 << bit} unit{"s" if bit else ""} of 3.1% of I_nom')
-    w = 2 * (1 << bit)
-    s.mos('p', x, 100, f'MW{bit}', 'VB', f'CB{bit}', f'DS{bit}', 'VDD', f'{w}u', '0.13u', ng=1 << bit,
+    s.mos('p', x, -150, name, f'DS{bit}', 'VPD', 'VDD', 'VDD', P['wdac'], P['lp'], ng=P['ngdac'],
+          note=f'{1 << bit} unit{"s" if bit else ""} of 3.1% of I_nom, one finger for each bias finger')
+    w = 6 * (1 << bit)
+    s.mos('p', x, 100, f'MW{bit}', 'VB', f'CB{bit}', f'DS{bit}', 'VDD', f'{w}u', '0.13u', ng=3 << bit,
           note='switch, scaled with the cell')
-    s.mos('p', x, 350, f'MX{bit}', 'VX', f'CT{bit}', f'DS{bit}', 'VDD', f'{w}u', '0.13u', ng=1 << bit,
+    s.mos('p', x, 350, f'MX{bit}', 'VX', f'CT{bit}', f'DS{bit}', 'VDD', f'{w}u', '0.13u', ng=3 << bit,
           note='steers the cell into VX while the bit is 0')
     s.mos('p', x, 600, f'MIP{bit}', f'CB{bit}', f'CODE{bit}', 'VDD', 'VDD', '1u', '0.13u')
     s.mos('n', x, 800, f'MIN{bit}', f'CB{bit}', f'CODE{bit}', 'VSS', 'VSS', '0.5u', '0.13u',
@@ -73,23 +74,25 @@ for i, (name, bit) in enumerate(cells):
 x = 1800 + 500 * 5
 s.mos('p', x, -150, 'MF[6:0]', 'DF', 'VPD', 'VDD', 'VDD', P['wfix'], P['lp'], ng=P['ngfix'],
       note='fixed part, seven cells of 2.86 units: 0.62 of I_nom')
-s.mos('p', x, 100, 'MWF', 'VB', 'VSS', 'DF', 'VDD', '58.8u', '0.13u', ng=28,
+s.mos('p', x, 100, 'MWF', 'VB', 'VSS', 'DF', 'VDD', '176.4u', '0.13u', ng=84,
       note='always-on switch: same drop as the switched cells')
 
 # bias device
 x = 1800 + 500 * 6
-s.mos('n', x, 350, 'MB', 'VB', 'VB', 'NS', 'VSS', '2.75u', '0.13u', rf=True,
-      note='one finger of M1: M1 carries 48 times the DAC current')
-s.mos('n', x + 500, 350, 'MDX', 'VX', 'VX', 'VSS', 'VSS', '2.75u', '0.13u', rf=True,
-      note='dump diode: holds the idle cells near VB, so VP sees no kick')
-s.mos('p', x + 500, 100, 'MK', 'VX', 'VPD', 'VDD', 'VDD', P['wp'], P['lp'],
-      note='one unit keeps VX alive at code 31')
-s.res('rsil', x, 600, 'RS', 'NS', 'VSS', '1u', P['lrs'],
-      note='19 ohm: the source coil drop at 1/48 of the current')
+s.mos('n', x, 350, 'MB[2:0]', 'VB', 'VB', 'NS', 'VSS', '2.75u', '0.13u', rf=True,
+      note='three fingers of M1, each its own unit: M1 carries 16 times the DAC current. '
+           'One finger alone spent two codes of trim range on its offset, and a fourth would '
+           'take bias_gen past 1 mA')
+s.mos('n', x + 500, 350, 'MDX', 'VX', 'VX', 'VSS', 'VSS', '8.25u', '0.13u', ng=3, rf=True,
+      note='dump diode, three fingers like MB: holds the idle cells near VB, so VP sees no kick')
+s.mos('p', x + 500, 100, 'MK', 'VX', 'VPD', 'VDD', 'VDD', '12u', P['lp'], ng=3,
+      note='three fingers keep VX alive at code 31')
+s.res('rsil', x, 600, 'RS', 'NS', 'VSS', P['wrs'], P['lrs'],
+      note='6.4 ohm: the source coil drop at 1/16 of the current')
 
 # wire loads
-s.wire_load(-300, 400, 'CW1', 'VPD', '30f', note='VPD runs along the DAC')
-s.wire_load(-300, 600, 'CW2', 'VB', '20f')
+s.wire_load(-300, 400, 'CW1', 'VPD', '60f', note='VPD runs along the DAC')
+s.wire_load(-300, 600, 'CW2', 'VB', '30f')
 s.wire_load(-300, 800, 'CW3', 'ITAIL', '20f')
 
 s.write(sys.argv[1])

@@ -32,9 +32,13 @@ Each note gives a failure met while the first cut was built, its cause and its f
 
 ## Bias generator and DAC
 
-**Bias device's source resistor five times too large.** It copied a 130 ohm drop, while the source coil of 0.073 nH has 0.39 ohm, or 19 ohm at 1/48 of the current. The resistor is 19 ohm, and the typical trim code moved from 12 to 16.
+**Bias device's source resistor five times too large.** It copied a 130 ohm drop, while the source coil of 0.073 nH has 0.39 ohm, or 19 ohm at 1/48 of the current. The resistor was set to 19 ohm (6.4 ohm once the bias device became three fingers), and the typical trim code moved from 12 to 16.
 
-**DAC range too narrow for mismatch.** At slow, 1.08 V and -20 C, the 20 mismatch samples needed codes 17 to 31 (4.3 codes of spread, one sigma), and three of them reached code 31 with TRIM_ERR. The bias device is one finger, and its own mismatch cancels in the trim but still uses DAC range. The DAC now steps by 3.1% from 0.62 of nominal (0.62 to 1.58), the comparator's reference carries half of that step (1.55%), and the codes at 1.2 V and 27 C are 16 at typical, 23 at slow and 9 at fast. Quantisation grows from 0.7% to 0.9% of current (one sigma). With this, 19 of 20 samples pass and one still reaches code 31, so the row is met with no sample to spare. A larger bias device would cut the spread and is the next step.
+**DAC range too narrow for mismatch.** At slow, 1.08 V and -20 C, the 20 mismatch samples needed codes 17 to 31 (4.3 codes of spread, one sigma), and three of them reached code 31 with TRIM_ERR. The bias device is one finger, and its own mismatch cancels in the trim but still uses DAC range. The DAC now steps by 3.1% from 0.62 of nominal (0.62 to 1.58), the comparator's reference carries half of that step (1.55%), and the codes at 1.2 V and 27 C are 16 at typical, 23 at slow and 9 at fast. Quantisation grows from 0.7% to 0.9% of current (one sigma). With this alone, 19 of 20 samples passed and one still reached code 31, so the row was met with no sample to spare.
+
+**Code spread from the bias device and the core pair.** A study that left mismatch on one group of devices at a time (bias generator at slow, 1.2 V and 27 C, the replica as its load) put 2.17 codes of the spread on the one-finger bias device and 2.05 codes on the core's MN1 against MN2, out of 2.79 codes in all. The bias device is now three separate fingers (M1 carries 16 times the DAC current, and its source resistor copies the coil's drop at 1/16), and the core's NMOS devices are 16 by 4 um with the same overdrive. The spread at slow is 1.46 codes (codes 20 to 25), every sample passes, and the codes at 1.2 V and 27 C are 16, 22 and 9. A fourth finger would need more than the bias generator's 1.0 mA, because the steering DAC always draws its whole range. The bias generator draws 0.905 mA at typical.
+
+**Larger core moved the reference.** The 16 by 4 um core raised I_nom by about 3% and moved the typical code to 15.4. R1 was retuned (rppd 2 by 30.4 um) to put it back at 16.
 
 
 **Core current 1.22 times too high.** R1 was too small and was re-tuned twice (rppd 1 um by 14.9 um).
