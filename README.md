@@ -55,7 +55,26 @@ The trim code is the largest code at which the comparator reads the replica's cu
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run of `signoff run signoff/bedside_balun.toml` (the run that `make test` makes) on the schematic netlists with estimated wire loads, at commit 3adc664. No layout is drawn yet, so no figure is extracted, and the real-number model does not exist yet.
+
+| Row | Limit | tt, 1.2 V, 27 C | ss, 1.08 V, -20 C | ss, 1.08 V, 85 C | ff, 1.32 V, -20 C |
+|---|---|---|---|---|---|
+| abs S11, greatest in band (dB) | at most -8 | -10.98 | -9.89 | -10.09 | -11.60 |
+| voltage gain, least in band (dB) | at least 6 | 10.54 | 9.36 | 10.63 | 9.75 |
+| flatness (dB) | at most 3 | 1.78 | 1.00 | 1.21 | 2.00 |
+| noise figure, greatest in band (dB) | at most 7.5 | 5.15 | 5.12 | 5.95 | 4.91 |
+| phase error (deg) | at most 10 | 2.63 | 4.94 | 4.40 | 1.12 |
+| mu, least from 0.1 to 30 GHz | at least 1 | 1.442 | 1.412 | 1.423 | 1.459 |
+| whole macro, least gain of three tones (dB) | at least 6 | 10.53 | 9.45 | 10.69 | 9.78 |
+| supply power (mW) | at most 20, at tt | 18.86 | | | |
+| trim code, controller against sweep (LSB) | at most 0 | 0 | 0 | 0 | 0 |
+| start-up on a 1 us ramp (us) | at most 5 | 1.42 | 2.78 | 1.82 | 1.16 |
+| start-up after a 100 us ramp (us) | at most 5 | 0 | 0 | 0 | 0 |
+| trim code at 1.2 V and 27 C | | 16 | 22 | 22 | 9 |
+
+At slow process, 1.08 V and -20 C, all 20 fixed-seed mismatch samples meet the S11 and gain rows with their own trim codes (codes 20 to 25, the row asks for 19 of 20). Before trim, at the middle code 16, the samples' abs S11 spreads from -9.58 to -8.90 dB and their least gain from 8.47 to 9.56 dB. The controller's bench and reset test find no failure and no unknown output. Of the stretch rows, the noise figure of 6 dB is met at every corner and abs S11 of -10 dB is missed at slow and cold (-9.89 dB). The rows that wait for the model and for the controller's OpenROAD flow are listed in signoff/pending, so the run ends SIGNOFF OPEN.
+
+The shortest benches were also run outside CI at the crossings of the ranges (`make crossings`, results in benches/crossings/results.txt). Every RF and start-up row holds there. The trim bench misses by one step with fast transistors and high-resistance passives at 85 C, and that case is listed in signoff/pending.
 
 ## Getting started
 

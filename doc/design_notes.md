@@ -59,6 +59,8 @@ Each note gives a failure met while the first cut was built, its cause and its f
 
 **Mirror ratio 0.8% low.** The offset device was widened from 7.84 to 12.8 um.
 
+**Comparison node too slow near the flip.** At the crossing of fast transistors with high-resistance passives (1.08 V, 85 C), the controller returned code 19 with TRIM_ERR where the linear sweep gave 20. That part's flip lies within a few millivolts of the threshold at code 20. Near balance the comparison node is high-impedance, so it had not settled when the strobe came after the step down from code 24, and the trial read above the reference while the check strobe, coming from code 19, read below. The fix, not yet built, is to reset the node to the threshold before each trial, so that it integrates the current difference from there and its sign is right at the strobe. The case is listed in signoff/pending.
+
 ## Controller and co-simulation
 
 **Two rising edges a clock.** With an undefined band between in_low and in_high, the input bridge passed each clock edge through X, and Verilog counts both 0 to X and X to 1 as rising edges. The controller finished in 6 cycles instead of 13 and returned code 16 where the search gave 12. The bridges have one threshold at half the supply.
