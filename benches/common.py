@@ -70,7 +70,7 @@ def read_values(text, names):
     """Values that the deck printed as 'name = number', each exactly once."""
     values = {}
     for name in names:
-        found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
+        found = re.findall(rf"(?m)^{re.escape(name)}[ \t]*=[ \t]*(\S+)", text)
         if len(found) != 1:
             raise BenchError(f"the deck printed {name} {len(found)} times")
         try:

@@ -48,7 +48,7 @@ The coils are lumped, with a series resistance that gives a Q of 8 at 6.85 GHz (
 | RST_N | input | asynchronous reset of the controller, active low |
 | FUSE[4:0] | input | fused trim code, taken by the DAC whenever TEST_MODE is low |
 | TRIM_CODE[4:0] | output | code found by the controller |
-| TRIM_DONE | output | the code is valid (cleared when TEST_MODE falls) |
+| TRIM_DONE | output | the code is valid (cleared on TRIM_CLK while TEST_MODE is low) |
 | TRIM_ERR | output | the flip lies outside the DAC's range |
 
 The trim code is the largest code at which the comparator reads the replica's current below the reference. A conversion takes 13 cycles of TRIM_CLK.

@@ -1,6 +1,6 @@
 # Design notes
 
-Each note gives a failure met while the first cut was built, its cause and its fix. Figures come from the schematic netlists unless a note says otherwise.
+Each note gives a failure met while the first cut was built, its cause and its fix. Every figure is from the schematic netlists. Where a note names a bench (rf, chip, trim, startup), the figure comes from that bench in `signoff sim` or `signoff run`; the other figures come from the block designers' own scratch decks at typical, which are not kept in the project.
 
 ## Cascode stage and load
 
