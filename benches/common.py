@@ -169,18 +169,24 @@ def units(netlist, cell, prefix):
     return [(name.lower(), float(width)) for name, width in found]
 
 
-def show_lines(netlist, cell, instance, prefix, marker):
+def show_lines(instance, found_units, marker):
     lines = [f"echo {marker}_begin"]
-    lines += [f"show n.{instance}.{name}.nsg13_lv_nmos : ids" for name, _ in units(netlist, cell, prefix)]
+    lines += [f"show n.{instance}.{name}.nsg13_lv_nmos : ids" for name, _ in found_units]
     lines.append(f"echo {marker}_end")
     return "\n".join(lines)
 
 
+def section(log, marker):
+    """What the deck printed between its marker echoes, without ngspice's notes, which can split a value."""
+    if f"{marker}_begin" not in log or f"{marker}_end" not in log:
+        raise BenchError(f"the deck printed no {marker} section")
+    text = log.split(f"{marker}_begin", 1)[1].split(f"{marker}_end", 1)[0]
+    return re.sub(r"Note:[^\n]*", "", text)
+
+
 def shown_current(log, marker, count):
     """Sum of the drain currents that one group of count show commands printed, in A."""
-    section = log.split(f"{marker}_begin", 1)[1].split(f"{marker}_end", 1)[0]
-    section = re.sub(r"Note:[^\n]*", "", section)
-    currents = [float(value) for value in re.findall(r"(?m)^\s*ids\s+(\S+)", section)]
+    currents = [float(value) for value in re.findall(r"(?m)^\s*ids\s+(\S+)", section(log, marker))]
     if len(currents) != count:
         raise BenchError(f"the deck showed {len(currents)} of {count} currents for {marker}")
     return sum(currents)

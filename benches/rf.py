@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 from common import (BALUN_NOMINAL_MA, STAGE_NOMINAL_MA, BenchError, check_current, corner, figure,
-                    ROOT, controller_sources, entry, header_at, includes, read_values, set_trial_lines, show_lines,
-                    shown_current, units)
+                    ROOT, controller_sources, entry, header_at, includes, read_values, section, set_trial_lines,
+                    show_lines, shown_current, units)
 
 sys.path.insert(0, str(ROOT))
 from rfextract import band, noise, rawfile, sparams  # noqa: E402
@@ -214,6 +214,9 @@ def main():
           f"measure at {settings['vdd']} V {settings['temp']} C, seed {settings['seed'] or 'none'}")
 
     stage = "i(l.xcore.xlna.xl5.l1)"
+    netlist = settings["netlist"]
+    tail, inputs, replica = (units(netlist, "lna_balun", "XM6"), units(netlist, "lna_stage", "XM1"),
+                             units(netlist, "lna_stage", "XMR"))
     deck = DECK.format(
         header=header_at(settings["header"], TRIM_VDD, TRIM_TEMP),
         includes=includes(settings["netlist"]),
@@ -221,10 +224,10 @@ def main():
         vdd=settings["vdd"], temp=settings["temp"], middle=MIDDLE_CODE,
         set_trial=set_trial_lines(),
         stage_current_ma=f"abs({stage})*1000",
-        balun_show=show_lines(settings["netlist"], "lna_balun", "xcore.xlna.xbalun", "XM6", "balun"),
-        m1_show=show_lines(settings["netlist"], "lna_stage", "xcore.xlna.xstage", "XM1", "input"),
-        replica_show=show_lines(settings["netlist"], "lna_stage", "xcore.xlna.xstage", "XMR", "replica"),
-        replica_unit=f"n.xcore.xlna.xstage.{units(settings['netlist'], 'lna_stage', 'XMR')[0][0]}.nsg13_lv_nmos",
+        balun_show=show_lines("xcore.xlna.xbalun", tail, "balun"),
+        m1_show=show_lines("xcore.xlna.xstage", inputs, "input"),
+        replica_show=show_lines("xcore.xlna.xstage", replica, "replica"),
+        replica_unit=f"n.xcore.xlna.xstage.{replica[0][0]}.nsg13_lv_nmos",
     )
     deck_path = folder / "rf.sp"
     deck_path.write_text(deck)
@@ -233,9 +236,6 @@ def main():
 
     # Trim result
     values = read_values(log, ["search_result", "check_decision", "trim_stage_ma", "stage_ma"])
-    netlist = settings["netlist"]
-    tail, inputs, replica = (units(netlist, "lna_balun", "XM6"), units(netlist, "lna_stage", "XM1"),
-                             units(netlist, "lna_stage", "XMR"))
     values["balun_ma"] = 1000.0 * shown_current(log, "balun", len(tail))
     input_density = shown_current(log, "input", len(inputs)) / sum(width for _, width in inputs)
     replica_density = shown_current(log, "replica", len(replica)) / sum(width for _, width in replica)
@@ -256,8 +256,7 @@ def main():
     figure("replica_density_ratio", density_ratio)
 
     # Same mismatch draw in the search and the measurement
-    draws = [re.findall(r"(?m)^\s*delvto\s+(\S+)", log.split(f"draw_{phase}_begin", 1)[1].split(f"draw_{phase}_end", 1)[0])
-             for phase in ("trim", "corner")]
+    draws = [re.findall(r"(?m)^\s*delvto\s+(\S+)", section(log, f"draw_{phase}")) for phase in ("trim", "corner")]
     if any(len(draw) != 1 for draw in draws) or draws[0] != draws[1]:
         raise BenchError(f"the replica's threshold draw differs between search and measurement: {draws}")
     figure("replica_delvto_mv", 1000.0 * float(draws[0][0]), 3)

@@ -61,16 +61,16 @@ def main():
     print(f"trim bench at {settings['name']} process, {VDD} V {TEMP} C")
     code, trim_error, _ = controller_trim(settings, folder / "controller", VDD, TEMP, REFERENCE_MA)
 
+    tail = units(settings["netlist"], "lna_balun", "XM6")
     deck = DECK.format(header=header_at(settings["header"], VDD, TEMP), includes=includes(settings["netlist"]),
                        sources=controller_sources(VDD, REFERENCE_MA), vdd=VDD, set_trial=set_trial_lines(),
-                       balun_show=show_lines(settings["netlist"], "lna_balun", "xcore.xlna.xbalun", "XM6", "balun"))
+                       balun_show=show_lines("xcore.xlna.xbalun", tail, "balun"))
     path = folder / "sweep.sp"
     path.write_text(deck)
     print("running the linear sweep")
     log = run(path)
 
     check_current("stage", read_values(log, ["stage_ma"])["stage_ma"], STAGE_NOMINAL_MA)
-    tail = units(settings["netlist"], "lna_balun", "XM6")
     check_current("balun", 1000.0 * shown_current(log, "balun", len(tail)), BALUN_NOMINAL_MA)
 
     # Read every decision, then take the last code before the flip
