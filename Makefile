@@ -8,10 +8,14 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+DRAWN := lna_stage lna_load lna_balun
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists rtl sim test pytest signoff crossings clean
+.PHONY: all netlists layout rtl sim test pytest signoff crossings clean
 
-all: netlists rtl
+all: netlists layout rtl
 
 netlists: $(NETLISTS)
 
@@ -20,6 +24,16 @@ build/netlists/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || (echo "no .subckt $* in $@"; rm -f $@; exit 1)
+
+# each cell in its own folder, because Magic leaves its device cells beside the top
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl layout/finish_gds.py
+	@mkdir -p build/layout/$* $(@D)
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 \
+		|| (tail -20 magic.log; exit 1)
+	@test -s build/layout/$*/$*.gds || (echo "Magic wrote no build/layout/$*/$*.gds"; exit 1)
+	$(PYTHON_EXE) layout/finish_gds.py build/layout/$*/$*.gds $@
 
 rtl: build/rtl/trim_ctrl.vvp
 

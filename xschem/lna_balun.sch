@@ -16,7 +16,6 @@ T {10 kohm from the bias node: light load on X} -440 -200 0 0 0.2 0.2 {}
 T {10 kohm from VDD: gates near VDD leave room for M6} 620 -350 0 0 0.2 0.2 {}
 T {5.4 pF: AC ground of M5's gate at 3.1 GHz} 620 100 0 0 0.2 0.2 {}
 T {10.8 fF: tops up the tail capacitance against 2 Cgd of M4 for phase balance} 420 300 0 0 0.2 0.2 {}
-T {wire loads of the array's drain, tail and gate lines} 820 -350 0 0 0.2 0.2 {}
 
 C {ipin.sym} -600 -440 0 0 {name=p1 lab=IN}
 C {opin.sym} -560 -410 0 0 {name=p2 lab=OUTP}
@@ -80,19 +79,3 @@ C {lab_pin.sym} -200 280 0 0 {name=p39 lab=MIRROR}
 C {sg13g2_pr/cap_cmim.sym} -40 370 0 0 {name=C4 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -40 340 0 0 {name=p40 lab=MIRROR}
 C {lab_pin.sym} -40 400 0 0 {name=p41 lab=VSS}
-
-C {sg13g2_pr/cap_cpara.sym} 840 -260 0 0 {name=C5 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 840 -290 0 0 {name=p42 lab=OUTP}
-C {lab_pin.sym} 840 -230 0 0 {name=p43 lab=VSS}
-
-C {sg13g2_pr/cap_cpara.sym} 920 -260 0 0 {name=C6 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 920 -290 0 0 {name=p44 lab=OUTN}
-C {lab_pin.sym} 920 -230 0 0 {name=p45 lab=VSS}
-
-C {sg13g2_pr/cap_cpara.sym} 1000 -260 0 0 {name=C7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1000 -290 0 0 {name=p46 lab=TAIL}
-C {lab_pin.sym} 1000 -230 0 0 {name=p47 lab=VSS}
-
-C {sg13g2_pr/cap_cpara.sym} 1080 -260 0 0 {name=C8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1080 -290 0 0 {name=p48 lab=IN}
-C {lab_pin.sym} 1080 -230 0 0 {name=p49 lab=VSS}

@@ -56,23 +56,6 @@ C {sg13g2_pr/cap_cmim.sym} 260 -280 0 0 {name=Cc model=cap_cmim w=35.91e-6 l=35.
 C {lab_pin.sym} 260 -310 0 0 {name=p28 lab=X}
 C {lab_pin.sym} 260 -250 0 0 {name=p29 lab=OUT}
 
-T {wire loads} 380 -340 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 -280 0 0 {name=Cw1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 -310 0 0 {name=p30 lab=X}
-C {lab_pin.sym} 400 -250 0 0 {name=p31 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 460 -280 0 0 {name=Cw2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 460 -310 0 0 {name=p32 lab=G}
-C {lab_pin.sym} 460 -250 0 0 {name=p33 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 520 -280 0 0 {name=Cw3 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 520 -310 0 0 {name=p34 lab=S}
-C {lab_pin.sym} 520 -250 0 0 {name=p35 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 580 -280 0 0 {name=Cw4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 580 -310 0 0 {name=p36 lab=CASC}
-C {lab_pin.sym} 580 -250 0 0 {name=p37 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 640 -280 0 0 {name=Cw5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 640 -310 0 0 {name=p38 lab=OUT}
-C {lab_pin.sym} 640 -250 0 0 {name=p39 lab=VSS}
-
 T {Trim replica, off unless TEST_EN is high} 200 -40 0 0 0.3 0.3 {}
 T {four units like M1: a third of its fingers, 5.7 um2 of gate, gate straight on VB so it settles within a clock} 160 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 80 0 0 {name=MR[3:0] l=0.13u w=11u ng=4 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
