@@ -9,6 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 STAGE_NOMINAL_MA = 6.0
 BALUN_NOMINAL_MA = 8.0
+CLOCK_NS = 100.0
+MODE_NS = 1600.0
 
 
 class BenchError(Exception):
@@ -89,9 +91,9 @@ CONTROLLER_DECK = """controller trim
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vreset reset_source 0 pwl(0 0 1.5u 0 1.501u {vdd})
 rreset reset_source rst_n 50
-vmode mode_source 0 pwl(0 0 1.6u 0 1.601u {vdd})
+vmode mode_source 0 pwl(0 0 {mode}n 0 {mode_end}n {vdd})
 rmode mode_source test_mode 50
-vclock clock_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+vclock clock_source 0 pulse(0 {vdd} 50n 1n 1n 49n {clock}n)
 rclock clock_source trim_clk 50
 iref trim_iref 0 pwl(0 0 1u {reference}m)
 rref trim_iref 0 1meg
@@ -136,17 +138,32 @@ def place_controller(folder):
     (folder / "trim_ctrl.vvp").write_bytes(vvp.read_bytes())
 
 
+def settle_cycles():
+    """Whole clock cycles that the controller holds each trial's code before its strobe."""
+    text = (ROOT / "rtl/trim_ctrl.sv").read_text()
+    found = re.findall(r"localparam\s+logic\s*\[\d+:0\]\s*SETTLE_CYCLES\s*=\s*\d+'d(\d+)\s*;", text)
+    if len(found) != 1:
+        raise BenchError("rtl/trim_ctrl.sv declares SETTLE_CYCLES {} times".format(len(found)))
+    return int(found[0])
+
+
+def conversion_cycles():
+    """Rising clock edges from test mode to TRIM_DONE: start, five bits and the check strobe."""
+    return 1 + 6 * (settle_cycles() + 1)
+
+
 def controller_trim(settings, folder, vdd=1.2, temp=27.0, reference_ma=2.0):
     """Trim by the controller in d_cosim; returns its code, error flag and the time of TRIM_DONE."""
     from rfextract.ngspice import run
 
     place_controller(folder)
-    stop = 3200
+    stop = int(MODE_NS + CLOCK_NS * (conversion_cycles() + 3))
     code_lines = "\n".join(f"meas tran level{bit} find v(trim{bit}) at={stop - 5}n" for bit in range(5))
     code_lines += "\nlet code = " + " + ".join(f"{2 ** bit} * (level{bit} gt {vdd / 2})" for bit in range(5))
     deck = CONTROLLER_DECK.format(
         header=header_at(settings["header"], vdd, temp), includes=includes(settings["netlist"], cosim=True),
-        vdd=vdd, reference=reference_ma, stop=stop, end=stop - 5, half=vdd / 2, code_lines=code_lines)
+        vdd=vdd, reference=reference_ma, stop=stop, end=stop - 5, half=vdd / 2, code_lines=code_lines,
+        mode=MODE_NS, mode_end=MODE_NS + 1, clock=CLOCK_NS)
     path = folder / "controller.sp"
     path.write_text(deck)
     print("running the controller's trim in d_cosim")
@@ -157,9 +174,35 @@ def controller_trim(settings, folder, vdd=1.2, temp=27.0, reference_ma=2.0):
     return int(values["controller_code"]), values["controller_err"] > vdd / 2, values["controller_done_s"] * 1e9
 
 
-def units(netlist, cell, prefix):
-    """Instance names and widths of a cell's units whose names start with prefix."""
-    text = open(netlist).read()
+def sensed_core():
+    """balun_core with a bench ammeter between the replica and the comparison node.
+
+    The drawn stage is extracted flat and renumbered, so the replica's current is read
+    here, in a copy made for the bench, never inside the product's netlists.
+    """
+    text = (ROOT / "spice/core.spice").read_text()
+    body = re.search(r"(?ms)^\.subckt balun_core .*?^\.ends balun_core", text)
+    if body is None:
+        raise BenchError("spice/core.spice has no balun_core")
+    core, found = re.subn(r"(?m)^(xcmp TRIM_IREF) VREP ", r"\1 VREP_COMPARATOR ", body.group(0))
+    if found != 1:
+        raise BenchError("balun_core has no single comparator on VREP")
+    core = core.replace(".subckt balun_core ", ".subckt balun_core_sensed ", 1)
+    core = core.replace(".ends balun_core", "vreplica VREP_COMPARATOR VREP dc 0\n.ends balun_core_sensed", 1)
+    return core
+
+
+REPLICA_CURRENT = "i(v.xcore.vreplica)"
+INPUT_CURRENT = "i(l.xcore.xlna.xls.l1)"
+STAGE_CURRENT = "i(l.xcore.xlna.xl5.l1)"
+
+
+def units(cell, prefix):
+    """Instance names and widths of a schematic cell's units whose names start with prefix."""
+    netlist = ROOT / f"build/netlists/{cell}.spice"
+    if not netlist.exists():
+        raise BenchError(f"{netlist} is missing: run make netlists")
+    text = netlist.read_text()
     if f".subckt {cell} " not in text:
         raise BenchError(f"no subcircuit {cell} in the netlist")
     body = text.split(f".subckt {cell} ", 1)[1].split(".ends", 1)[0]
@@ -167,29 +210,6 @@ def units(netlist, cell, prefix):
     if not found:
         raise BenchError(f"no units {prefix} in {cell}")
     return [(name.lower(), float(width)) for name, width in found]
-
-
-def show_lines(instance, found_units, marker):
-    lines = [f"echo {marker}_begin"]
-    lines += [f"show n.{instance}.{name}.nsg13_lv_nmos : ids" for name, _ in found_units]
-    lines.append(f"echo {marker}_end")
-    return "\n".join(lines)
-
-
-def section(log, marker):
-    """What the deck printed between its marker echoes, without ngspice's notes, which can split a value."""
-    if f"{marker}_begin" not in log or f"{marker}_end" not in log:
-        raise BenchError(f"the deck printed no {marker} section")
-    text = log.split(f"{marker}_begin", 1)[1].split(f"{marker}_end", 1)[0]
-    return re.sub(r"Note:[^\n]*", "", text)
-
-
-def shown_current(log, marker, count):
-    """Sum of the drain currents that one group of count show commands printed, in A."""
-    currents = [float(value) for value in re.findall(r"(?m)^\s*ids\s+(\S+)", section(log, marker))]
-    if len(currents) != count:
-        raise BenchError(f"the deck showed {len(currents)} of {count} currents for {marker}")
-    return sum(currents)
 
 
 CODE_SOURCES = ["vcode4", "vcode3", "vcode2", "vcode1", "vcode0"]

@@ -1,13 +1,14 @@
 """rf bench"""
 
+import os
 import re
 import sys
 
 import numpy as np
 
-from common import (BALUN_NOMINAL_MA, STAGE_NOMINAL_MA, BenchError, check_current, corner, figure,
-                    ROOT, controller_sources, entry, header_at, includes, read_values, section, set_trial_lines,
-                    show_lines, shown_current, units)
+from common import (BALUN_NOMINAL_MA, INPUT_CURRENT, REPLICA_CURRENT, ROOT, STAGE_CURRENT, STAGE_NOMINAL_MA,
+                    BenchError, check_current, controller_sources, corner, entry, figure, header_at, includes,
+                    read_values, sensed_core, set_trial_lines, units)
 
 sys.path.insert(0, str(ROOT))
 from rfextract import band, noise, rawfile, sparams  # noqa: E402
@@ -18,10 +19,13 @@ TRIM_TEMP = 27.0
 BAND = (3.1e9, 10.6e9)
 MIDDLE_CODE = 16
 REFERENCE_MA = 2.0
+SOURCE_COIL = "l.xcore.xlna.xls.l1"
+STRAP_NH = 0.05
 
 DECK = """rf bench
 {header}
 {includes}
+{core}
 
 * supply, tester reference and controller outputs, set by the search below
 {sources}
@@ -38,7 +42,7 @@ iport1 0 rfin dc 0 ac 0
 iport2 0 outp dc 0 ac 0
 iport3 0 outn dc 0 ac 0
 
-xcore rfin outp outn trim_iref lcode4 lcode3 lcode2 lcode1 lcode0 lstrobe ltest_en cmp vdd 0 balun_core
+xcore rfin outp outn trim_iref lcode4 lcode3 lcode2 lcode1 lcode0 lstrobe ltest_en cmp vdd 0 balun_core_sensed
 
 .control
 set num_threads=1
@@ -99,27 +103,25 @@ set code_now = $result
 set level_now = {trim_vdd}
 {set_trial}
 op
-let now = {stage_current_ma}
+let now = abs({stage}) * 1000
 echo trim_stage_ma = $&now
-{m1_show}
-{replica_show}
-echo draw_trim_begin
-show {replica_unit} : delvto
-echo draw_trim_end
+let now = abs({input}) * 1000
+echo trim_input_ma = $&now
+let now = {replica} * 1000
+echo trim_replica_ma = $&now
 
-* corner's supply and temperature, test mode off
+* corner's supply and temperature, test mode and tester off
 alter vtest dc = 0
+alter iref dc = 0
 alter vsupply dc = {vdd}
 option temp={temp}
 set level_now = {vdd}
 {set_trial}
 op
-let now = {stage_current_ma}
-echo stage_ma = $&now
-{balun_show}
-echo draw_corner_begin
-show {replica_unit} : delvto
-echo draw_corner_end
+let stage = abs({stage}) * 1000
+echo stage_ma = $&stage
+let rest = abs(i(vsupply)) * 1000 - stage
+echo balun_and_bias_ma = $&rest
 ac lin 151 3.1e9 10.6e9
 write band.raw v(src) v(rfin) v(outp) v(outn)
 noise v(outp,outn) vsrc lin 76 3.1e9 10.6e9
@@ -147,16 +149,42 @@ alter iport3 acmag = 0
 alter rsrc = 50
 alter vsrc acmag = 1
 
+* extra strap inductance in series with the source coil
+alter {source_coil} = {strapped_coil}
+ac lin 151 3.1e9 10.6e9
+write strapped.raw v(src) v(rfin) v(outp) v(outn)
+alter {source_coil} = {source_coil_value}
+
 * middle code, before trim
 set code_now = {middle}
 {set_trial}
 op
 ac lin 151 3.1e9 10.6e9
 write untrimmed.raw v(src) v(rfin) v(outp) v(outn)
+
+* replica again at the trim point, to show the search's mismatch draw held
+alter vtest dc = {trim_vdd}
+alter iref dc = {reference}m
+alter vsupply dc = {trim_vdd}
+option temp={trim_temp}
+set code_now = $result
+set level_now = {trim_vdd}
+{set_trial}
+op
+let now = {replica} * 1000
+echo again_replica_ma = $&now
 quit 0
 .endc
 .end
 """
+
+
+def source_coil_nh():
+    """The source coil's inductance as the RF path gives it."""
+    found = re.findall(r"(?m)^xls S VSS coil l=(\S+)n\s*$", (ROOT / "spice/lna.spice").read_text())
+    if len(found) != 1:
+        raise BenchError("spice/lna.spice has no single source coil xls in nH")
+    return float(found[0])
 
 
 def band_figures(path):
@@ -213,33 +241,25 @@ def main():
     print(f"rf bench at {settings['name']}: trim at {TRIM_VDD} V {TRIM_TEMP} C, "
           f"measure at {settings['vdd']} V {settings['temp']} C, seed {settings['seed'] or 'none'}")
 
-    stage = "i(l.xcore.xlna.xl5.l1)"
-    netlist = settings["netlist"]
-    tail, inputs, replica = (units(netlist, "lna_balun", "XM6"), units(netlist, "lna_stage", "XM1"),
-                             units(netlist, "lna_stage", "XMR"))
+    inputs, replica = units("lna_stage", "XM1"), units("lna_stage", "XMR")
+    source_coil = source_coil_nh()
     deck = DECK.format(
-        header=header_at(settings["header"], TRIM_VDD, TRIM_TEMP),
-        includes=includes(settings["netlist"]),
-        sources=controller_sources(TRIM_VDD, REFERENCE_MA), trim_vdd=TRIM_VDD, trim_temp=TRIM_TEMP,
-        vdd=settings["vdd"], temp=settings["temp"], middle=MIDDLE_CODE,
-        set_trial=set_trial_lines(),
-        stage_current_ma=f"abs({stage})*1000",
-        balun_show=show_lines("xcore.xlna.xbalun", tail, "balun"),
-        m1_show=show_lines("xcore.xlna.xstage", inputs, "input"),
-        replica_show=show_lines("xcore.xlna.xstage", replica, "replica"),
-        replica_unit=f"n.xcore.xlna.xstage.{replica[0][0]}.nsg13_lv_nmos",
-    )
+        header=header_at(settings["header"], TRIM_VDD, TRIM_TEMP), includes=includes(settings["netlist"]),
+        core=sensed_core(), sources=controller_sources(TRIM_VDD, REFERENCE_MA), trim_vdd=TRIM_VDD,
+        trim_temp=TRIM_TEMP, reference=REFERENCE_MA, vdd=settings["vdd"], temp=settings["temp"],
+        middle=MIDDLE_CODE, set_trial=set_trial_lines(), stage=STAGE_CURRENT, input=INPUT_CURRENT,
+        replica=REPLICA_CURRENT, source_coil=SOURCE_COIL, source_coil_value=f"{source_coil:g}n",
+        strapped_coil=f"{source_coil + STRAP_NH:g}n")
     deck_path = folder / "rf.sp"
     deck_path.write_text(deck)
     print("running the trim search and the corner's analyses")
     log = run(deck_path)
 
     # Trim result
-    values = read_values(log, ["search_result", "check_decision", "trim_stage_ma", "stage_ma"])
-    values["balun_ma"] = 1000.0 * shown_current(log, "balun", len(tail))
-    input_density = shown_current(log, "input", len(inputs)) / sum(width for _, width in inputs)
-    replica_density = shown_current(log, "replica", len(replica)) / sum(width for _, width in replica)
-    density_ratio = replica_density / input_density
+    values = read_values(log, ["search_result", "check_decision", "trim_stage_ma", "trim_input_ma",
+                               "trim_replica_ma", "again_replica_ma", "stage_ma", "balun_and_bias_ma"])
+    width_ratio = sum(width for _, width in inputs) / sum(width for _, width in replica)
+    density_ratio = width_ratio * values["trim_replica_ma"] / values["trim_input_ma"]
     code = int(values["search_result"])
     check = values["check_decision"]
     if code == 31:
@@ -251,15 +271,19 @@ def main():
     figure("trim_code", code, 0)
     figure("trim_err", int(trim_error), 0)
     check_current("stage", values["stage_ma"], STAGE_NOMINAL_MA)
-    check_current("balun", values["balun_ma"], BALUN_NOMINAL_MA)
+
+    # The bias generator's current rides on the balun's share here
+    check_current("balun_and_bias", values["balun_and_bias_ma"], BALUN_NOMINAL_MA)
     figure("trim_stage_ma", values["trim_stage_ma"])
     figure("replica_density_ratio", density_ratio)
 
     # Same mismatch draw in the search and the measurement
-    draws = [re.findall(r"(?m)^\s*delvto\s+(\S+)", section(log, f"draw_{phase}")) for phase in ("trim", "corner")]
-    if any(len(draw) != 1 for draw in draws) or draws[0] != draws[1]:
-        raise BenchError(f"the replica's threshold draw differs between search and measurement: {draws}")
-    figure("replica_delvto_mv", 1000.0 * float(draws[0][0]), 3)
+    drift = abs(values["again_replica_ma"] / values["trim_replica_ma"] - 1)
+    figure("replica_trim_ma", values["trim_replica_ma"], 5)
+    figure("replica_again_ma", values["again_replica_ma"], 5)
+    if drift > 1e-4:
+        raise BenchError(f"the replica's current at the trim point moved by {100 * drift:.3f}% between the search "
+                         "and the end of the run, so the draw changed")
 
     # Figures after trim
     frequency, s11_db, gain_db, phase = band_figures(folder / "band.raw")
@@ -269,6 +293,9 @@ def main():
     figure("gain_min_db", gain_min)
     figure("flatness_db", band.spread(frequency, gain_db, *BAND))
     figure("phase_error_deg", band.greatest(frequency, np.abs(phase), *BAND))
+    plot = rawfile.read_one(folder / "band.raw")
+    imbalance = sparams.amplitude_imbalance_db(plot["v(outp)"], plot["v(outn)"])
+    figure("imbalance_db", band.greatest(frequency, np.abs(imbalance), *BAND))
     for label, point in (("3g1", 3.1e9), ("6g85", 6.85e9), ("10g6", 10.6e9)):
         figure(f"gain_{label}_db", float(np.interp(point, frequency, gain_db)))
 
@@ -284,14 +311,20 @@ def main():
     mu_frequency, mu_values = stability(folder)
     figure("mu_min", band.least(mu_frequency, mu_values, 0.1e9, 30e9))
 
+    # Extra source inductance, printed at typical only
+    if settings["name"] == "tt":
+        frequency, s11_db, gain_db, _ = band_figures(folder / "strapped.raw")
+        figure("s11_strap_db", band.greatest(frequency, s11_db, *BAND))
+        figure("gain_strap_db", band.least(frequency, gain_db, *BAND))
+
     # Figures at the middle code, before trim
     frequency, s11_db, gain_db, _ = band_figures(folder / "untrimmed.raw")
     figure("s11_untrimmed_db", band.greatest(frequency, s11_db, *BAND))
     figure("gain_untrimmed_db", band.least(frequency, gain_db, *BAND))
 
     # Mismatch sample verdict against the limits that the row passes
-    s11_limit = __import__("os").environ.get("SIGNOFF_S11_LIMIT_DB", "")
-    gain_limit = __import__("os").environ.get("SIGNOFF_GAIN_LIMIT_DB", "")
+    s11_limit = os.environ.get("SIGNOFF_S11_LIMIT_DB", "")
+    gain_limit = os.environ.get("SIGNOFF_GAIN_LIMIT_DB", "")
     if s11_limit and gain_limit:
         passed = s11_max <= float(s11_limit) and gain_min >= float(gain_limit) and not trim_error
         figure("match_pass", int(passed), 0)

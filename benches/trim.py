@@ -3,9 +3,9 @@
 import sys
 
 import common
-from common import (BALUN_NOMINAL_MA, STAGE_NOMINAL_MA, BenchError, check_current, controller_trim, corner, figure,
-                    controller_sources, entry, header_at, includes, read_values, set_trial_lines, show_lines,
-                    shown_current, units)
+from common import (BALUN_NOMINAL_MA, CLOCK_NS, REPLICA_CURRENT, STAGE_CURRENT, STAGE_NOMINAL_MA, BenchError,
+                    check_current, controller_sources, controller_trim, corner, entry, figure, header_at, includes,
+                    read_values, sensed_core, set_trial_lines, settle_cycles)
 
 sys.path.insert(0, str(common.ROOT))
 from rfextract.ngspice import run  # noqa: E402
@@ -28,14 +28,18 @@ xcore rfin outp outn trim_iref lcode4 lcode3 lcode2 lcode1 lcode0 lstrobe ltest_
 .control
 set num_threads=1
 
-* operating point at the middle code
+* operating point at the middle code, test mode off
 set code_now = 16
 set level_now = {vdd}
 {set_trial}
+alter vtest dc = 0
 op
-let now = abs(i(l.xcore.xlna.xl5.l1)) * 1000
+let now = abs({stage}) * 1000
 echo stage_ma = $&now
-{balun_show}
+let supply = abs(i(vsupply)) * 1000
+let rest = supply - now
+echo balun_and_bias_ma = $&rest
+alter vtest dc = {vdd}
 
 * every code in turn
 set code_now = 0
@@ -55,23 +59,103 @@ quit 0
 """
 
 
+STEPS = [(0, 16), (24, 20)]
+STEP_START_NS = 251.0
+STEP_HOLD_NS = 900.0
+
+STEP_DECK = """replica and comparison node after one trial step
+{header}
+{includes}
+{core}
+
+{sources}
+{steps}
+rsrc rfin 0 50
+cpad rfin 0 50f
+cloadp outp 0 150f
+cloadn outn 0 150f
+xcore rfin outp outn trim_iref lcode4 lcode3 lcode2 lcode1 lcode0 lstrobe ltest_en cmp vdd 0 balun_core_sensed
+
+.control
+set num_threads=1
+tran 0.5n {stop}n
+{measures}
+quit 0
+.endc
+.end
+"""
+
+
+def settling(settings, folder, start, trial):
+    """Replica current and comparison node at each possible strobe edge after a step of the trial code.
+
+    The codes step on a rising clock edge, as the controller's do, and the strobe is left low,
+    so the node shows what the previous code left on it.
+    """
+    step_ns = STEP_START_NS
+    stop = step_ns + STEP_HOLD_NS
+    sources = controller_sources(VDD, REFERENCE_MA)
+    sources = "\n".join(line for line in sources.splitlines() if not line.startswith(("vcode", "vstrobe")))
+    sources += "\nvstrobe lstrobe 0 dc 0"
+    steps = []
+    for index in range(5):
+        weight = 2 ** (4 - index)
+        before = VDD * ((start // weight) % 2)
+        after = VDD * ((trial // weight) % 2)
+        steps.append(f"vcode{4 - index} lcode{4 - index} 0 pwl(0 {before:g} {step_ns}n {before:g} "
+                     f"{step_ns + 0.08:g}n {after:g})")
+    edges = [step_ns + CLOCK_NS * cycles for cycles in range(1, 5)]
+    measures = [f"meas tran settled avg {REPLICA_CURRENT} from={stop - 100}n to={stop}n",
+                f"meas tran initial find {REPLICA_CURRENT} at={step_ns - 1}n",
+                "echo settled_a = $&settled", "echo initial_a = $&initial"]
+    for cycles, edge in enumerate(edges, 1):
+        measures += [f"meas tran replica{cycles} find {REPLICA_CURRENT} at={edge}n",
+                     f"meas tran node{cycles} find v(xcore.vrep) at={edge}n",
+                     f"meas tran threshold{cycles} find v(xcore.xcmp.vth) at={edge}n",
+                     f"echo replica{cycles}_a = $&replica{cycles}",
+                     f"echo node{cycles}_v = $&node{cycles}",
+                     f"echo threshold{cycles}_v = $&threshold{cycles}"]
+    deck = STEP_DECK.format(header=header_at(settings["header"], VDD, TEMP), includes=includes(settings["netlist"]),
+                            core=sensed_core(), sources=sources, steps="\n".join(steps), stop=stop,
+                            measures="\n".join(measures))
+    path = folder / f"step_{start}_{trial}.sp"
+    path.write_text(deck)
+    print(f"running the step from code {start} to {trial}")
+    log = run(path)
+    names = ["settled_a", "initial_a"] + [f"{kind}{cycles}_{unit}" for cycles in range(1, 5)
+                                            for kind, unit in (("replica", "a"), ("node", "v"), ("threshold", "v"))]
+    values = read_values(log, names)
+    lsb = abs(values["settled_a"] - values["initial_a"]) / abs(trial - start)
+    if lsb <= 0:
+        raise BenchError(f"the replica's current did not move from code {start} to {trial}")
+    for cycles in range(1, 5):
+        error = (values[f"replica{cycles}_a"] - values["settled_a"]) / lsb
+        node = values[f"node{cycles}_v"] - values[f"threshold{cycles}_v"]
+        print(f"step {start} to {trial}, strobe {cycles} cycles after: replica {1e6 * values[f'replica{cycles}_a']:.2f} uA, "
+              f"settled {1e6 * values['settled_a']:.2f} uA, off by {error:+.4f} LSB; node {1000 * node:+.1f} mV "
+              "from the threshold")
+    held = settle_cycles()
+    figure(f"settle_error_lsb_{start}_{trial}", abs(values[f"replica{held}_a"] - values["settled_a"]) / lsb)
+
+
 def main():
     settings = corner()
     folder = settings["dir"]
     print(f"trim bench at {settings['name']} process, {VDD} V {TEMP} C")
     code, trim_error, _ = controller_trim(settings, folder / "controller", VDD, TEMP, REFERENCE_MA)
 
-    tail = units(settings["netlist"], "lna_balun", "XM6")
     deck = DECK.format(header=header_at(settings["header"], VDD, TEMP), includes=includes(settings["netlist"]),
                        sources=controller_sources(VDD, REFERENCE_MA), vdd=VDD, set_trial=set_trial_lines(),
-                       balun_show=show_lines("xcore.xlna.xbalun", tail, "balun"))
+                       stage=STAGE_CURRENT)
     path = folder / "sweep.sp"
     path.write_text(deck)
     print("running the linear sweep")
     log = run(path)
 
-    check_current("stage", read_values(log, ["stage_ma"])["stage_ma"], STAGE_NOMINAL_MA)
-    check_current("balun", 1000.0 * shown_current(log, "balun", len(tail)), BALUN_NOMINAL_MA)
+    # The bias generator's current rides on the balun's share here
+    values = read_values(log, ["stage_ma", "balun_and_bias_ma"])
+    check_current("stage", values["stage_ma"], STAGE_NOMINAL_MA)
+    check_current("balun_and_bias", values["balun_and_bias_ma"], BALUN_NOMINAL_MA)
 
     # Read every decision, then take the last code before the flip
     decisions = {}
@@ -101,6 +185,9 @@ def main():
     figure("controller_err", int(trim_error), 0)
     figure("sweep_code", sweep_code, 0)
     figure("code_error", abs(code - sweep_code), 0)
+
+    for start, trial in STEPS:
+        settling(settings, folder, start, trial)
 
 
 if __name__ == "__main__":

@@ -21,14 +21,28 @@ module trim_ctrl_tb;
     integer flip = 0;
     integer strobes = 0;
     integer cycles = 0;
+    integer steady_edges = 0;
+    integer short_holds = 0;
+    logic [4:0] held_code = 5'd0;
 
     trim_ctrl dut (.*);
 
     always #50 clk = ~clk;
 
+    // Count the rising clock edges that have seen the present DAC code
+    always @(posedge clk) begin
+        if (dac_code == held_code) steady_edges = steady_edges + 1;
+        else steady_edges = 1;
+        held_code = dac_code;
+    end
+
     // Comparator model: decides at the strobe's rising edge and holds, like the SR latch
     always @(posedge strobe) begin
         strobes = strobes + 1;
+        if (steady_edges < 3) begin
+            short_holds = short_holds + 1;
+            $display("FAIL: strobe after the code held for %0d rising edges", steady_edges);
+        end
         #20 cmp_below = ($signed({1'b0, dac_code}) <= flip);
     end
 
@@ -56,13 +70,13 @@ module trim_ctrl_tb;
         expected_err = (flip_code < 0) || (flip_code >= 31);
         expected_code = (flip_code < 0) ? 0 : (flip_code > 31 ? 31 : flip_code);
         @(negedge clk) test_mode = 1'b1;
-        while (!trim_done && cycles < 40) begin
+        while (!trim_done && cycles < 60) begin
             @(posedge clk);
             cycles = cycles + 1;
             #1;
         end
         check(trim_done, $sformatf("flip %0d: TRIM_DONE never rose", flip_code));
-        check(cycles == (flip_code >= 31 ? 12 : 13), $sformatf("flip %0d: done after %0d cycles", flip_code, cycles));
+        check(cycles == (flip_code >= 31 ? 22 : 25), $sformatf("flip %0d: done after %0d cycles", flip_code, cycles));
         check(strobes == (flip_code >= 31 ? 5 : 6), $sformatf("flip %0d: %0d strobes", flip_code, strobes));
         check(trim_code == expected_code, $sformatf("flip %0d: code %0d, expected %0d",
                                                     flip_code, trim_code, expected_code));
@@ -108,6 +122,7 @@ module trim_ctrl_tb;
         #1;
         check(dac_code == 5'd7, "DAC does not follow a new FUSE");
 
+        failures = failures + short_holds;
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;

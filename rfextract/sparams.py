@@ -62,5 +62,10 @@ def phase_error_deg(v_plus, v_minus):
     return 180.0 - np.abs(difference)
 
 
+def amplitude_imbalance_db(v_plus, v_minus):
+    """Ratio of the two outputs' amplitudes, OUTP over OUTN, in dB."""
+    return db20(v_plus) - db20(v_minus)
+
+
 def differential_phase_deg(v_plus, v_minus, v_in):
     return np.degrees(np.angle((v_plus - v_minus) / v_in))

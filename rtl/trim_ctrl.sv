@@ -25,7 +25,12 @@ module trim_ctrl (
         DONE
     } state_t;
 
+    // Hold each trial's code for three whole cycles before its strobe, so the bias node
+    // settles to well under a tenth of a step after the most significant bit's change
+    localparam logic [1:0] SETTLE_CYCLES = 2'd3;
+
     state_t     state;
+    logic [1:0] wait_count;
     logic [2:0] bit_index;
     logic [4:0] result;
     logic [4:0] trial;
@@ -48,6 +53,7 @@ module trim_ctrl (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state       <= IDLE;
+            wait_count  <= 2'd0;
             bit_index   <= 3'd4;
             result      <= 5'd0;
             search_code <= 5'd0;
@@ -57,6 +63,7 @@ module trim_ctrl (
             trim_err    <= 1'b0;
         end else if (!test_mode) begin
             state       <= IDLE;
+            wait_count  <= 2'd0;
             bit_index   <= 3'd4;
             search_code <= 5'd0;
             strobe_q    <= 1'b0;
@@ -74,8 +81,13 @@ module trim_ctrl (
                 end
 
                 SET_BIT: begin
-                    strobe_q <= 1'b1;
-                    state    <= STROBE_BIT;
+                    if (wait_count == SETTLE_CYCLES - 2'd1) begin
+                        wait_count <= 2'd0;
+                        strobe_q   <= 1'b1;
+                        state      <= STROBE_BIT;
+                    end else begin
+                        wait_count <= wait_count + 2'd1;
+                    end
                 end
 
                 STROBE_BIT: begin
@@ -99,9 +111,12 @@ module trim_ctrl (
                         trim_err    <= 1'b1;
                         trim_done   <= 1'b1;
                         state       <= DONE;
+                    end else if (wait_count == SETTLE_CYCLES - 2'd1) begin
+                        wait_count <= 2'd0;
+                        strobe_q   <= 1'b1;
+                        state      <= STROBE_CHECK;
                     end else begin
-                        strobe_q <= 1'b1;
-                        state  <= STROBE_CHECK;
+                        wait_count <= wait_count + 2'd1;
                     end
                 end
 

@@ -91,6 +91,15 @@ def test_phase_error_of_skewed_outputs():
     assert sparams.phase_error_deg(minus, plus)[0] == pytest.approx(10.0)
 
 
+def test_amplitude_imbalance_in_both_orders():
+    print("outputs of 2 and 1: imbalance +6.02 dB, swapped -6.02 dB")
+    larger = np.array([2.0 + 0.0j, 0.0 + 2.0j])
+    smaller = np.array([-1.0 + 0.0j, 0.0 - 1.0j])
+    assert np.allclose(sparams.amplitude_imbalance_db(larger, smaller), 6.0206, atol=1e-3)
+    assert np.allclose(sparams.amplitude_imbalance_db(smaller, larger), -6.0206, atol=1e-3)
+    assert band.greatest([3e9, 6e9], np.abs(sparams.amplitude_imbalance_db(smaller, larger)), 3e9, 6e9) > 6.0
+
+
 def test_missing_output_fails(tmp_path):
     with pytest.raises(rawfile.RawFileError):
         rawfile.read(tmp_path / "absent.raw")
