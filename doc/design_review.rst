@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it and worked
 concrete cases through it by hand. A second reading of the plan and the specification
-added cases S1 to S3. Each case below held for the plan, and the table gives the fix
+added cases S1 to S3, and a reading of the plan for closing the corners and drawing the
+core, against the first cut as built, added D1 to D6. Each case below held for the plan, and the table gives the fix
 and the test or run that now covers it. Runs are named by configuration and bench, so
 ``rf`` is the bench of that name in ``signoff/bedside_balun.toml``.
 
@@ -144,3 +145,52 @@ and the test or run that now covers it. Runs are named by configuration and benc
        voltage, and the comparator is designed for that level.
      - ``rf`` row ``replica_density`` (replica against M1 current density at the trim point,
        within 1%), ``trim``
+   * - D1
+     - VB also charges M1's gate line through the 10 kohm gate resistor, so after a code
+       step the replica is still about 2% of a step from its settled current at a strobe
+       100 ns later. At fast transistors with high-resistance passives, 1.08 V and 85 C,
+       a part whose flip lies a few mV from the threshold read above at code 20 and was
+       trimmed to 19 with TRIM_ERR.
+     - serious
+     - Measured first at that corner: one cycle after the step from 24 to 20 the replica
+       was 0.17 of a step high and the node 5.5 mV below the threshold, and the node
+       followed the replica with the same time constant, so it holds no memory of its
+       own. The controller now holds each trial three whole cycles before its strobe
+       (four a trial), which leaves 0.02 of a step. No node reset was added.
+     - ``trim`` row at the fifth corner ``ff_wcs_1p08V_85C``, and the ``trim`` bench's
+       printout of the replica's current at each possible strobe against its settled
+       value for the steps 0 to 16 and 24 to 20
+   * - D2
+     - The benches found M1's, the replica's and the tail's units by schematic name,
+       which the flat, renumbered extraction does not keep.
+     - serious
+     - Currents are read through the coils in the hand-written RF path, the bench's
+       supply, and an ammeter between the replica and the comparator in a copy of the
+       core made by the bench. The search and the measurement show the same mismatch
+       draw by the replica's current at the trim point, measured twice in one run.
+     - ``rf``, ``trim`` and ``chip`` on the extraction at every corner
+   * - D3
+     - The tail-capacitor fault patched the balun's schematic only, so once the balun
+       is simulated from its extraction the fault no longer changes any figure.
+     - serious
+     - The fault changes the balun's layout script and its schematic together.
+     - planted fault ``balun_tail_capacitor``, caught by ``phase_error`` on the extraction
+   * - D4
+     - The trim budget used a quantisation of 0.7%, but a 3.1% step gives 0.9% one sigma.
+     - minor
+     - The budget is 2.2% in total.
+     - ``rf`` mismatch row
+   * - D5
+     - The benches stopped the controller at a fixed 3.2 us, so a longer conversion
+       would never raise TRIM_DONE.
+     - minor
+     - The benches take the controller's hold from the RTL and stop after its cycle
+       count (25 cycles).
+     - ``chip`` and ``trim`` at every corner
+   * - D6
+     - A window that ends on a falling clock edge depends on the tester's duty cycle,
+       which is not specified.
+     - minor
+     - Every window is counted in whole cycles on rising edges.
+     - ``logic`` (fails a strobe whose code held for fewer than three rising edges) and
+       the ``trim`` row

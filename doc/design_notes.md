@@ -12,7 +12,7 @@ Each note gives a failure met while the first cut was built, its cause and its f
 
 **Bias current for 6 mA.** M1's drain sits at 0.46 V against the bias device's 0.69 V, so 125 uA in the bias device gives only about 5.5 mA in M1. About 137 uA is needed. The trim absorbs the difference, because the replica and M1 share the gate line.
 
-**Source inductance sensitivity.** S11 degrades to -7.6 dB with Ls at zero, so Ls carries the upper-band match, and every ground-return inductance of the layout adds to it. Ls is held at 0.1 nH or more.
+**Source inductance sensitivity.** S11 degrades to -7.6 dB with Ls at zero, so Ls carries the upper-band match. The joint tuning of stage, load and balun settled on Ls = 0.073 nH (spice/lna.spice), below the 0.1 nH first planned, because M1's Miller capacitance already cuts the real part that degeneration gives and a larger Ls pushed the upper band's match past the pad's. Every ground-return inductance of the layout adds to it unseen, since Magic extracts no inductance. The rf bench prints S11 and the least gain at typical with 50 pH added to the source coil: -10.24 dB and 9.89 dB, against -11.34 dB and 10.44 dB without it (`signoff sim signoff/bedside_balun.toml rf --corner tt --samples 0`, schematic without wire loads).
 
 ## Active balun
 
@@ -59,7 +59,7 @@ Each note gives a failure met while the first cut was built, its cause and its f
 
 **Mirror ratio 0.8% low.** The offset device was widened from 7.84 to 12.8 um.
 
-**Comparison node too slow near the flip.** At the crossing of fast transistors with high-resistance passives (1.08 V, 85 C), the controller returned code 19 with TRIM_ERR where the linear sweep gave 20. That part's flip lies within a few millivolts of the threshold at code 20. Near balance the comparison node is high-impedance, so it had not settled when the strobe came after the step down from code 24, and the trial read above the reference while the check strobe, coming from code 19, read below. The fix, not yet built, is to reset the node to the threshold before each trial, so that it integrates the current difference from there and its sign is right at the strobe. The case is listed in signoff/pending.
+**Trial decided before the replica settled.** At the crossing of fast transistors with high-resistance passives (1.08 V, 85 C), the controller returned code 19 with TRIM_ERR where the linear sweep gave 20. That part's flip lies within a few millivolts of the threshold at code 20. The trim bench now steps the code as the controller does and prints the replica's current and the comparison node at each rising edge after the step (`signoff sim signoff/bedside_balun.toml trim --corner ff_wcs_1p08V_85C --samples 0`, schematic). One cycle after the step from code 24 to 20 the replica was 0.17 of a step above its settled current and the node 5.5 mV below the threshold, so the trial read above. The node settled with the replica's own time constant (about 90 ns, from VB charging M1's gate line through the gate resistor), so it keeps no memory of the previous trial beyond the replica's. The controller now holds each trial's code for three whole cycles before the strobe, four cycles a trial and 25 for a conversion. Three cycles after the step the replica is 0.019 of a step away (0.020 for the step from 0 to 16) and the node is 0.8 mV above the threshold, and the controller and the sweep both give code 20. The node reset that was first planned was not needed.
 
 ## Controller and co-simulation
 
