@@ -165,6 +165,7 @@ device lna_balun_rfeed rppd $feed
 device lna_balun_c2 cap_cmim {w 60 l 60 guard 0 doports 0}
 device lna_balun_c3 cap_cmim [list w $tail_cap l $tail_cap guard 0 doports 0]
 device lna_balun_c4 cap_cmim {w 30 l 30 guard 0 doports 0}
+device lna_balun_c9 cap_cmim {w 5.11 l 5.11 guard 0 doports 0}
 
 load lna_balun -silent
 
@@ -192,6 +193,16 @@ rect m5 0.6 [lindex $outn 0] 92.0 [lindex $outn 1]
 pin OUTP m5 90.0 [lindex $outp 0] 92.0 [lindex $outp 1]
 pin OUTN m5 90.0 [lindex $outn 0] 92.0 [lindex $outn 1]
 pin IN m5 -3.0 [lindex $in 0] -1.0 [lindex $in 1]
+
+# Place C9 left of the pair row, its bottom plate abutting the end of the OUTP bus
+# The plate is 6.31 um square and does not fit in the 5.3 um gap between IN and OUTP.
+set side [expr {5.11 + 1.2}]
+place lna_balun_c9 [expr {0.6 - $side / 2.0}] [expr {[lindex $outp 1] - $side / 2.0}]
+
+# Drop the top plate onto the IN bus
+# The via area is 0.64 um tall because the kit's TopVia1 proc draws nothing under 0.62 um.
+stack 5 6 -3.2 -3.42 -1.6 -2.78
+rect m6 -3.7 -2.5 -1.1 -0.9
 
 # Draw the tap row under the pair
 tap -1.5 [lindex $taps 0] 91.0 [lindex $taps 1]

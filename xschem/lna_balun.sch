@@ -16,6 +16,7 @@ T {10 kohm from the bias node: light load on X} -440 -200 0 0 0.2 0.2 {}
 T {10 kohm from VDD: gates near VDD leave room for M6} 620 -350 0 0 0.2 0.2 {}
 T {5.4 pF: AC ground of M5's gate at 3.1 GHz} 620 100 0 0 0.2 0.2 {}
 T {10.8 fF: tops up the tail capacitance against 2 Cgd of M4 for phase balance} 420 300 0 0 0.2 0.2 {}
+T {40 fF: feeds IN forward to OUTP against the drawn tail's capacitance} 820 100 0 0 0.2 0.2 {}
 
 C {ipin.sym} -600 -440 0 0 {name=p1 lab=IN}
 C {opin.sym} -560 -410 0 0 {name=p2 lab=OUTP}
@@ -79,3 +80,7 @@ C {lab_pin.sym} -200 280 0 0 {name=p39 lab=MIRROR}
 C {sg13g2_pr/cap_cmim.sym} -40 370 0 0 {name=C4 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -40 340 0 0 {name=p40 lab=MIRROR}
 C {lab_pin.sym} -40 400 0 0 {name=p41 lab=VSS}
+
+C {sg13g2_pr/cap_cmim.sym} 800 50 0 0 {name=C9 model=cap_cmim w=5.11e-6 l=5.11e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 20 0 0 {name=p50 lab=IN}
+C {lab_pin.sym} 800 80 0 0 {name=p51 lab=OUTP}
