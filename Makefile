@@ -28,7 +28,7 @@ build/netlists/%.spice: xschem/%.sch
 # each cell in its own folder, because Magic leaves its device cells beside the top
 layout: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.tcl layout/finish_gds.py
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/finish_gds.py
 	@mkdir -p build/layout/$* $(@D)
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 \
 		|| (tail -20 magic.log; exit 1)

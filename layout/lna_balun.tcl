@@ -1,60 +1,14 @@
 # lna_balun layout
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # C3 side in um, equal to the schematic's
 set tail_cap 2.63
-
-# Paint a rectangle given in um
-proc rect {layer x1 y1 x2 y2} {
-    box values {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3fum $v}]
-    paint $layer
-}
-
-# Label a port on metal
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# Draw a via array with the kit's via procs, which expect internal units
-proc via {level x1 y1 x2 y2} {
-    box values {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3fum $v}]
-    units internal
-    sg13g2::via${level}_draw
-    units microns
-}
-
-# Stack vias from one metal to another over an area, with a pad on every metal
-# TopMetal1 pads grow by 0.5 um to meet its 1.64 um width.
-proc stack {bottom top x1 y1 x2 y2} {
-    for {set level $bottom} {$level <= $top} {incr level} {
-        set grow [expr {$level == 6 ? 0.5 : 0.1}]
-        rect m$level [expr {$x1 - $grow}] [expr {$y1 - $grow}] \
-            [expr {$x2 + $grow}] [expr {$y2 + $grow}]
-    }
-    for {set level $bottom} {$level < $top} {incr level} {
-        via $level $x1 $y1 $x2 $y2
-    }
-}
 
 # Draw a substrate tie strip
 proc tap {x1 y1 x2 y2} {
     box values {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3fum $v}]
     sg13g2::subconn_draw
-}
-
-# Place a cell by its origin
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-}
-
-# Draw a device into its own cell, which stays the edit cell
-proc device {cell kind parameters} {
-    load $cell -silent
-    box values 0 0 0 0
-    sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $parameters]
-    puts "lna_balun: drew $cell ($kind)"
 }
 
 # Centres of the pair row's slots, and of the gaps between them

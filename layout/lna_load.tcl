@@ -1,49 +1,6 @@
 # lna_load layout
 
-# Paint a rectangle given in um
-proc rect {layer x1 y1 x2 y2} {
-    box values {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3fum $v}]
-    paint $layer
-}
-
-# Label a port on metal
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
-
-# Draw a via array with the kit's via procs, which expect internal units
-proc via {level x1 y1 x2 y2} {
-    box values {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3fum $v}]
-    units internal
-    sg13g2::via${level}_draw
-    units microns
-}
-
-# Stack vias from one metal to another over an area, with a pad on every metal
-proc stack {bottom top x1 y1 x2 y2} {
-    for {set level $bottom} {$level <= $top} {incr level} {
-        rect m$level [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    }
-    for {set level $bottom} {$level < $top} {incr level} {
-        via $level $x1 $y1 $x2 $y2
-    }
-}
-
-# Place a cell by its origin
-proc place {cell x y} {
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-}
-
-# Draw a device into its own cell
-proc device {cell kind parameters} {
-    load $cell -silent
-    box values 0 0 0 0
-    sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $parameters]
-    puts "lna_load: drew $cell ($kind)"
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Draw the devices
 # The MIM takes guard 0, which would otherwise make it a cap_rfcmim.

@@ -1,41 +1,6 @@
 # lna_stage layout
 
-# Paint a rectangle given in um
-proc rect {layer x1 y1 x2 y2} {
-    box values {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3fum $v}]
-    paint $layer
-}
-
-# Draw a via array with the kit's via procs, which expect internal units
-proc via {level x1 y1 x2 y2} {
-    box values {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3fum $v}]
-    set saved [units]
-    units internal
-    sg13g2::via${level}_draw
-    units {*}$saved
-}
-
-# Place a cell by its origin
-proc place {cell x y {orient 0}} {
-    box values 0 0 0 0
-    getcell $cell $orient child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-}
-
-# Label a port, in the schematic's order
-proc pin {name layer x1 y1 x2 y2} {
-    box values {*}[lmap v [list $x1 $y1 $x2 $y2] {format %.3fum $v}]
-    label $name c $layer
-    port make
-}
-
-# Draw a device into its own cell with the kit's generator
-# Nothing is saved as .mag, so a rerun never loads a stale cell from the build folder.
-proc device {cell kind params} {
-    load $cell -silent
-    box values 0 0 0 0
-    sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $params]
-    puts "lna_stage: drew $cell ($kind)"
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Drop a via1 onto a track at x
 proc tap {net x half} {
