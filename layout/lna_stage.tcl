@@ -17,7 +17,7 @@ device lna_stage_cf cap_cmim {w 31.6 l 31.6 guard 0 doports 0}
 device lna_stage_cc cap_cmim {w 35.91 l 35.91 guard 0 doports 0}
 device lna_stage_rb rppd {w 0.5 l 19.2 bar 0 guard 0 doports 0}
 device lna_stage_rf rppd {w 2 l 2.2375 bar 0 guard 0 doports 0}
-device lna_stage_rrep rsil {w 14 l 1.07 bar 0 guard 0 doports 0}
+device lna_stage_rrep rsil {w 20.4 l 1.07 bar 0 guard 0 doports 0}
 
 load lna_stage -silent
 

@@ -339,10 +339,10 @@ C {lab_pin.sym} 5280 100 0 0 {name=l229 lab=VPD}
 C {lab_pin.sym} 5320 130 0 1 {name=l230 lab=VX}
 C {lab_pin.sym} 5320 100 0 1 {name=l231 lab=VDD}
 T {three fingers keep VX alive at code 31} 5370 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 4800 600 0 0 {name=RS w=3u l=1.44u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 4800 600 0 0 {name=RS w=4.43u l=1.44u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 4800 570 0 0 {name=l232 lab=NS}
 C {lab_pin.sym} 4800 630 0 0 {name=l233 lab=VSS}
-T {6.4 ohm: the source coil drop at 1/16 of the current} 4830 580 0 0 0.2 0.2 {}
+T {4.3 ohm: the source coil drop at 1/16 of the current} 4830 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -300 400 0 0 {name=CW1 model=cparasitic C=60f spiceprefix=X}
 C {lab_pin.sym} -300 370 0 0 {name=l234 lab=VPD}
 C {lab_pin.sym} -300 430 0 0 {name=l235 lab=VSS}

@@ -71,7 +71,7 @@ C {lab_pin.sym} 280 0 0 0 {name=p45 lab=TEST_EN}
 C {lab_pin.sym} 320 30 0 1 {name=p46 lab=RCASC}
 C {lab_pin.sym} 320 0 0 1 {name=p47 lab=VSS}
 
-T {1.18 ohm: three times Ls's coil resistance, copies its DC drop at a third of the current} 160 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 320 190 0 0 {name=Rrep w=14e-6 l=1.07e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {0.81 ohm: three times Ls's coil resistance, copies its DC drop at a third of the current} 160 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 320 190 0 0 {name=Rrep w=20.4e-6 l=1.07e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 160 0 0 {name=p48 lab=RS}
 C {lab_pin.sym} 320 220 0 0 {name=p49 lab=VSS}

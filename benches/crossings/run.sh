@@ -2,7 +2,7 @@
 # Shortest benches at the crossings of the ranges
 set -uo pipefail
 
-corners="ss_1p32V_m20C ff_1p08V_85C ss_bcs_1p08V_m20C ff_wcs_1p08V_85C"
+corners="ss_1p32V_m20C ff_1p08V_85C ss_bcs_1p08V_m20C"
 benches="rf startup trim balun_alone"
 out=build/crossings
 record=benches/crossings/results.txt

@@ -3,7 +3,7 @@ import sys
 from sch import Sch
 
 P = dict(wc='8u', lc='0.5u', lq='2u', wp='4u', lp='1u', wcp='12u', lcp='3u', wn='16u', ln='4u', lr='30.4u',
-         wr='2u', wfix='43.38u', ngfix=12, wdac='15.18u', ngdac=3, wtail='32.07u', ngtail=8, wrs='3u', lrs='1.44u')
+         wr='2u', wfix='43.38u', ngfix=12, wdac='15.18u', ngdac=3, wtail='32.07u', ngtail=8, wrs='4.43u', lrs='1.44u')
 for arg in sys.argv[2:]:
     key, value = arg.split('=')
     P[key] = value
@@ -88,7 +88,7 @@ s.mos('n', x + 500, 350, 'MDX', 'VX', 'VX', 'VSS', 'VSS', '8.25u', '0.13u', ng=3
 s.mos('p', x + 500, 100, 'MK', 'VX', 'VPD', 'VDD', 'VDD', '12u', P['lp'], ng=3,
       note='three fingers keep VX alive at code 31')
 s.res('rsil', x, 600, 'RS', 'NS', 'VSS', P['wrs'], P['lrs'],
-      note='6.4 ohm: the source coil drop at 1/16 of the current')
+      note='4.3 ohm: the source coil drop at 1/16 of the current')
 
 # wire loads
 s.wire_load(-300, 400, 'CW1', 'VPD', '60f', note='VPD runs along the DAC')
