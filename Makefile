@@ -13,7 +13,7 @@ LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout rtl sim test pytest signoff crossings clean
+.PHONY: all netlists layout picture rtl sim test pytest signoff crossings clean
 
 all: netlists layout rtl
 
@@ -35,6 +35,10 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/finish_gds.py
 	@test -s build/layout/$*/$*.gds || (echo "Magic wrote no build/layout/$*/$*.gds"; exit 1)
 	$(PYTHON_EXE) layout/finish_gds.py build/layout/$*/$*.gds $@
 
+# the committed picture of the drawn cells
+picture: $(LAYOUTS)
+	klayout -zz -r layout/plot_layout.py -rd gds="$(LAYOUTS)" -rd out=layout/core.png
+
 rtl: build/rtl/trim_ctrl.vvp
 
 build/rtl/trim_ctrl.vvp: rtl/trim_ctrl_cosim.sv rtl/trim_ctrl.sv
@@ -42,23 +46,23 @@ build/rtl/trim_ctrl.vvp: rtl/trim_ctrl_cosim.sv rtl/trim_ctrl.sv
 	iverilog -g2012 -o $@ $^
 
 # the whole circuit at typical
-sim: netlists rtl
+sim: netlists layout rtl
 	signoff sim signoff/bedside_balun.toml chip --corner tt
 
 pytest:
 	python3 -m pytest -v tests
 
-signoff: netlists rtl
+signoff: netlists layout rtl
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-test: netlists rtl pytest signoff
+test: netlists layout rtl pytest signoff
 
 clean:
 	rm -rf build
 
 # the shortest benches at the crossings of the ranges, outside CI
-crossings: netlists rtl
+crossings: netlists layout rtl
 	bash benches/crossings/run.sh

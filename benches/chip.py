@@ -67,7 +67,7 @@ xchip rfin outp outn vdd 0 trim_iref test_mode trim_clk rst_n {fuse_nodes}
 set num_threads=1
 set filetype=ascii
 save v(rfin) v(outp) v(outn) i(vsupply) {stage_current} v(xchip.lcode4) v(xchip.lcode3) v(xchip.lcode2) v(xchip.lcode1) v(xchip.lcode0)
-tran 1n {stop}n uic
+tran 10n {stop}n uic
 meas tran supply_average avg i(vsupply) from={quiet_from}n to={quiet_to}n
 meas tran stage_average avg {stage_current} from={quiet_from}n to={quiet_to}n
 {code_lines}

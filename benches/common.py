@@ -114,7 +114,7 @@ xchip rfin outp outn vdd 0 trim_iref test_mode trim_clk rst_n fuse fuse fuse fus
 
 .control
 set num_threads=1
-tran 1n {stop}n uic
+tran 5n {stop}n uic
 {code_lines}
 meas tran done_level find v(trim_done) at={end}n
 meas tran error_level find v(trim_err) at={end}n

@@ -57,7 +57,7 @@ while $weight >= 1
   set code_now = "$&sum"
   set level_now = {trim_vdd}
 {set_trial}
-  tran 0.1n 60n
+  tran 0.5n 60n
   let decision = -1
   meas tran decision find v(cmp) at=58n
   echo trial $code_now decision $&decision
@@ -90,7 +90,7 @@ if $result < 31
   end
   set level_now = {trim_vdd}
 {set_trial}
-  tran 0.1n 60n
+  tran 0.5n 60n
   let decision = -1
   meas tran decision find v(cmp) at=58n
   set check = "$&decision"

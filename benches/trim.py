@@ -33,6 +33,7 @@ set code_now = 16
 set level_now = {vdd}
 {set_trial}
 alter vtest dc = 0
+alter iref dc = 0
 op
 let now = abs({stage}) * 1000
 echo stage_ma = $&now
@@ -40,13 +41,14 @@ let supply = abs(i(vsupply)) * 1000
 let rest = supply - now
 echo balun_and_bias_ma = $&rest
 alter vtest dc = {vdd}
+alter iref dc = {reference}m
 
 * every code in turn
 set code_now = 0
 set level_now = {vdd}
 while $code_now < 32
 {set_trial}
-  tran 0.1n 60n
+  tran 0.5n 60n
   let decision = -1
   meas tran decision find v(cmp) at=58n
   echo sweep $code_now $&decision
@@ -146,7 +148,7 @@ def main():
 
     deck = DECK.format(header=header_at(settings["header"], VDD, TEMP), includes=includes(settings["netlist"]),
                        sources=controller_sources(VDD, REFERENCE_MA), vdd=VDD, set_trial=set_trial_lines(),
-                       stage=STAGE_CURRENT)
+                       stage=STAGE_CURRENT, reference=REFERENCE_MA)
     path = folder / "sweep.sp"
     path.write_text(deck)
     print("running the linear sweep")

@@ -32,8 +32,13 @@ A cascode common-source stage is matched by two feedback paths at once: inductiv
 | Analog core | spice/core.spice | RF path, bias generator, comparator and the kit buffers from the controller |
 | Macro | spice/bedside_balun.spice | analog core and the controller in d_cosim |
 | Trim controller | rtl/trim_ctrl.sv | SAR search, check strobe, TRIM_ERR, fused code path |
+| Drawn core | layout/lna_stage.tcl, layout/lna_load.tcl, layout/lna_balun.tcl | one Magic Tcl script a cell, on the kit's device generators and the shared procs in layout/draw.tcl |
 
-The coils are lumped, with a series resistance that gives a Q of 8 at 6.85 GHz (spice/coil.spice), and stay outside the drawn core. The bias generator's and comparator's schematics are typed out by the scripts in xschem/gen.
+The coils are lumped, with a series resistance that gives a Q of 8 at 6.85 GHz (spice/coil.spice), and stay outside the drawn core: Lg 1.2 nH, Ls 0.05 nH, L5 4.0 nH and L6 1.85 nH. The bias generator's and comparator's schematics are typed out by the scripts in xschem/gen.
+
+The stage, the load and the balun are drawn (picture below, written by layout/plot_layout.py with `make picture`), and every row is simulated on their extraction, which Magic makes with capacitance only. The bias generator and the comparator stay schematic. In the stage array the replica's four units sit among M1's twelve (D M R M M M R M M M M R M M M R M D), with M2 and the replica's cascode mirrored above them. The balun's pair is a common-centroid row of seven units a side with dummies, R3 and R4 are four interleaved segments each, and M7 sits at the centre of M6's array. A ptap ring or row keeps every N+ area within 20 um of a tie.
+
+![Drawn cells](layout/core.png)
 
 ## Ports
 
@@ -51,7 +56,7 @@ The coils are lumped, with a series resistance that gives a Q of 8 at 6.85 GHz (
 | TRIM_DONE | output | the code is valid (cleared on TRIM_CLK while TEST_MODE is low) |
 | TRIM_ERR | output | the flip lies outside the DAC's range |
 
-The trim code is the largest code at which the comparator reads the replica's current below the reference. A conversion takes 13 cycles of TRIM_CLK.
+The trim code is the largest code at which the comparator reads the replica's current below the reference. The controller holds each trial's code for three whole cycles of TRIM_CLK before it strobes, so a conversion takes 25 cycles (2.5 us at 10 MHz).
 
 ## Results
 
@@ -78,16 +83,16 @@ The shortest benches were also run outside CI at the crossings of the ranges (`m
 
 ## Getting started
 
-The project needs the `signoff` command, which is its sign-off: it runs the benches at every corner and holds each figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The project also needs ngspice 45 with XSPICE and the Icarus co-simulation library (ivlng), Icarus Verilog, xschem, the IHP SG13G2 PDK under $PDK_ROOT, and Python 3 with numpy, scikit-rf and pytest.
+The project needs the `signoff` command, which is its sign-off: it runs the benches at every corner and holds each figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The project also needs ngspice 45 with XSPICE and the Icarus co-simulation library (ivlng), Icarus Verilog, xschem, Magic, KLayout, the IHP SG13G2 PDK under $PDK_ROOT, and Python 3 with numpy, scikit-rf, klayout and pytest.
 
 Two commands do all the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make sim` | netlists the cells, compiles the controller and runs the whole circuit at typical through the chip bench: power-up, trim by the controller, then three tones with the fused code |
+| `make sim` | netlists the cells, draws the core, compiles the controller and runs the whole circuit at typical through the chip bench on the extraction: power-up, trim by the controller, then three tones with the fused code |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in signoff/ |
 
-`bash .ci/run` installs the Python packages and runs `make test`. While you design, run one bench at one corner, for example `signoff sim signoff/bedside_balun.toml rf --corner tt --samples 0`.
+`bash .ci/run` installs the Python packages and runs `make test`. signoff/bedside_balun.toml holds every row on the extracted core at five corners. signoff/bedside_balun_core.toml holds the drawn cells to the kit's DRC and to LVS against their schematics, with the core's own gain row at three corners. While you design, run one bench at one corner, for example `signoff sim signoff/bedside_balun.toml rf --corner tt --samples 0`.
 
 ## Benches
 
@@ -99,8 +104,10 @@ Two commands do all the work on a fresh machine:
 | startup, startup_slow | benches/startup.sp, benches/startup_slow.sp | settling of the input stage's current after a 1 us ramp (from its start) and a 100 us ramp (from its end) |
 | logic | benches/logic.sh | the controller's self-checking bench and reset test in Icarus |
 | balun_alone | benches/balun_alone.sp | the balun's own gain at 3.1 and 10.6 GHz |
+| core (analog configuration) | benches/rf.py | the least gain after trim, on the extraction |
+| rules (analog configuration) | layout/measure_rules.py | the farthest N+ from a substrate tie (LU.b) and the count of spacings beside wide metal that break the kit's wide-metal rule, measured on the drawn cells' GDS |
 
-The S-parameter, stability, noise-figure and tone extraction is in rfextract/ and is tested by tests/test_rfextract.py. The noise figure follows the IEEE definition with the source at 290 K, so the source resistor's noise, which ngspice gives at the simulation's temperature, is corrected. Every operating point prints the stage's and the balun's currents, and a bench fails when either lies outside half to twice its nominal value.
+The S-parameter, stability, noise-figure and tone extraction is in rfextract/ and is tested by tests/test_rfextract.py. The noise figure follows the IEEE definition with the source at 290 K, so the source resistor's noise, which ngspice gives at the simulation's temperature, is corrected. Benches read currents only through what the extraction keeps: the coils in spice/lna.spice, their own supply and reference sources, and an ammeter between the replica and the comparator in a copy of the core that the bench makes. Every operating point prints the stage's current and the balun's (with the bias generator's), and a bench fails when either lies outside half to twice its nominal value. The rule measurements are tested by tests/test_measure_rules.py on small GDS cases built in the tests.
 
 ## Documents
 

@@ -61,6 +61,22 @@ Each note gives a failure met while the first cut was built, its cause and its f
 
 **Trial decided before the replica settled.** At the crossing of fast transistors with high-resistance passives (1.08 V, 85 C), the controller returned code 19 with TRIM_ERR where the linear sweep gave 20. That part's flip lies within a few millivolts of the threshold at code 20. The trim bench now steps the code as the controller does and prints the replica's current and the comparison node at each rising edge after the step (`signoff sim signoff/bedside_balun.toml trim --corner ff_wcs_1p08V_85C --samples 0`, schematic). One cycle after the step from code 24 to 20 the replica was 0.17 of a step above its settled current and the node 5.5 mV below the threshold, so the trial read above. The node settled with the replica's own time constant (about 90 ns, from VB charging M1's gate line through the gate resistor), so it keeps no memory of the previous trial beyond the replica's. The controller now holds each trial's code for three whole cycles before the strobe, four cycles a trial and 25 for a conversion. Three cycles after the step the replica is 0.019 of a step away (0.020 for the step from 0 to 16) and the node is 0.8 mV above the threshold, and the controller and the sweep both give code 20. The node reset that was first planned was not needed.
 
+## Drawn core
+
+**N+ too far from a tie.** The stage's first array had no substrate ties inside it, and the kit's deck flagged LU.b at 36 places. A ptap ring tied to VSS now surrounds the array, and the project's own measurement puts the farthest N+ at 6.3 um from a tie in the stage and 8.5 um in the balun.
+
+**Balun outputs heavy with wiring.** The balun's first cut carried 389 fF of wiring, 73 fF on each output. The drain vias were kept to the top 40% of each finger and the source vias to the bottom 40%, the output buses were moved apart and IN went up to Metal5, which brought it to 299 fF and 49 to 51 fF an output. About 22 fF from each output to TAIL remains in the generator's full-height Metal1 columns.
+
+**Phase error of 9 degrees on the extraction.** The drawn tail carries 125 fF (53 fF to VSS and 22 fF to each output), so the common source shunted part of M4's current and OUTP lagged. The rf bench read 9.0 degrees at typical and a balun-alone scan of the extraction read 10.8 degrees at slow and cold, against a limit of 10. C3 alone cannot be made smaller than nothing, so C9 (40 fF, cap_cmim 5.11 um) now feeds IN forward to OUTP, and the phase error is 3.5 degrees at typical and 4.5 degrees at slow and cold (rf bench on the extraction). OUTN's lead in amplitude grew from 3.2 to 4.0 dB at typical, which only the imbalance stretch row sees.
+
+**Match lost to the extraction and to C9.** The extracted stage put about 46 fF on G, 48 fF on S and 54 fF on X, and C9 loads X through Cc. S11 at slow, 1.08 V and -20 C went from -9.89 dB on the schematic to -8.95 dB with the drawn core and -8.17 dB with C9 as well (scans of the extracted netlists). The coils were retuned on the extraction: Lg 1.2 nH, Ls 0.05 nH, L5 4.0 nH and L6 1.85 nH (from 0.97, 0.073, 4.67 and 1.72 nH). S11 at that corner is now -9.45 dB in the rf bench.
+
+**Replica's source drop left behind.** With the smaller Ls the replica's current density read 0.9877 of M1's at typical, below the own row's 0.99, because Rrep still copied the old coil's 0.39 ohm. Rrep was widened to 20.4 um (0.81 ohm, three times the new coil's 0.27 ohm), the bias device's source resistor to 4.43 um (4.3 ohm), and the ratio is 0.9941.
+
+**TopVia1 that drew nothing.** The kit's TopVia1 procedure draws nothing on an area under 0.62 um, which left C9's top plate floating until LVS found it. The via area is 0.64 um tall. A narrow TopMetal1 strap beside it made a 1.17 um notch (TM1.b), so the bridge is as wide as the pad.
+
+**Resistor bodies as floating nets.** The extraction lists the bodies of Rb, Rf and Rrep as nets of their own, each coupling under 2 fF. They are left as extracted.
+
 ## Controller and co-simulation
 
 **Two rising edges a clock.** With an undefined band between in_low and in_high, the input bridge passed each clock edge through X, and Verilog counts both 0 to X and X to 1 as rising edges. The controller finished in 6 cycles instead of 13 and returned code 16 where the search gave 12. The bridges have one threshold at half the supply.
