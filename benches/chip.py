@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 import common
-from common import (BALUN_NOMINAL_MA, STAGE_NOMINAL_MA, BenchError, check_current, controller_trim, corner, figure, header_at,
+from common import (BALUN_NOMINAL_MA, SOLVER, STAGE_NOMINAL_MA, BenchError, check_current, controller_trim, corner, figure, header_at,
                     entry, includes, place_controller, read_values)
 
 sys.path.insert(0, str(common.ROOT))
@@ -35,6 +35,7 @@ def grid_line():
 DECK = """chip bench
 {header}
 {includes}
+{solver}
 .param vdd_logic={vdd}
 
 * supply ramp; reset is never asserted, so the fused code must act on its own
@@ -106,7 +107,7 @@ def main():
         vdd=vdd, fuse_lines=fuse_lines, fuse_nodes="fuse4 fuse3 fuse2 fuse1 fuse0",
         amplitude=TONE_MV, f1=TONES[0], f2=TONES[1], f3=TONES[2], start=TONE_START_NS,
         stop=WINDOW_NS[1] + 1, quiet_from=TONE_START_NS - 500, quiet_to=TONE_START_NS,
-        stage_current=stage, code_lines=code_lines, grid_ps=GRID_PS, grid_line=grid_line())
+        stage_current=stage, code_lines=code_lines, grid_ps=GRID_PS, grid_line=grid_line(), solver=SOLVER)
     place_controller(folder)
     path = folder / "chip.sp"
     path.write_text(deck)

@@ -12,6 +12,10 @@ BALUN_NOMINAL_MA = 8.0
 CLOCK_NS = 100.0
 MODE_NS = 1600.0
 
+# KLU halves the transient decks' time on the extraction. The rf bench keeps the default
+# solver, because KLU breaks .noise.
+SOLVER = ".options klu"
+
 
 class BenchError(Exception):
     pass
@@ -85,6 +89,7 @@ def read_values(text, names):
 CONTROLLER_DECK = """controller trim
 {header}
 {includes}
+{solver}
 .param vdd_logic={vdd}
 
 * supply ramp, reset, test mode and the tester's clock
@@ -163,7 +168,7 @@ def controller_trim(settings, folder, vdd=1.2, temp=27.0, reference_ma=2.0):
     deck = CONTROLLER_DECK.format(
         header=header_at(settings["header"], vdd, temp), includes=includes(settings["netlist"], cosim=True),
         vdd=vdd, reference=reference_ma, stop=stop, end=stop - 5, half=vdd / 2, code_lines=code_lines,
-        mode=MODE_NS, mode_end=MODE_NS + 1, clock=CLOCK_NS)
+        mode=MODE_NS, mode_end=MODE_NS + 1, clock=CLOCK_NS, solver=SOLVER)
     path = folder / "controller.sp"
     path.write_text(deck)
     print("running the controller's trim in d_cosim")

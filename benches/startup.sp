@@ -3,6 +3,7 @@ start-up on a 1 us supply ramp
 .include $ROOT/spice/lna.spice
 .include $ROOT/spice/core.spice
 .include $ROOT/benches/startup_fixture.spice
+.options klu
 
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 

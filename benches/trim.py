@@ -3,7 +3,7 @@
 import sys
 
 import common
-from common import (BALUN_NOMINAL_MA, CLOCK_NS, REPLICA_CURRENT, STAGE_CURRENT, STAGE_NOMINAL_MA, BenchError,
+from common import (BALUN_NOMINAL_MA, CLOCK_NS, REPLICA_CURRENT, SOLVER, STAGE_CURRENT, STAGE_NOMINAL_MA, BenchError,
                     check_current, controller_sources, controller_trim, corner, entry, figure, header_at, includes,
                     read_values, sensed_core, set_trial_lines, settle_cycles)
 
@@ -17,6 +17,7 @@ REFERENCE_MA = 2.0
 DECK = """linear sweep of the trim comparator
 {header}
 {includes}
+{solver}
 
 {sources}
 rsrc rfin 0 50
@@ -68,6 +69,7 @@ STEP_HOLD_NS = 900.0
 STEP_DECK = """replica and comparison node after one trial step
 {header}
 {includes}
+{solver}
 {core}
 
 {sources}
@@ -119,7 +121,7 @@ def settling(settings, folder, start, trial):
                      f"echo threshold{cycles}_v = $&threshold{cycles}"]
     deck = STEP_DECK.format(header=header_at(settings["header"], VDD, TEMP), includes=includes(settings["netlist"]),
                             core=sensed_core(), sources=sources, steps="\n".join(steps), stop=stop,
-                            measures="\n".join(measures))
+                            measures="\n".join(measures), solver=SOLVER)
     path = folder / f"step_{start}_{trial}.sp"
     path.write_text(deck)
     print(f"running the step from code {start} to {trial}")
@@ -148,7 +150,7 @@ def main():
 
     deck = DECK.format(header=header_at(settings["header"], VDD, TEMP), includes=includes(settings["netlist"]),
                        sources=controller_sources(VDD, REFERENCE_MA), vdd=VDD, set_trial=set_trial_lines(),
-                       stage=STAGE_CURRENT, reference=REFERENCE_MA)
+                       stage=STAGE_CURRENT, reference=REFERENCE_MA, solver=SOLVER)
     path = folder / "sweep.sp"
     path.write_text(deck)
     print("running the linear sweep")

@@ -21,7 +21,7 @@ done | xargs -P 4 -n 2 sh -c '
 
 # Collect in a fixed order; a run that printed no figures is kept as it failed
 {
-    echo "Shortest benches at the crossings, schematic netlists, from make crossings"
+    echo "Shortest benches at the crossings, drawn cells extracted, bias generator and comparator schematic, from make crossings"
     for corner in $corners; do
         for bench in $benches; do
             echo
