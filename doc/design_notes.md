@@ -95,18 +95,24 @@ Each note gives a failure met while the first cut was built, its cause and its f
 
 **Operating point of a ramped supply.** A supply given only as a PWL has 0 V at the operating point, so the start-up decks' live current read 0. The supply has a DC value of its own beside its ramp.
 
+## Benches on the extraction
+
+**Transient benches three to four times slower.** The extraction simulates the RF transistors finger by finger, so the core went from about 100 to 554 MOS instances, and every operating point of the trim sweep needs gmin stepping. The chip bench took 921 s and the trim bench 620 s at typical. The benches' searches and sweeps now step at 0.5 ns where no edge needs finer (the strobe's edge is still resolved by the step control), the controller's run at 5 ns, and every transient deck uses the KLU solver, which halved the sweep's analysis time. The rf bench keeps the default solver, because KLU breaks .noise. Every figure of the chip, trim and start-up benches at typical came out the same with KLU.
+
+**A step size not in the product.** The 24 to 20 step reads a settling error of 0 at corners where the trim code is far below 20, because the replica's current is then held by the comparator's mirror at both codes. The figure only means something near the flip.
+
 ## CPU time
 
-Times are one thread, at typical, from `signoff sim ... --corner tt --samples 0` on the schematic.
+Times are one thread, at typical, from `signoff sim signoff/bedside_balun.toml BENCH --corner tt --samples 0` with the stage, load and balun extracted, taken from the run folders' file times while other runs shared the machine.
 
-| Bench | CPU time |
-|---|---|
-| rf | 41 s |
-| chip | 212 s |
-| trim | 174 s |
-| startup | 43 s |
-| startup_slow | 58 s |
-| logic | under 1 s |
-| balun_alone | under 1 s |
+| Bench | CPU time, schematic (first cut) | CPU time, extraction |
+|---|---|---|
+| rf | 41 s | 159 s |
+| chip | 212 s | 720 s |
+| trim | 174 s | 464 s |
+| startup | 43 s | 144 s |
+| startup_slow | 58 s | 214 s |
+| logic | under 1 s | under 1 s |
+| balun_alone | under 1 s | under 1 s |
 
-The 20 mismatch samples of the rf bench take about 14 CPU minutes, and a whole run of `signoff run` took 49 CPU minutes, or 7 minutes on 8 cores.
+One corner of the models configuration costs about 28 CPU minutes, so its five corners take about 140, the 20 mismatch samples of the rf bench about 53 and the tail-capacitor fault, which reruns the rf bench at five corners, about 13. The analog configuration adds three rf runs, DRC, LVS and extraction, about 9 minutes. The chip bench's three-tone window at a 4 ps step is the largest single cost.
