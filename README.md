@@ -60,26 +60,32 @@ The trim code is the largest code at which the comparator reads the replica's cu
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/bedside_balun.toml` (the run that `make test` makes) on the schematic netlists with estimated wire loads, at commit 3adc664. No layout is drawn yet, so no figure is extracted, and the real-number model does not exist yet.
+Every figure below comes from `signoff run signoff/bedside_balun.toml` as `bash .ci/run` ran it on a clean clone at commit 549e40c. The stage, the load and the balun are simulated from their extraction (capacitance only), and the bias generator and the comparator from their schematics, so signoff's own table labels these rows "met on the schematic". The real-number model does not exist yet.
 
-| Row | Limit | tt, 1.2 V, 27 C | ss, 1.08 V, -20 C | ss, 1.08 V, 85 C | ff, 1.32 V, -20 C |
-|---|---|---|---|---|---|
-| abs S11, greatest in band (dB) | at most -8 | -10.98 | -9.89 | -10.09 | -11.60 |
-| voltage gain, least in band (dB) | at least 6 | 10.54 | 9.36 | 10.63 | 9.75 |
-| flatness (dB) | at most 3 | 1.78 | 1.00 | 1.21 | 2.00 |
-| noise figure, greatest in band (dB) | at most 7.5 | 5.15 | 5.12 | 5.95 | 4.91 |
-| phase error (deg) | at most 10 | 2.63 | 4.94 | 4.40 | 1.12 |
-| mu, least from 0.1 to 30 GHz | at least 1 | 1.442 | 1.412 | 1.423 | 1.459 |
-| whole macro, least gain of three tones (dB) | at least 6 | 10.53 | 9.45 | 10.69 | 9.78 |
-| supply power (mW) | at most 20, at tt | 18.86 | | | |
-| trim code, controller against sweep (LSB) | at most 0 | 0 | 0 | 0 | 0 |
-| start-up on a 1 us ramp (us) | at most 5 | 1.42 | 2.78 | 1.82 | 1.16 |
-| start-up after a 100 us ramp (us) | at most 5 | 0 | 0 | 0 | 0 |
-| trim code at 1.2 V and 27 C | | 16 | 22 | 22 | 9 |
+| Row | Limit | tt, 1.2 V, 27 C | ss, 1.08 V, -20 C | ss, 1.08 V, 85 C | ff, 1.32 V, -20 C | ff, high-resistance passives, 1.08 V, 85 C |
+|---|---|---|---|---|---|---|
+| abs S11, greatest in band (dB) | at most -8 | -9.94 | -9.45 | -9.73 | -10.63 | -9.81 |
+| voltage gain, least in band (dB) | at least 6 | 11.06 | 9.81 | 11.27 | 10.19 | 11.85 |
+| flatness (dB) | at most 3 | 1.15 | 1.17 | 1.03 | 1.43 | 1.03 |
+| noise figure, greatest in band (dB) | at most 7.5 | 4.93 | 5.00 | 5.76 | 4.68 | 5.35 |
+| phase error (deg) | at most 10 | 3.49 | 4.49 | 4.23 | 2.62 | 2.10 |
+| mu, least from 0.1 to 30 GHz | at least 1 | 1.260 | 1.231 | 1.237 | 1.285 | 1.246 |
+| whole macro, least gain of three tones (dB) | at least 6 | 11.14 | 9.82 | 11.31 | 10.20 | 11.93 |
+| supply power (mW) | at most 20, at tt | 18.86 | | | | |
+| trim code, controller against sweep (LSB) | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| start-up on a 1 us ramp (us) | at most 5 | 1.41 | 2.77 | 1.81 | 1.15 | 1.49 |
+| start-up after a 100 us ramp (us) | at most 5 | 0 | 0 | 0 | 0 | 0 |
+| replica's current density over M1's | 0.99 to 1.01 | 0.9941 | 0.9961 | 0.9961 | 0.9969 | 0.9929 |
+| trim code at 1.2 V and 27 C | | 16 | 22 | 22 | 9 | 20 |
+| amplitude imbalance (dB), stretch | at most 3 | 4.03 | 5.10 | 4.57 | 3.73 | 4.07 |
 
-At slow process, 1.08 V and -20 C, all 20 fixed-seed mismatch samples meet the S11 and gain rows with their own trim codes (codes 20 to 25, the row asks for 19 of 20). Before trim, at the middle code 16, the samples' abs S11 spreads from -9.58 to -8.90 dB and their least gain from 8.47 to 9.56 dB. The controller's bench and reset test find no failure and no unknown output. Of the stretch rows, the noise figure of 6 dB is met at every corner and abs S11 of -10 dB is missed at slow and cold (-9.89 dB). The rows that wait for the model and for the controller's OpenROAD flow are listed in signoff/pending, so the run ends SIGNOFF OPEN.
+At slow process, 1.08 V and -20 C, all 20 fixed-seed mismatch samples meet the S11 and gain rows with their own trim codes (codes 19 to 25, the row asks for 19 of 20), with abs S11 from -9.53 to -9.31 dB and least gain from 9.69 to 10.25 dB. Before trim, at the middle code 16, the samples' abs S11 spreads from -9.27 to -8.64 dB and their least gain from 9.09 to 10.01 dB. The controller's bench and reset test find no failure and no unknown output. The project's own measurement of the drawn cells puts the farthest N+ area 8.53 um from a substrate tie (LU.b allows 20 um) and finds no spacing beside wide metal that breaks the kit's rule.
 
-The shortest benches were also run outside CI at the crossings of the ranges (`make crossings`, results in benches/crossings/results.txt). Every RF and start-up row holds there. The trim bench misses by one step with fast transistors and high-resistance passives at 85 C, and that case is listed in signoff/pending.
+Of the stretch rows, the noise figure of 6 dB is met at every corner, and abs S11 of -10 dB is met only at fast and cold (-9.45 dB at slow and cold). The outputs' amplitude imbalance is 3.7 to 5.1 dB, OUTN the larger, above the 3 dB that the project aims at, because C9 trades balance in amplitude for balance in phase. With 50 pH added in series with the source coil, which stands for strap inductance that Magic does not extract, abs S11 at typical is -8.96 dB and the least gain 10.81 dB.
+
+In the analog configuration the drawn cells pass the kit's DRC with no error and match their schematics in LVS, and the planted layout fault fails LVS. The core bench reads a least gain of 11.06, 9.81 and 10.19 dB at tt, slow and cold, and fast and cold, but signoff counts the row as met only when every cell of the bench is drawn, so core_gain stays in signoff/pending with a reason that starts with "tool:". The rows that wait for the model and for the controller's OpenROAD flow are listed there too, so both runs end SIGNOFF OPEN.
+
+The shortest benches were also run outside CI at the crossings of the ranges with the core extracted (`make crossings`, results in benches/crossings/results.txt). Every RF, start-up and trim row holds there.
 
 ## Getting started
 

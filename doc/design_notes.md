@@ -101,6 +101,10 @@ Each note gives a failure met while the first cut was built, its cause and its f
 
 **A step size not in the product.** The 24 to 20 step reads a settling error of 0 at corners where the trim code is far below 20, because the replica's current is then held by the comparator's mirror at both codes. The figure only means something near the flip.
 
+**Core row counted as schematic.** In the analog configuration the core bench trims and measures on the extracted stage, load and balun, with the bias generator and the comparator from their schematics (listed with an empty layout). signoff counts such a row as met only when every cell that its bench lists is drawn, so core_gain read "met on the schematic" and failed at 11.06, 9.81 and 10.19 dB against 6 dB (`bash .ci/run` at commit 549e40c). The two blocks stay schematic by design, so the row stays in signoff/pending with a reason that starts with "tool:", and the gain and chip rows of the models configuration, on the same extraction at five corners, stand in.
+
+**Rule bench without a netlist.** In the analog configuration a command bench must list a cell and read $SIGNOFF_NETLIST, and the rule measurement reads only GDS. It runs in the models configuration instead, as a command bench with no_corners, beside the controller's bench.
+
 ## CPU time
 
 Times are one thread, at typical, from `signoff sim signoff/bedside_balun.toml BENCH --corner tt --samples 0` with the stage, load and balun extracted, taken from the run folders' file times while other runs shared the machine.
