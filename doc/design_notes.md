@@ -1,6 +1,6 @@
 # Design notes
 
-Each note gives a failure met while the first cut was built, its cause and its fix. Every figure is from the schematic netlists. Where a note names a bench (rf, chip, trim, startup), the figure comes from that bench in `signoff sim` or `signoff run`; the other figures come from the block designers' own scratch decks at typical, which are not kept in the project.
+Each note gives a failure met in design, its cause and its fix. The notes up to the trim comparator's come from the first cut and its figures from the schematic netlists with wire loads. The notes under Drawn core and Benches on the extraction come from the drawn core, and their figures from the extraction of the stage, load and balun with the bias generator and comparator schematic. Where a note names a bench (rf, chip, trim, startup), the figure comes from that bench in `signoff sim` or `signoff run`; the other figures come from scratch decks and scans that are not kept in the project.
 
 ## Cascode stage and load
 
