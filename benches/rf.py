@@ -194,7 +194,8 @@ def band_figures(path):
     s11_db = sparams.db20(sparams.reflection(z_in))
     gain_db = sparams.differential_gain_db(plot["v(outp)"], plot["v(outn)"], plot["v(rfin)"])
     phase = sparams.phase_error_deg(plot["v(outp)"], plot["v(outn)"])
-    return frequency, s11_db, gain_db, phase
+    imbalance = sparams.amplitude_imbalance_db(plot["v(outp)"], plot["v(outn)"])
+    return frequency, s11_db, gain_db, phase, imbalance
 
 
 BLOCKS = [("source", "onoise_rsrc"), ("stage", ".xlna.xstage."), ("load", ".xlna.xload."),
@@ -286,15 +287,13 @@ def main():
                          "and the end of the run, so the draw changed")
 
     # Figures after trim
-    frequency, s11_db, gain_db, phase = band_figures(folder / "band.raw")
+    frequency, s11_db, gain_db, phase, imbalance = band_figures(folder / "band.raw")
     s11_max = band.greatest(frequency, s11_db, *BAND)
     gain_min = band.least(frequency, gain_db, *BAND)
     figure("s11_max_db", s11_max)
     figure("gain_min_db", gain_min)
     figure("flatness_db", band.spread(frequency, gain_db, *BAND))
     figure("phase_error_deg", band.greatest(frequency, np.abs(phase), *BAND))
-    plot = rawfile.read_one(folder / "band.raw")
-    imbalance = sparams.amplitude_imbalance_db(plot["v(outp)"], plot["v(outn)"])
     figure("imbalance_db", band.greatest(frequency, np.abs(imbalance), *BAND))
     for label, point in (("3g1", 3.1e9), ("6g85", 6.85e9), ("10g6", 10.6e9)):
         figure(f"gain_{label}_db", float(np.interp(point, frequency, gain_db)))
@@ -313,12 +312,12 @@ def main():
 
     # Extra source inductance, printed at typical only
     if settings["name"] == "tt":
-        frequency, s11_db, gain_db, _ = band_figures(folder / "strapped.raw")
+        frequency, s11_db, gain_db, _, _ = band_figures(folder / "strapped.raw")
         figure("s11_strap_db", band.greatest(frequency, s11_db, *BAND))
         figure("gain_strap_db", band.least(frequency, gain_db, *BAND))
 
     # Figures at the middle code, before trim
-    frequency, s11_db, gain_db, _ = band_figures(folder / "untrimmed.raw")
+    frequency, s11_db, gain_db, _, _ = band_figures(folder / "untrimmed.raw")
     figure("s11_untrimmed_db", band.greatest(frequency, s11_db, *BAND))
     figure("gain_untrimmed_db", band.least(frequency, gain_db, *BAND))
 

@@ -14,16 +14,19 @@ VDD = 1.2
 TEMP = 27.0
 REFERENCE_MA = 2.0
 
+# RF port quiet, mixer load
+PORTS = """rsrc rfin 0 50
+cpad rfin 0 50f
+cloadp outp 0 150f
+cloadn outn 0 150f"""
+
 DECK = """linear sweep of the trim comparator
 {header}
 {includes}
 {solver}
 
 {sources}
-rsrc rfin 0 50
-cpad rfin 0 50f
-cloadp outp 0 150f
-cloadn outn 0 150f
+{ports}
 xcore rfin outp outn trim_iref lcode4 lcode3 lcode2 lcode1 lcode0 lstrobe ltest_en cmp vdd 0 balun_core
 
 .control
@@ -74,10 +77,7 @@ STEP_DECK = """replica and comparison node after one trial step
 
 {sources}
 {steps}
-rsrc rfin 0 50
-cpad rfin 0 50f
-cloadp outp 0 150f
-cloadn outn 0 150f
+{ports}
 xcore rfin outp outn trim_iref lcode4 lcode3 lcode2 lcode1 lcode0 lstrobe ltest_en cmp vdd 0 balun_core_sensed
 
 .control
@@ -121,7 +121,7 @@ def settling(settings, folder, start, trial):
                      f"echo threshold{cycles}_v = $&threshold{cycles}"]
     deck = STEP_DECK.format(header=header_at(settings["header"], VDD, TEMP), includes=includes(settings["netlist"]),
                             core=sensed_core(), sources=sources, steps="\n".join(steps), stop=stop,
-                            measures="\n".join(measures), solver=SOLVER)
+                            measures="\n".join(measures), solver=SOLVER, ports=PORTS)
     path = folder / f"step_{start}_{trial}.sp"
     path.write_text(deck)
     print(f"running the step from code {start} to {trial}")
@@ -150,7 +150,7 @@ def main():
 
     deck = DECK.format(header=header_at(settings["header"], VDD, TEMP), includes=includes(settings["netlist"]),
                        sources=controller_sources(VDD, REFERENCE_MA), vdd=VDD, set_trial=set_trial_lines(),
-                       stage=STAGE_CURRENT, reference=REFERENCE_MA, solver=SOLVER)
+                       stage=STAGE_CURRENT, reference=REFERENCE_MA, solver=SOLVER, ports=PORTS)
     path = folder / "sweep.sp"
     path.write_text(deck)
     print("running the linear sweep")
