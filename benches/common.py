@@ -198,7 +198,6 @@ def sensed_core():
 
 
 REPLICA_CURRENT = "i(v.xcore.vreplica)"
-INPUT_CURRENT = "i(l.xcore.xlna.xls.l1)"
 STAGE_CURRENT = "i(l.xcore.xlna.xl5.l1)"
 
 

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from common import (BALUN_NOMINAL_MA, INPUT_CURRENT, REPLICA_CURRENT, ROOT, STAGE_CURRENT, STAGE_NOMINAL_MA,
+from common import (BALUN_NOMINAL_MA, REPLICA_CURRENT, ROOT, STAGE_CURRENT, STAGE_NOMINAL_MA,
                     BenchError, check_current, controller_sources, corner, entry, figure, header_at, includes,
                     read_values, sensed_core, set_trial_lines, units)
 
@@ -248,7 +248,7 @@ def main():
         header=header_at(settings["header"], TRIM_VDD, TRIM_TEMP), includes=includes(settings["netlist"]),
         core=sensed_core(), sources=controller_sources(TRIM_VDD, REFERENCE_MA), trim_vdd=TRIM_VDD,
         trim_temp=TRIM_TEMP, reference=REFERENCE_MA, vdd=settings["vdd"], temp=settings["temp"],
-        middle=MIDDLE_CODE, set_trial=set_trial_lines(), stage=STAGE_CURRENT, input=INPUT_CURRENT,
+        middle=MIDDLE_CODE, set_trial=set_trial_lines(), stage=STAGE_CURRENT, input=f"i({SOURCE_COIL})",
         replica=REPLICA_CURRENT, source_coil=SOURCE_COIL, source_coil_value=f"{source_coil:g}n",
         strapped_coil=f"{source_coil + STRAP_NH:g}n")
     deck_path = folder / "rf.sp"
