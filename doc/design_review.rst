@@ -152,7 +152,8 @@ and the test or run that now covers it. Runs are named by configuration and benc
        a part whose flip lies a few mV from the threshold read above at code 20 and was
        trimmed to 19 with TRIM_ERR.
      - serious
-     - Measured first at that corner: one cycle after the step from 24 to 20 the replica
+     - Measured first at that corner, by the ``trim`` bench on the schematic: one cycle
+       after the step from 24 to 20 the replica
        was 0.17 of a step high and the node 5.5 mV below the threshold, and the node
        followed the replica with the same time constant, so it holds no memory of its
        own. The controller now holds each trial three whole cycles before its strobe
