@@ -13,7 +13,7 @@ LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout picture rtl sim test pytest signoff crossings clean
+.PHONY: all netlists layout picture rtl sim test pytest signoff crossings records clean
 
 all: netlists layout rtl
 
@@ -66,3 +66,7 @@ clean:
 # the shortest benches at the crossings of the ranges, outside CI
 crossings: netlists layout rtl
 	bash benches/crossings/run.sh
+
+# the model at every code, frequency and corner, into doc/records
+records: netlists layout rtl
+	python3 model/records.py

@@ -11,6 +11,8 @@ STAGE_NOMINAL_MA = 6.0
 BALUN_NOMINAL_MA = 8.0
 CLOCK_NS = 100.0
 MODE_NS = 1600.0
+PAD_FARAD = 50e-15
+MIXER_LOAD_FARAD = 150e-15
 
 # KLU halves the transient decks' time on the extraction. The rf bench keeps the default
 # solver, because KLU breaks .noise.
@@ -179,8 +181,8 @@ def controller_trim(settings, folder, vdd=1.2, temp=27.0, reference_ma=2.0):
     return int(values["controller_code"]), values["controller_err"] > vdd / 2, values["controller_done_s"] * 1e9
 
 
-def sensed_core():
-    """balun_core with a bench ammeter between the replica and the comparison node.
+def sensed_core(name="balun_core_sensed", sources="vreplica VREP_COMPARATOR VREP dc 0"):
+    """balun_core with bench sources between the replica and the comparison node.
 
     The drawn stage is extracted flat and renumbered, so the replica's current is read
     here, in a copy made for the bench, never inside the product's netlists.
@@ -192,9 +194,17 @@ def sensed_core():
     core, found = re.subn(r"(?m)^(xcmp TRIM_IREF) VREP ", r"\1 VREP_COMPARATOR ", body.group(0))
     if found != 1:
         raise BenchError("balun_core has no single comparator on VREP")
-    core = core.replace(".subckt balun_core ", ".subckt balun_core_sensed ", 1)
-    core = core.replace(".ends balun_core", "vreplica VREP_COMPARATOR VREP dc 0\n.ends balun_core_sensed", 1)
+    core = core.replace(".subckt balun_core ", f".subckt {name} ", 1)
+    core = core.replace(".ends balun_core", f"{sources}\n.ends {name}", 1)
     return core
+
+
+def coil_nh(instance):
+    """A coil's inductance in nH as the RF path gives it."""
+    found = re.findall(rf"(?m)^{instance} \S+ \S+ coil l=(\S+)n\s*$", (ROOT / "spice/lna.spice").read_text())
+    if len(found) != 1:
+        raise BenchError(f"spice/lna.spice has no single coil {instance} in nH")
+    return float(found[0])
 
 
 REPLICA_CURRENT = "i(v.xcore.vreplica)"
@@ -242,6 +252,62 @@ def set_trial_lines():
         lines.append("  let bitlevel = bit * level")
         lines.append(f"  alter {source} dc = $&bitlevel")
     return "\n".join(lines)
+
+
+TRIM_SEARCH = """* search MSB first, as the controller does
+set result = 0
+set weight = 16
+while $weight >= 1
+  let sum = $result + $weight
+  set code_now = "$&sum"
+  set level_now = {trim_vdd}
+{set_trial}
+  tran 0.5n 60n
+  let decision = -1
+  meas tran decision find v(cmp) at=58n
+  echo trial $code_now decision $&decision
+  if decision < 0
+    echo trial_failed = 1
+    quit 1
+  end
+  if decision > {trim_vdd} * 0.7
+    set result = $code_now
+  else
+    if decision > {trim_vdd} * 0.3
+      echo undecided = $code_now
+      quit 1
+    end
+  end
+  let next = $weight / 2
+  set weight = "$&next"
+  if $weight < 1
+    set weight = 0
+  end
+end
+
+* check strobe above the result, or at code 0
+set check = -1
+if $result < 31
+  let sum = $result + 1
+  set code_now = "$&sum"
+  if $result = 0
+    set code_now = 0
+  end
+  set level_now = {trim_vdd}
+{set_trial}
+  tran 0.5n 60n
+  let decision = -1
+  meas tran decision find v(cmp) at=58n
+  set check = "$&decision"
+end
+echo search_result = $result
+echo check_decision = $check
+"""
+
+
+def search_lines(trim_vdd):
+    """Control lines of the MSB-first search and its check strobe; leave $result and $check."""
+    return TRIM_SEARCH.format(trim_vdd=trim_vdd, set_trial=set_trial_lines())
 
 
 def entry(main, bench):

@@ -1,14 +1,13 @@
 """rf bench"""
 
 import os
-import re
 import sys
 
 import numpy as np
 
 from common import (BALUN_NOMINAL_MA, REPLICA_CURRENT, ROOT, STAGE_CURRENT, STAGE_NOMINAL_MA,
-                    BenchError, check_current, controller_sources, corner, entry, figure, header_at, includes,
-                    read_values, sensed_core, set_trial_lines, units)
+                    BenchError, check_current, coil_nh, controller_sources, corner, entry, figure, header_at, includes,
+                    read_values, search_lines, sensed_core, set_trial_lines, units)
 
 sys.path.insert(0, str(ROOT))
 from rfextract import band, noise, rawfile, sparams  # noqa: E402
@@ -49,54 +48,7 @@ set num_threads=1
 set filetype=ascii
 option temp={trim_temp}
 
-* search MSB first, as the controller does
-set result = 0
-set weight = 16
-while $weight >= 1
-  let sum = $result + $weight
-  set code_now = "$&sum"
-  set level_now = {trim_vdd}
-{set_trial}
-  tran 0.5n 60n
-  let decision = -1
-  meas tran decision find v(cmp) at=58n
-  echo trial $code_now decision $&decision
-  if decision < 0
-    echo trial_failed = 1
-    quit 1
-  end
-  if decision > {trim_vdd} * 0.7
-    set result = $code_now
-  else
-    if decision > {trim_vdd} * 0.3
-      echo undecided = $code_now
-      quit 1
-    end
-  end
-  let next = $weight / 2
-  set weight = "$&next"
-  if $weight < 1
-    set weight = 0
-  end
-end
-
-* check strobe above the result, or at code 0
-set check = -1
-if $result < 31
-  let sum = $result + 1
-  set code_now = "$&sum"
-  if $result = 0
-    set code_now = 0
-  end
-  set level_now = {trim_vdd}
-{set_trial}
-  tran 0.5n 60n
-  let decision = -1
-  meas tran decision find v(cmp) at=58n
-  set check = "$&decision"
-end
-echo search_result = $result
-echo check_decision = $check
+{search}
 
 * replica against M1 at the trim point
 set code_now = $result
@@ -124,37 +76,7 @@ let rest = abs(i(vsupply)) * 1000 - stage
 echo balun_and_bias_ma = $&rest
 ac lin 151 3.1e9 10.6e9
 write band.raw v(src) v(rfin) v(outp) v(outn)
-noise v(outp,outn) vsrc lin 76 3.1e9 10.6e9
-setplot previous
-write noise.raw inoise_spectrum onoise_spectrum
-noise v(outp,outn) vsrc lin 3 3.1e9 10.6e9 1
-setplot previous
-write share.raw all
-
-* Z matrix with the source taken away
-alter rsrc = 1e12
-alter vsrc acmag = 0
-alter iport1 acmag = 1
-ac dec 40 1e8 30e9
-write port1.raw v(rfin) v(outp) v(outn)
-alter iport1 acmag = 0
-alter iport2 acmag = 1
-ac dec 40 1e8 30e9
-write port2.raw v(rfin) v(outp) v(outn)
-alter iport2 acmag = 0
-alter iport3 acmag = 1
-ac dec 40 1e8 30e9
-write port3.raw v(rfin) v(outp) v(outn)
-alter iport3 acmag = 0
-alter rsrc = 50
-alter vsrc acmag = 1
-
-* extra strap inductance in series with the source coil
-alter {source_coil} = {strapped_coil}
-ac lin 151 3.1e9 10.6e9
-write strapped.raw v(src) v(rfin) v(outp) v(outn)
-alter {source_coil} = {source_coil_value}
-
+{corner_analyses}
 * middle code, before trim
 set code_now = {middle}
 {set_trial}
@@ -179,14 +101,6 @@ quit 0
 """
 
 
-def source_coil_nh():
-    """The source coil's inductance as the RF path gives it."""
-    found = re.findall(r"(?m)^xls S VSS coil l=(\S+)n\s*$", (ROOT / "spice/lna.spice").read_text())
-    if len(found) != 1:
-        raise BenchError("spice/lna.spice has no single source coil xls in nH")
-    return float(found[0])
-
-
 def band_figures(path):
     plot = rawfile.read_one(path)
     frequency = plot["frequency"].real
@@ -196,6 +110,40 @@ def band_figures(path):
     phase = sparams.phase_error_deg(plot["v(outp)"], plot["v(outn)"])
     imbalance = sparams.amplitude_imbalance_db(plot["v(outp)"], plot["v(outn)"])
     return frequency, s11_db, gain_db, phase, imbalance
+
+
+CORNER_ANALYSES = """noise v(outp,outn) vsrc lin 76 3.1e9 10.6e9
+setplot previous
+write noise.raw inoise_spectrum onoise_spectrum
+noise v(outp,outn) vsrc lin 3 3.1e9 10.6e9 1
+setplot previous
+write share.raw all
+
+* Z matrix with the source taken away
+alter rsrc = 1e12
+alter vsrc acmag = 0
+alter iport1 acmag = 1
+ac dec 40 1e8 30e9
+write port1.raw v(rfin) v(outp) v(outn)
+alter iport1 acmag = 0
+alter iport2 acmag = 1
+ac dec 40 1e8 30e9
+write port2.raw v(rfin) v(outp) v(outn)
+alter iport2 acmag = 0
+alter iport3 acmag = 1
+ac dec 40 1e8 30e9
+write port3.raw v(rfin) v(outp) v(outn)
+alter iport3 acmag = 0
+alter rsrc = 50
+alter vsrc acmag = 1
+"""
+
+STRAP = """* extra strap inductance in series with the source coil
+alter {source_coil} = {strapped_coil}
+ac lin 151 3.1e9 10.6e9
+write strapped.raw v(src) v(rfin) v(outp) v(outn)
+alter {source_coil} = {source_coil_value}
+"""
 
 
 BLOCKS = [("source", "onoise_rsrc"), ("stage", ".xlna.xstage."), ("load", ".xlna.xload."),
@@ -235,6 +183,27 @@ def stability(folder):
     return frequency, sparams.mu(two_port)
 
 
+def corner_figures(folder, temp, strapped):
+    """Noise figure, block shares, stability and, at typical, the strap sensitivity."""
+    noise_plot = rawfile.read_one(folder / "noise.raw")
+    nf_db = noise.noise_figure_db(noise_plot["inoise_spectrum"], 50.0, temp)
+    figure("nf_max_db", band.greatest(noise_plot["frequency"], nf_db, *BAND))
+
+    frequency, shares = noise_shares(folder / "share.raw")
+    for index, point in enumerate(frequency):
+        text = ", ".join(f"{name} {100 * share[index]:.0f}%" for name, share in shares.items())
+        print(f"noise share at {point / 1e9:.2f} GHz: {text}")
+
+    mu_frequency, mu_values = stability(folder)
+    figure("mu_min", band.least(mu_frequency, mu_values, 0.1e9, 30e9))
+
+    # Extra source inductance, printed at typical only
+    if strapped:
+        frequency, s11_db, gain_db, _, _ = band_figures(folder / "strapped.raw")
+        figure("s11_strap_db", band.greatest(frequency, s11_db, *BAND))
+        figure("gain_strap_db", band.least(frequency, gain_db, *BAND))
+
+
 def main():
     settings = corner()
     folder = settings["dir"]
@@ -243,14 +212,24 @@ def main():
           f"measure at {settings['vdd']} V {settings['temp']} C, seed {settings['seed'] or 'none'}")
 
     inputs, replica = units("lna_stage", "XM1"), units("lna_stage", "XMR")
-    source_coil = source_coil_nh()
+    source_coil = coil_nh("xls")
+
+    # A mismatch sample needs only the trim, the band and the middle code
+    s11_limit = os.environ.get("SIGNOFF_S11_LIMIT_DB", "")
+    gain_limit = os.environ.get("SIGNOFF_GAIN_LIMIT_DB", "")
+    sample = bool(s11_limit and gain_limit)
+    strapped = settings["name"] == "tt" and not sample
+    corner_analyses = "" if sample else CORNER_ANALYSES
+    if strapped:
+        corner_analyses += STRAP.format(source_coil=SOURCE_COIL, source_coil_value=f"{source_coil:g}n",
+                                        strapped_coil=f"{source_coil + STRAP_NH:g}n")
     deck = DECK.format(
         header=header_at(settings["header"], TRIM_VDD, TRIM_TEMP), includes=includes(settings["netlist"]),
         core=sensed_core(), sources=controller_sources(TRIM_VDD, REFERENCE_MA), trim_vdd=TRIM_VDD,
         trim_temp=TRIM_TEMP, reference=REFERENCE_MA, vdd=settings["vdd"], temp=settings["temp"],
-        middle=MIDDLE_CODE, set_trial=set_trial_lines(), stage=STAGE_CURRENT, input=f"i({SOURCE_COIL})",
-        replica=REPLICA_CURRENT, source_coil=SOURCE_COIL, source_coil_value=f"{source_coil:g}n",
-        strapped_coil=f"{source_coil + STRAP_NH:g}n")
+        middle=MIDDLE_CODE, set_trial=set_trial_lines(), search=search_lines(TRIM_VDD), stage=STAGE_CURRENT,
+        input=f"i({SOURCE_COIL})", replica=REPLICA_CURRENT,
+        corner_analyses=corner_analyses)
     deck_path = folder / "rf.sp"
     deck_path.write_text(deck)
     print("running the trim search and the corner's analyses")
@@ -298,23 +277,8 @@ def main():
     for label, point in (("3g1", 3.1e9), ("6g85", 6.85e9), ("10g6", 10.6e9)):
         figure(f"gain_{label}_db", float(np.interp(point, frequency, gain_db)))
 
-    noise_plot = rawfile.read_one(folder / "noise.raw")
-    nf_db = noise.noise_figure_db(noise_plot["inoise_spectrum"], 50.0, settings["temp"])
-    figure("nf_max_db", band.greatest(noise_plot["frequency"], nf_db, *BAND))
-
-    frequency, shares = noise_shares(folder / "share.raw")
-    for index, point in enumerate(frequency):
-        text = ", ".join(f"{name} {100 * share[index]:.0f}%" for name, share in shares.items())
-        print(f"noise share at {point / 1e9:.2f} GHz: {text}")
-
-    mu_frequency, mu_values = stability(folder)
-    figure("mu_min", band.least(mu_frequency, mu_values, 0.1e9, 30e9))
-
-    # Extra source inductance, printed at typical only
-    if settings["name"] == "tt":
-        frequency, s11_db, gain_db, _, _ = band_figures(folder / "strapped.raw")
-        figure("s11_strap_db", band.greatest(frequency, s11_db, *BAND))
-        figure("gain_strap_db", band.least(frequency, gain_db, *BAND))
+    if not sample:
+        corner_figures(folder, settings["temp"], strapped)
 
     # Figures at the middle code, before trim
     frequency, s11_db, gain_db, _, _ = band_figures(folder / "untrimmed.raw")
@@ -322,9 +286,7 @@ def main():
     figure("gain_untrimmed_db", band.least(frequency, gain_db, *BAND))
 
     # Mismatch sample verdict against the limits that the row passes
-    s11_limit = os.environ.get("SIGNOFF_S11_LIMIT_DB", "")
-    gain_limit = os.environ.get("SIGNOFF_GAIN_LIMIT_DB", "")
-    if s11_limit and gain_limit:
+    if sample:
         passed = s11_max <= float(s11_limit) and gain_min >= float(gain_limit) and not trim_error
         figure("match_pass", int(passed), 0)
 

@@ -24,8 +24,20 @@ module trim_ctrl_tb;
     integer steady_edges = 0;
     integer short_holds = 0;
     logic [4:0] held_code = 5'd0;
+    bit         use_model = 1'b0;
+    real        model_frequency = 6.85e9;
+    real        model_s11_db;
+    real        model_gain_db;
+    real        model_noise_figure_db;
+    logic       model_below;
 
     trim_ctrl dut (.*);
+
+    // Real-number model of the analog core, on the corner table named by +parameters
+    bedside_balun_model model (
+        .frequency(model_frequency), .code(dac_code), .s11_db(model_s11_db), .gain_db(model_gain_db),
+        .noise_figure_db(model_noise_figure_db), .replica_below(model_below)
+    );
 
     always #50 clk = ~clk;
 
@@ -43,7 +55,7 @@ module trim_ctrl_tb;
             short_holds = short_holds + 1;
             $display("FAIL: strobe after the code held for %0d rising edges", steady_edges);
         end
-        #20 cmp_below = ($signed({1'b0, dac_code}) <= flip);
+        #20 cmp_below = use_model ? model_below : ($signed({1'b0, dac_code}) <= flip);
     end
 
     task automatic check(input bit condition, input string message);
@@ -91,6 +103,13 @@ module trim_ctrl_tb;
         @(negedge clk);
     endtask
 
+    // Flip of the model's comparator: the largest code whose replica reads below the reference
+    function automatic integer model_flip();
+        model_flip = -1;
+        for (integer code = 0; code < 32; code = code + 1)
+            if (model.replica_current[code] < model.reference_current) model_flip = code;
+    endfunction
+
     initial begin
         // Outputs with reset never asserted: the fused code must reach the DAC
         fuse = 5'd19;
@@ -112,15 +131,23 @@ module trim_ctrl_tb;
         count_unknown("after reset");
 
         // Flip at both ends of the range, beyond it, and across the middle
-        for (integer code = -1; code <= 32; code = code + 1) begin
-            $display("conversion with flip after code %0d", code);
-            convert(code);
+        if ($test$plusargs("cases")) begin
+            for (integer code = -1; code <= 32; code = code + 1) begin
+                $display("conversion with flip after code %0d", code);
+                convert(code);
+            end
+
+            // FUSE acts combinationally outside test mode
+            fuse = 5'd7;
+            #1;
+            check(dac_code == 5'd7, "DAC does not follow a new FUSE");
         end
 
-        // FUSE acts combinationally outside test mode
-        fuse = 5'd7;
-        #1;
-        check(dac_code == 5'd7, "DAC does not follow a new FUSE");
+        // Conversion against the model's comparator, at the corner of its table
+        use_model = 1'b1;
+        $display("conversion against the model, flip after code %0d", model_flip());
+        convert(model_flip());
+        $display("controller code against the model: %0d", trim_code);
 
         failures = failures + short_holds;
         $display("failures = %0d", failures);
