@@ -25,7 +25,7 @@ def commit():
 def run_corner(corner):
     """The model bench at one corner, in its own folder."""
     command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "0", "--out",
-               str(RUNS / corner)]
+               str((RUNS / corner).relative_to(ROOT))]
     print(f"records: {' '.join(command)}")
     sys.stdout.flush()
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
