@@ -2,6 +2,7 @@
 
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+export FLOW_HOME ?= /opt/orfs/flow
 
 CELLS := lna_stage lna_load lna_balun bias_gen trim_comparator
 NETLISTS := $(CELLS:%=build/netlists/%.spice)

@@ -254,6 +254,31 @@ def set_trial_lines():
     return "\n".join(lines)
 
 
+# 50 ohm source, pad and mixer load
+RF_DRIVE = f"""vsrc src 0 dc 0 ac 1
+rsrc src rfin 50
+cpad rfin 0 {PAD_FARAD * 1e15:g}f
+cloadp outp 0 {MIXER_LOAD_FARAD * 1e15:g}f
+cloadn outn 0 {MIXER_LOAD_FARAD * 1e15:g}f"""
+
+CORNER_OPERATING_POINT = """alter vtest dc = 0
+alter iref dc = 0
+alter vsupply dc = {vdd}
+option temp={temp}
+set level_now = {vdd}
+{set_trial}
+op
+let stage = abs({stage}) * 1000
+echo stage_ma = $&stage
+let rest = abs(i(vsupply)) * 1000 - stage
+echo balun_and_bias_ma = $&rest"""
+
+
+def corner_operating_point(vdd, temp):
+    """Control lines that hold the code in $code_now at the corner's supply and temperature, test mode off."""
+    return CORNER_OPERATING_POINT.format(vdd=vdd, temp=temp, set_trial=set_trial_lines(), stage=STAGE_CURRENT)
+
+
 TRIM_SEARCH = """* search MSB first, as the controller does
 set result = 0
 set weight = 16

@@ -8,9 +8,9 @@ import sys
 import numpy as np
 
 import common
-from common import (BALUN_NOMINAL_MA, MIXER_LOAD_FARAD, PAD_FARAD, STAGE_CURRENT, STAGE_NOMINAL_MA, BenchError,
-                    check_current, coil_nh, controller_sources, corner, entry, figure, header_at, includes,
-                    read_values, search_lines, sensed_core, set_trial_lines)
+from common import (BALUN_NOMINAL_MA, MIXER_LOAD_FARAD, PAD_FARAD, RF_DRIVE, STAGE_NOMINAL_MA, BenchError,
+                    check_current, coil_nh, controller_sources, corner, corner_operating_point, entry, figure,
+                    header_at, includes, read_values, search_lines, sensed_core)
 
 sys.path.insert(0, str(common.ROOT))
 from rfextract import band, noise, rawfile, sparams  # noqa: E402
@@ -36,11 +36,7 @@ TRANSISTORS = """model bench: the RF path on transistors
 {sources}
 
 * 50 ohm source, pad and mixer load
-vsrc src 0 dc 0 ac 1
-rsrc src rfin {source}
-cpad rfin 0 {pad}
-cloadp outp 0 {load}
-cloadn outn 0 {load}
+{drive}
 
 xcore rfin outp outn trim_iref lcode4 lcode3 lcode2 lcode1 lcode0 lstrobe ltest_en cmp vdd 0 balun_core
 
@@ -51,18 +47,8 @@ option temp={trim_temp}
 {search}
 
 * corner's supply and temperature with the code held
-alter vtest dc = 0
-alter iref dc = 0
-alter vsupply dc = {vdd}
-option temp={temp}
 set code_now = $result
-set level_now = {vdd}
-{set_trial}
-op
-let stage = abs({stage}) * 1000
-echo stage_ma = $&stage
-let rest = abs(i(vsupply)) * 1000 - stage
-echo balun_and_bias_ma = $&rest
+{corner_point}
 ac lin {band_points} {start} {stop}
 write band.raw v(src) v(rfin) v(outp) v(outn)
 noise v(outp,outn) vsrc lin {noise_points} {start} {stop}
@@ -380,10 +366,9 @@ def main():
     # Transistors: trim search, then the band at the corner
     deck = TRANSISTORS.format(
         header=header_at(settings["header"], TRIM_VDD, TRIM_TEMP), includes=includes(settings["netlist"]),
-        sources=controller_sources(TRIM_VDD, REFERENCE_MA), source=SOURCE_OHM, pad=f"{PAD_FARAD:g}",
-        load=f"{MIXER_LOAD_FARAD:g}", trim_temp=TRIM_TEMP, search=search_lines(TRIM_VDD), vdd=settings["vdd"],
-        temp=settings["temp"], set_trial=set_trial_lines(), stage=STAGE_CURRENT, band_points=BAND_POINTS,
-        noise_points=NOISE_POINTS, start=f"{start:g}", stop=f"{stop:g}")
+        sources=controller_sources(TRIM_VDD, REFERENCE_MA), drive=RF_DRIVE, trim_temp=TRIM_TEMP,
+        search=search_lines(TRIM_VDD), corner_point=corner_operating_point(settings["vdd"], settings["temp"]),
+        band_points=BAND_POINTS, noise_points=NOISE_POINTS, start=f"{start:g}", stop=f"{stop:g}")
     (folder / "transistors.sp").write_text(deck)
     print("running the trim search and the RF path at the corner")
     values = read_values(run(folder / "transistors.sp"), ["search_result", "stage_ma", "balun_and_bias_ma"])

@@ -5,9 +5,9 @@ import sys
 
 import numpy as np
 
-from common import (BALUN_NOMINAL_MA, REPLICA_CURRENT, ROOT, STAGE_CURRENT, STAGE_NOMINAL_MA,
-                    BenchError, check_current, coil_nh, controller_sources, corner, entry, figure, header_at, includes,
-                    read_values, search_lines, sensed_core, set_trial_lines, units)
+from common import (BALUN_NOMINAL_MA, REPLICA_CURRENT, RF_DRIVE, ROOT, STAGE_CURRENT, STAGE_NOMINAL_MA,
+                    BenchError, check_current, coil_nh, controller_sources, corner, corner_operating_point, entry,
+                    figure, header_at, includes, read_values, search_lines, sensed_core, set_trial_lines, units)
 
 sys.path.insert(0, str(ROOT))
 from rfextract import band, noise, rawfile, sparams  # noqa: E402
@@ -30,11 +30,7 @@ DECK = """rf bench
 {sources}
 
 * 50 ohm source, pad and mixer load
-vsrc src 0 dc 0 ac 1
-rsrc src rfin 50
-cpad rfin 0 50f
-cloadp outp 0 150f
-cloadn outn 0 150f
+{drive}
 
 * current injection for the Z matrix
 iport1 0 rfin dc 0 ac 0
@@ -63,17 +59,7 @@ let now = {replica} * 1000
 echo trim_replica_ma = $&now
 
 * corner's supply and temperature, test mode and tester off
-alter vtest dc = 0
-alter iref dc = 0
-alter vsupply dc = {vdd}
-option temp={temp}
-set level_now = {vdd}
-{set_trial}
-op
-let stage = abs({stage}) * 1000
-echo stage_ma = $&stage
-let rest = abs(i(vsupply)) * 1000 - stage
-echo balun_and_bias_ma = $&rest
+{corner_point}
 ac lin 151 3.1e9 10.6e9
 write band.raw v(src) v(rfin) v(outp) v(outn)
 {corner_analyses}
@@ -228,6 +214,7 @@ def main():
         core=sensed_core(), sources=controller_sources(TRIM_VDD, REFERENCE_MA), trim_vdd=TRIM_VDD,
         trim_temp=TRIM_TEMP, reference=REFERENCE_MA, vdd=settings["vdd"], temp=settings["temp"],
         middle=MIDDLE_CODE, set_trial=set_trial_lines(), search=search_lines(TRIM_VDD), stage=STAGE_CURRENT,
+        drive=RF_DRIVE, corner_point=corner_operating_point(settings["vdd"], settings["temp"]),
         input=f"i({SOURCE_COIL})", replica=REPLICA_CURRENT,
         corner_analyses=corner_analyses)
     deck_path = folder / "rf.sp"

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it and worked
 concrete cases through it by hand. A second reading of the plan and the specification
 added cases S1 to S3, and a reading of the plan for closing the corners and drawing the
-core, against the first cut as built, added D1 to D6. Each case below held for the plan, and the table gives the fix
+core, against the first cut as built, added D1 to D6, and a reading of the plans for the
+real-number model and the controller's flow added M1 to M4. Each case below held for the plan, and the table gives the fix
 and the test or run that now covers it. Runs are named by configuration and bench, so
 ``rf`` is the bench of that name in ``signoff/bedside_balun.toml``.
 
@@ -101,8 +102,11 @@ and the test or run that now covers it. Runs are named by configuration and benc
      - A fault planted in a block moves the model and the transistors alike, so the model
        row stays met.
      - minor
-     - The model's fault must fail a row through a model figure.
-     - not built yet (listed in ``signoff/pending``)
+     - The model's fault is a slip in the RF path's assembly, which no block's own
+       simulation sees, so the model keeps the designed circuit while the transistors
+       change.
+     - planted fault ``series_coil_to_supply``, caught by ``model`` (gain error 2.01 dB
+       at typical against 1 dB, ``signoff sim`` on a patched copy)
    * - R14
      - A part that never sees RST_N could run on an unknown code.
      - minor
@@ -195,3 +199,37 @@ and the test or run that now covers it. Runs are named by configuration and benc
      - Every window is counted in whole cycles on rising edges.
      - ``logic`` (fails a strobe whose code held for fewer than three rising edges) and
        the ``trim`` row
+   * - M1
+     - A row that asks the model's gain to rise at every DAC code holds the design to
+       something the circuit does not promise. At slow process and 85 C the gain
+       flattens at the top codes (0.007 dB from code 30 to 31), because the match moves
+       as gm grows.
+     - minor
+     - No such row. The least step is printed by ``model`` and recorded by
+       ``make records``, and the model's fault is aimed at the model row instead (R13).
+     - ``model`` at every corner, ``doc/records``
+   * - M2
+     - The controller's bench placed the comparator's flip by hand, so the decisions
+       that the replica and the reference actually give at a corner never reached the
+       controller.
+     - minor
+     - The bench also drives the controller with the model's comparator, whose replica
+       and reference currents for every code come from the corner's block simulation,
+       and expects the largest code that reads below.
+     - ``logic`` on the five corner tables in ``doc/records``
+   * - M3
+     - The model's noise figure needs M1's channel noise, which the extraction hides,
+       because devices are renumbered and RF devices split into fingers.
+     - minor
+     - The stage is simulated alone with every port held at AC ground, its shorted
+       output noise current is read at X, and the feedback resistor's known share is
+       taken out.
+     - ``model`` (noise figure within 0.11 dB of the transistors at every corner, ``make records``
+       at commit 8dc290b)
+   * - M4
+     - An asynchronous reset has no timing check in the flow, so a late release after
+       routing would go unseen.
+     - minor
+     - The constraints bound the release of RST_N at a tenth of the clock period, with
+       no hold check, at both corners with the 5% derate.
+     - ``flow`` (``flow_setup``, whose worst path is that bound)

@@ -33,6 +33,8 @@ A cascode common-source stage is matched by two feedback paths at once: inductiv
 | Macro | spice/bedside_balun.spice | analog core and the controller in d_cosim |
 | Trim controller | rtl/trim_ctrl.sv | SAR search, check strobe, TRIM_ERR, fused code path |
 | Drawn core | layout/lna_stage.tcl, layout/lna_load.tcl, layout/lna_balun.tcl | one Magic Tcl script a cell, on the kit's device generators and the shared procs in layout/draw.tcl |
+| Real-number model | model/bedside_balun_model.sv | gain, abs S11 and noise figure against frequency and trim code, and the comparator's decision at every code, from a table of parameters for one corner |
+| Controller flow | flow/ | the kit's OpenROAD flow on the controller, with slow and fast corners and a 5% derate |
 
 The coils are lumped, with a series resistance that gives a Q of 8 at 6.85 GHz (spice/coil.spice), and stay outside the drawn core: Lg 1.2 nH, Ls 0.05 nH, L5 4.0 nH and L6 1.85 nH. The bias generator's and comparator's schematics are typed out by the scripts in xschem/gen.
 
@@ -60,7 +62,7 @@ The trim code is the largest code at which the comparator reads the replica's cu
 
 ## Results
 
-Every figure below comes from `signoff run signoff/bedside_balun.toml` as `bash .ci/run` ran it on a clean clone at commit 549e40c. The stage, the load and the balun are simulated from their extraction (capacitance only), and the bias generator and the comparator from their schematics, so signoff's own table labels these rows "met on the schematic". The real-number model does not exist yet.
+Every figure below comes from `signoff run signoff/bedside_balun.toml` as `bash .ci/run` ran it on a clean clone at commit 549e40c. The stage, the load and the balun are simulated from their extraction (capacitance only), and the bias generator and the comparator from their schematics, so signoff's own table labels these rows "met on the schematic". The model's row comes from `make records` at commit 8dc290b (the model against the extracted transistors at the same corner and trim code), and the controller's flow from `signoff sim signoff/bedside_balun.toml flow` at the same commit.
 
 | Row | Limit | tt, 1.2 V, 27 C | ss, 1.08 V, -20 C | ss, 1.08 V, 85 C | ff, 1.32 V, -20 C | ff, high-resistance passives, 1.08 V, 85 C |
 |---|---|---|---|---|---|---|
@@ -77,19 +79,22 @@ Every figure below comes from `signoff run signoff/bedside_balun.toml` as `bash 
 | start-up after a 100 us ramp (us) | at most 5 | 0 | 0 | 0 | 0 | 0 |
 | replica's current density over M1's | 0.99 to 1.01 | 0.9941 | 0.9961 | 0.9961 | 0.9969 | 0.9929 |
 | trim code at 1.2 V and 27 C | | 16 | 22 | 22 | 9 | 20 |
+| model's gain at 6.85 GHz less the transistors' (dB), model | at most 1 | 0.07 | 0.09 | 0.07 | 0.01 | 0.01 |
 | amplitude imbalance (dB), stretch | at most 3 | 4.03 | 5.10 | 4.57 | 3.73 | 4.07 |
 
 At slow process, 1.08 V and -20 C, all 20 fixed-seed mismatch samples meet the S11 and gain rows with their own trim codes (codes 19 to 25, the row asks for 19 of 20), with abs S11 from -9.53 to -9.31 dB and least gain from 9.69 to 10.25 dB. Before trim, at the middle code 16, the samples' abs S11 spreads from -9.27 to -8.64 dB and their least gain from 9.09 to 10.01 dB. The controller's bench and reset test find no failure and no unknown output. The project's own measurement of the drawn cells puts the farthest N+ area 8.53 um from a substrate tie (LU.b allows 20 um) and finds no spacing beside wide metal that breaks the kit's rule.
 
 Of the stretch rows, the noise figure of 6 dB is met at every corner, and abs S11 of -10 dB is met only at fast and cold (-9.45 dB at slow and cold). The outputs' amplitude imbalance is 3.7 to 5.1 dB, OUTN the larger, above the 3 dB that the project aims at, because C9 trades balance in amplitude for balance in phase. With 50 pH added in series with the source coil, which stands for strap inductance that Magic does not extract, abs S11 at typical is -8.96 dB and the least gain 10.81 dB.
 
-In the analog configuration the drawn cells pass the kit's DRC with no error and match their schematics in LVS, and the planted layout fault fails LVS. The core bench reads a least gain of 11.06, 9.81 and 10.19 dB at tt, slow and cold, and fast and cold, but signoff counts the row as met only when every cell of the bench is drawn, so core_gain stays in signoff/pending with a reason that starts with "tool:". The rows that wait for the model and for the controller's OpenROAD flow are listed there too, so both runs end SIGNOFF OPEN.
+The controller, placed and routed by the kit's OpenROAD flow, has a worst setup slack of 8.61 ns and a worst hold slack of 0.105 ns at the slow and fast libraries with a 5% derate at 10 MHz, and the router leaves no violation. The flow took 92 CPU seconds. The controller's bench also converts against the model's comparator at each corner's table and returns the model's trim code at all five. The model's abs S11 and noise figure are printed against the transistors' as stretch rows of the project's own: the noise figure agrees within 0.11 dB everywhere, and abs S11 within 1.3 dB below 10 GHz but only within 4.0 to 4.6 dB at the deep match near 10.6 GHz at three corners, above the 2 dB that the project aims at (the datasheet, section "Model agreement"). The model's planted fault returns the load's series coil to VDD, a slip in the RF path's netlist that no block's own simulation sees, and the model's gain then differs from the transistors' by 2.01 dB at typical.
+
+In the analog configuration the drawn cells pass the kit's DRC with no error and match their schematics in LVS, and the planted layout fault fails LVS. The core bench reads a least gain of 11.06, 9.81 and 10.19 dB at tt, slow and cold, and fast and cold, but signoff counts the row as met only when every cell of the bench is drawn, so core_gain stays in signoff/pending with a reason that starts with "tool:". Only that row and the low-power variant, which is later work, stay in signoff/pending, so both runs end SIGNOFF OPEN.
 
 The shortest benches were also run outside CI at the crossings of the ranges with the core extracted (`make crossings`, results in benches/crossings/results.txt). Every RF, start-up and trim row holds there.
 
 ## Getting started
 
-The project needs the `signoff` command, which is its sign-off: it runs the benches at every corner and holds each figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The project also needs ngspice 45 with XSPICE and the Icarus co-simulation library (ivlng), Icarus Verilog, xschem, Magic, KLayout, the IHP SG13G2 PDK under $PDK_ROOT, and Python 3 with numpy, scikit-rf, klayout and pytest.
+The project needs the `signoff` command, which is its sign-off: it runs the benches at every corner and holds each figure to the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. The project also needs ngspice 45 with XSPICE and the Icarus co-simulation library (ivlng), Icarus Verilog 13 (the model uses its classes), xschem, Magic, KLayout, Yosys, OpenROAD and the OpenROAD flow scripts under $FLOW_HOME, the IHP SG13G2 PDK under $PDK_ROOT, and Python 3 with numpy, scikit-rf, klayout and pytest.
 
 Two commands do all the work on a fresh machine:
 
@@ -97,6 +102,8 @@ Two commands do all the work on a fresh machine:
 |---|---|
 | `make sim` | netlists the cells, draws the core, compiles the controller and runs the whole circuit at typical through the chip bench on the extraction: power-up, trim by the controller, then three tones with the fused code |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in signoff/ |
+
+Two longer jobs stay outside CI. `make records` runs the model bench at every corner and writes the model's gain, abs S11 and noise figure for every code and frequency, with each corner's parameter table, to doc/records (failures are written there too). The controller's bench reads those tables, so run it again whenever a block changes. `make crossings` runs the shortest benches at the crossings of the ranges. The datasheet's plots are written by doc/plot_datasheet.py from the rf bench's run folders, which needs matplotlib as well.
 
 `bash .ci/run` installs the Python packages and runs `make test`. signoff/bedside_balun.toml holds every row on the extracted core at five corners. signoff/bedside_balun_core.toml holds the drawn cells to the kit's DRC and to LVS against their schematics, with the core's own gain row at three corners. While you design, run one bench at one corner, for example `signoff sim signoff/bedside_balun.toml rf --corner tt --samples 0`.
 
@@ -108,7 +115,9 @@ Two commands do all the work on a fresh machine:
 | chip | benches/chip.py | the controller trims in d_cosim at 1.2 V and 27 C, then the macro runs at the corner with FUSE set to that code and reset never asserted: supply power and the gain of three tones at 3.1, 6.85 and 10.6 GHz in one 20 ns window |
 | trim | benches/trim.py | the controller's code against a linear sweep of the comparator |
 | startup, startup_slow | benches/startup.sp, benches/startup_slow.sp | settling of the input stage's current after a 1 us ramp (from its start) and a 100 us ramp (from its end) |
-| logic | benches/logic.sh | the controller's self-checking bench and reset test in Icarus |
+| logic | benches/logic.sh | the controller's self-checking bench and reset test in Icarus, with the flip placed at every code and beyond the range, and against the model's comparator at each corner's table in doc/records |
+| model | benches/model.py | block simulations at the corner (the stage's Y matrix at RFIN, LGIN, G, S and X, the load, the coils, the stage's and the balun's noise, gm at every code, and the replica and reference currents at every code), then the model in Icarus against the transistors: the mid-band gain error, and the abs S11 and noise-figure differences over the band |
+| flow | flow/run.sh | the kit's OpenROAD flow on the controller, then OpenSTA on the routed design at the slow and fast corners: setup and hold slack and the router's violations |
 | balun_alone | benches/balun_alone.sp | the balun's own gain at 3.1 and 10.6 GHz |
 | core (analog configuration) | benches/rf.py | the least gain after trim, on the extraction |
 | rules (analog configuration) | layout/measure_rules.py | the farthest N+ from a substrate tie (LU.b) and the count of spacings beside wide metal that break the kit's wide-metal rule, measured on the drawn cells' GDS |
@@ -118,5 +127,7 @@ The S-parameter, stability, noise-figure and tone extraction is in rfextract/ an
 ## Documents
 
 - doc/design_review.rst: the cases found in the plan and where each is covered.
+- doc/datasheet.md: the macro's user guide, with its electrical table, plots and the trim procedure.
 - doc/design_notes.md: the failures met in design, with their causes and fixes, and the benches' CPU times.
+- doc/records: the model's tables at every corner, code and frequency, written by `make records`.
 - signoff/pending: every figure not met yet and every part not built yet.
