@@ -80,13 +80,16 @@ Every figure below comes from `signoff run signoff/bedside_balun.toml` as `bash 
 | replica's current density over M1's | 0.99 to 1.01 | 0.9941 | 0.9961 | 0.9961 | 0.9969 | 0.9929 |
 | trim code at 1.2 V and 27 C | | 16 | 22 | 22 | 9 | 20 |
 | model's gain at 6.85 GHz less the transistors' (dB), model | at most 1 | 0.07 | 0.09 | 0.07 | 0.01 | 0.01 |
+| controller's worst setup slack, slow and fast libraries (ns) | at least 0 | 8.61 | | | | |
+| controller's worst hold slack, slow and fast libraries (ns) | at least 0 | 0.105 | | | | |
+| controller's routing violations | at most 0 | 0 | | | | |
 | amplitude imbalance (dB), stretch | at most 3 | 4.03 | 5.10 | 4.57 | 3.73 | 4.07 |
 
 At slow process, 1.08 V and -20 C, all 20 fixed-seed mismatch samples meet the S11 and gain rows with their own trim codes (codes 19 to 25, the row asks for 19 of 20), with abs S11 from -9.53 to -9.31 dB and least gain from 9.69 to 10.25 dB. Before trim, at the middle code 16, the samples' abs S11 spreads from -9.27 to -8.64 dB and their least gain from 9.09 to 10.01 dB. The controller's bench and reset test find no failure and no unknown output. The project's own measurement of the drawn cells puts the farthest N+ area 8.53 um from a substrate tie (LU.b allows 20 um) and finds no spacing beside wide metal that breaks the kit's rule.
 
 Of the stretch rows, the noise figure of 6 dB is met at every corner, and abs S11 of -10 dB is met only at fast and cold (-9.45 dB at slow and cold). The outputs' amplitude imbalance is 3.7 to 5.1 dB, OUTN the larger, above the 3 dB that the project aims at, because C9 trades balance in amplitude for balance in phase. With 50 pH added in series with the source coil, which stands for strap inductance that Magic does not extract, abs S11 at typical is -8.96 dB and the least gain 10.81 dB.
 
-The controller, placed and routed by the kit's OpenROAD flow, has a worst setup slack of 8.61 ns and a worst hold slack of 0.105 ns at the slow and fast libraries with a 5% derate at 10 MHz, and the router leaves no violation. The flow took 92 CPU seconds. The controller's bench also converts against the model's comparator at each corner's table and returns the model's trim code at all five. The model's abs S11 and noise figure are printed against the transistors' as stretch rows of the project's own: the noise figure agrees within 0.11 dB everywhere, and abs S11 within 1.3 dB below 10 GHz but only within 4.0 to 4.6 dB at the deep match near 10.6 GHz at three corners, above the 2 dB that the project aims at (the datasheet, section "Model agreement"). The model's planted fault returns the load's series coil to VDD, a slip in the RF path's netlist that no block's own simulation sees, and the model's gain then differs from the transistors' by 2.01 dB at typical.
+The controller's slacks are timed on its routed layout at the slow and fast libraries with a 5% derate at 10 MHz, so they stand in the first column alone. The flow took 92 CPU seconds. The controller's bench also converts against the model's comparator at each corner's table and returns the model's trim code at all five. The model's abs S11 and noise figure are printed against the transistors' as stretch rows of the project's own: the noise figure agrees within 0.11 dB everywhere, and abs S11 within 1.3 dB below 10 GHz but only within 4.0 to 4.6 dB at the deep match near 10.6 GHz at three corners, above the 2 dB that the project aims at (the datasheet, section "Model agreement"). The model's planted fault returns the load's series coil to VDD, a slip in the RF path's netlist that no block's own simulation sees, and the model's gain then differs from the transistors' by 2.01 dB at typical.
 
 In the analog configuration the drawn cells pass the kit's DRC with no error and match their schematics in LVS, and the planted layout fault fails LVS. The core bench reads a least gain of 11.06, 9.81 and 10.19 dB at tt, slow and cold, and fast and cold, but signoff counts the row as met only when every cell of the bench is drawn, so core_gain stays in signoff/pending with a reason that starts with "tool:". Only that row and the low-power variant, which is later work, stay in signoff/pending, so both runs end SIGNOFF OPEN.
 
