@@ -25,7 +25,7 @@ for table in "${tables[@]}"; do
     corner=${corner#parameters_}
     echo "running the bench on the model at $corner"
     vvp -n trim_ctrl_tb.vvp "+parameters=$table" $cases > "bench_$corner.log"
-    cat "bench_$corner.log"
+    grep -v -e '^failures = ' -e '^unknown_outputs = ' "bench_$corner.log" || true
     count=$(sed -n 's/^failures = \([0-9]*\)$/\1/p' "bench_$corner.log")
     unknowns=$(sed -n 's/^unknown_outputs = \([0-9]*\)$/\1/p' "bench_$corner.log")
     if [[ ! $count =~ ^[0-9]+$ || ! $unknowns =~ ^[0-9]+$ ]]; then

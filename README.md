@@ -62,7 +62,7 @@ The trim code is the largest code at which the comparator reads the replica's cu
 
 ## Results
 
-Every figure below comes from `signoff run signoff/bedside_balun.toml` as `bash .ci/run` ran it on a clean clone at commit 549e40c. The stage, the load and the balun are simulated from their extraction (capacitance only), and the bias generator and the comparator from their schematics, so signoff's own table labels these rows "met on the schematic". The model's row comes from `make records` at commit 8dc290b (the model against the extracted transistors at the same corner and trim code), and the controller's flow from `signoff sim signoff/bedside_balun.toml flow` at the same commit.
+Every figure below comes from `signoff run signoff/bedside_balun.toml` as `bash .ci/run` ran it on a clean clone at commit 401f6d8 (the same figures as at commit 549e40c, before the model and the flow). The stage, the load and the balun are simulated from their extraction (capacitance only), and the bias generator and the comparator from their schematics, so signoff's own table labels these rows "met on the schematic". The model's row compares the model with the extracted transistors at the same corner and trim code, and `make records` at commit 8dc290b gave the same figures.
 
 | Row | Limit | tt, 1.2 V, 27 C | ss, 1.08 V, -20 C | ss, 1.08 V, 85 C | ff, 1.32 V, -20 C | ff, high-resistance passives, 1.08 V, 85 C |
 |---|---|---|---|---|---|---|
@@ -91,7 +91,7 @@ Of the stretch rows, the noise figure of 6 dB is met at every corner, and abs S1
 
 The controller's slacks are timed on its routed layout at the slow and fast libraries with a 5% derate at 10 MHz, so they stand in the first column alone. The flow took 92 CPU seconds. The controller's bench also converts against the model's comparator at each corner's table and returns the model's trim code at all five. The model's abs S11 and noise figure are printed against the transistors' as stretch rows of the project's own: the noise figure agrees within 0.11 dB everywhere, and abs S11 within 1.3 dB below 10 GHz but only within 4.0 to 4.6 dB at the deep match near 10.6 GHz at three corners, above the 2 dB that the project aims at (the datasheet, section "Model agreement"). The model's planted fault returns the load's series coil to VDD, a slip in the RF path's netlist that no block's own simulation sees, and the model's gain then differs from the transistors' by 2.01 dB at typical.
 
-In the analog configuration the drawn cells pass the kit's DRC with no error and match their schematics in LVS, and the planted layout fault fails LVS. The core bench reads a least gain of 11.06, 9.81 and 10.19 dB at tt, slow and cold, and fast and cold, but signoff counts the row as met only when every cell of the bench is drawn, so core_gain stays in signoff/pending with a reason that starts with "tool:". Only that row and the low-power variant, which is later work, stay in signoff/pending, so both runs end SIGNOFF OPEN.
+In the analog configuration the drawn cells pass the kit's DRC with no error and match their schematics in LVS, and the planted layout fault fails LVS. The core bench reads a least gain of 11.06, 9.81 and 10.19 dB at tt, slow and cold, and fast and cold, but signoff counts the row as met only when every cell of the bench is drawn, so core_gain stays in signoff/pending with a reason that starts with "tool:". Only that row and the low-power variant, which is later work, stay in signoff/pending. The models configuration ends SIGNOFF PASS and the analog configuration SIGNOFF OPEN.
 
 The shortest benches were also run outside CI at the crossings of the ranges with the core extracted (`make crossings`, results in benches/crossings/results.txt). Every RF, start-up and trim row holds there.
 

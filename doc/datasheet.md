@@ -54,7 +54,7 @@ Every figure in this section was simulated on the extracted core. The stage, the
 The figures come from two runs:
 
 - Run A is the rf bench at each corner, `signoff sim signoff/bedside_balun.toml rf --corner CORNER --samples 0`, at commit 93fe670.
-- Run B is the whole sign-off as `bash .ci/run` ran it on a clean clone at commit 549e40c, recorded in the project README's results.
+- Run B is the whole sign-off as `bash .ci/run` ran it on a clean clone at commit 401f6d8.
 
 The corners are typical (tt, 1.2 V, 27 C), slow and cold (ss_1p08V_m20C), slow and hot (ss_1p08V_85C), fast and cold (ff_1p32V_m20C) and fast transistors with high-resistance passives (ff_wcs_1p08V_85C). In-band figures are taken from 3.1 to 10.6 GHz after trim, with the code found at 1.2 V and 27 C held at the corner.
 
@@ -92,7 +92,7 @@ At slow process, 1.08 V and -20 C, all 20 fixed-seed mismatch samples meet the S
 
 ## Model agreement
 
-A real-number model (model/bedside_balun_model.sv) gives the gain, abs S11 and noise figure against frequency and trim code, and the comparator's decision at every code. Its parameters for each corner are measured from block simulations on the extracted stage, load and balun (and the schematic bias generator and comparator), and the model is then compared with the extracted transistors at the same corner and trim code. The figures below come from `make records` at commit 8dc290b, which wrote the model's tables for every code and frequency to doc/records.
+A real-number model (model/bedside_balun_model.sv) gives the gain, abs S11 and noise figure against frequency and trim code, and the comparator's decision at every code. Its parameters for each corner are measured from block simulations on the extracted stage, load and balun (and the schematic bias generator and comparator), and the model is then compared with the extracted transistors at the same corner and trim code. The figures below come from `make records` at commit 8dc290b, which wrote the model's tables for every code and frequency to doc/records, and `bash .ci/run` at commit 401f6d8 gave the same figures.
 
 | Figure | Limit | tt | ss, 1.08 V, -20 C | ss, 1.08 V, 85 C | ff, 1.32 V, -20 C | ff, high-resistance passives, 1.08 V, 85 C |
 |---|---|---|---|---|---|---|
@@ -147,4 +147,4 @@ Trim each part once, as follows:
 
 The DAC spans 0.62 to 1.58 of the nominal current in 31 steps of 3.1%, and the typical code is 16. The reference carries half a step of offset, so the code's rounding leaves no bias. The code found at 1.2 V and 27 C is held at every supply and temperature, because the constant-gm core then holds gm.
 
-The controller is synthesised and placed and routed by the kit's OpenROAD flow (`bash flow/run.sh`), and its routed timing is checked at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate at the 10 MHz TRIM_CLK. With 28 flip-flops and 189 cells, the worst setup slack is 8.61 ns, which belongs to the bound of 10 ns on the release of RST_N, the worst hold slack 0.105 ns, and the router leaves no violation (`signoff sim signoff/bedside_balun.toml flow` at commit 8dc290b).
+The controller is synthesised and placed and routed by the kit's OpenROAD flow (`bash flow/run.sh`), and its routed timing is checked at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate at the 10 MHz TRIM_CLK. With 28 flip-flops and 189 cells, the worst setup slack is 8.61 ns, which belongs to the bound of 10 ns on the release of RST_N, the worst hold slack 0.105 ns, and the router leaves no violation (`signoff sim signoff/bedside_balun.toml flow` at commit 8dc290b and `bash .ci/run` at commit 401f6d8).
