@@ -88,6 +88,12 @@ def read_values(text, names):
     return values
 
 
+# RF port quiet, pad and mixer load
+RF_QUIET = f"""rsrc rfin 0 50
+cpad rfin 0 {PAD_FARAD * 1e15:g}f
+cloadp outp 0 {MIXER_LOAD_FARAD * 1e15:g}f
+cloadn outn 0 {MIXER_LOAD_FARAD * 1e15:g}f"""
+
 CONTROLLER_DECK = """controller trim
 {header}
 {includes}
@@ -111,10 +117,7 @@ rload_done trim_done 0 1meg
 rload_err trim_err 0 1meg
 
 * RF port quiet, mixer load
-rsrc rfin 0 50
-cpad rfin 0 50f
-cloadp outp 0 150f
-cloadn outn 0 150f
+{quiet_port}
 
 xchip rfin outp outn vdd 0 trim_iref test_mode trim_clk rst_n fuse fuse fuse fuse fuse
 + trim4 trim3 trim2 trim1 trim0 trim_done trim_err bedside_balun
@@ -170,7 +173,7 @@ def controller_trim(settings, folder, vdd=1.2, temp=27.0, reference_ma=2.0):
     deck = CONTROLLER_DECK.format(
         header=header_at(settings["header"], vdd, temp), includes=includes(settings["netlist"], cosim=True),
         vdd=vdd, reference=reference_ma, stop=stop, end=stop - 5, half=vdd / 2, code_lines=code_lines,
-        mode=MODE_NS, mode_end=MODE_NS + 1, clock=CLOCK_NS, solver=SOLVER)
+        mode=MODE_NS, mode_end=MODE_NS + 1, clock=CLOCK_NS, solver=SOLVER, quiet_port=RF_QUIET)
     path = folder / "controller.sp"
     path.write_text(deck)
     print("running the controller's trim in d_cosim")
@@ -333,6 +336,19 @@ echo check_decision = $check
 def search_lines(trim_vdd):
     """Control lines of the MSB-first search and its check strobe; leave $result and $check."""
     return TRIM_SEARCH.format(trim_vdd=trim_vdd, set_trial=set_trial_lines())
+
+
+def band_figures(path):
+    """Frequency, abs S11, differential gain, phase error and amplitude imbalance of one AC run."""
+    from rfextract import rawfile, sparams
+    plot = rawfile.read_one(path)
+    frequency = plot["frequency"].real
+    z_in = sparams.input_impedance(plot["v(rfin)"], plot["v(src)"])
+    s11_db = sparams.db20(sparams.reflection(z_in))
+    gain_db = sparams.differential_gain_db(plot["v(outp)"], plot["v(outn)"], plot["v(rfin)"])
+    phase = sparams.phase_error_deg(plot["v(outp)"], plot["v(outn)"])
+    imbalance = sparams.amplitude_imbalance_db(plot["v(outp)"], plot["v(outn)"])
+    return frequency, s11_db, gain_db, phase, imbalance
 
 
 def entry(main, bench):

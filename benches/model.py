@@ -8,12 +8,12 @@ import sys
 import numpy as np
 
 import common
-from common import (BALUN_NOMINAL_MA, MIXER_LOAD_FARAD, PAD_FARAD, RF_DRIVE, STAGE_NOMINAL_MA, BenchError,
-                    check_current, coil_nh, controller_sources, corner, corner_operating_point, entry, figure,
-                    header_at, includes, read_values, search_lines, sensed_core)
+from common import (BALUN_NOMINAL_MA, MIXER_LOAD_FARAD, PAD_FARAD, RF_DRIVE, RF_QUIET, STAGE_NOMINAL_MA, BenchError,
+                    band_figures, check_current, coil_nh, controller_sources, corner, corner_operating_point, entry,
+                    figure, header_at, includes, read_values, search_lines, sensed_core)
 
 sys.path.insert(0, str(common.ROOT))
-from rfextract import band, noise, rawfile, sparams  # noqa: E402
+from rfextract import band, noise, rawfile  # noqa: E402
 from rfextract.ngspice import run  # noqa: E402
 
 TRIM_VDD = 1.2
@@ -137,10 +137,7 @@ vsweep sweep 0 dc 0
 {code_sources}
 vtest ltest_en 0 dc {vdd}
 vstrobe lstrobe 0 dc 0
-rsrc rfin 0 {source}
-cpad rfin 0 {pad}
-cloadp outp 0 {load}
-cloadn outn 0 {load}
+{quiet_port}
 
 xcore rfin outp outn trim_iref lcode4 lcode3 lcode2 lcode1 lcode0 lstrobe ltest_en cmp vdd 0 balun_core_held
 
@@ -175,7 +172,8 @@ def port_lines():
 def coil_lines():
     lines = []
     for name, instance in COILS.items():
-        lines += [f"vcoil_{name} coil_{name} 0 dc 0 ac 1", f"xcoil_{name} coil_{name} 0 coil l={coil_nh(instance):g}n"]
+        lines += [f"vcoil_{name} coil_{name} 0 dc 0 ac 1",
+                  f"xcoil_{name} coil_{name} 0 coil l={coil_nh(instance):g}n"]
     return "\n".join(lines)
 
 
@@ -291,21 +289,17 @@ def code_sweep(path):
     return current
 
 
-def transconductances(folder, code, trim_gm):
-    """gm for every code: the DC sweeps' ratio to the trim code, scaled to the AC value there."""
+def transconductances(folder, code, trim_gm, source_ohm):
+    """gm for every code: the DC sweeps' ratio to the trim code, scaled to the AC value there.
+
+    source_ohm is the source coil's series resistance, which degenerates the DC step.
+    """
     base, stepped = code_sweep(folder / "sweep.raw"), code_sweep(folder / "stepped.raw")
-    source_ohm = float(stage_resistance(folder))
     slope = (stepped - base) / (GATE_STEP_V - (stepped - base) * source_ohm)
     if np.any(slope <= 0):
         raise BenchError("the stage's current does not rise with its gate at every code")
     figure("gm_dc_over_ac", slope[code] / trim_gm)
     return trim_gm * slope / slope[code], base
-
-
-def stage_resistance(folder):
-    """The source coil's series resistance, from its run alone."""
-    plot = rawfile.read_one(folder / "port_rfin.raw")
-    return (-1 / plot["i(vcoil_source)"][0]).real
 
 
 def decisions(path):
@@ -390,14 +384,14 @@ def main():
     check_current("blocks_stage", values["stage_ma"], STAGE_NOMINAL_MA)
     check_current("blocks_balun_and_bias", values["balun_and_bias_ma"], BALUN_NOMINAL_MA)
     parameters = stage_parameters(folder, settings["temp"])
-    gm, stage_current = transconductances(folder, code, parameters["trim_transconductance"])
+    gm, stage_current = transconductances(folder, code, parameters["trim_transconductance"],
+                                         parameters["source_coil_resistance"])
 
     # Comparator currents at trim conditions
     deck = DECISIONS.format(
         header=header_at(settings["header"], TRIM_VDD, TRIM_TEMP), includes=includes(settings["netlist"]),
         core=sensed_core("balun_core_held", HELD), vdd=TRIM_VDD, reference=REFERENCE_MA,
-        code_sources=CODE_SOURCES.format(prefix="l", level=TRIM_VDD), source=SOURCE_OHM, pad=f"{PAD_FARAD:g}",
-        load=f"{MIXER_LOAD_FARAD:g}")
+        code_sources=CODE_SOURCES.format(prefix="l", level=TRIM_VDD), quiet_port=RF_QUIET)
     (folder / "decisions.sp").write_text(deck)
     print("running the replica and the reference held at the threshold, every code")
     log = run(folder / "decisions.sp")
@@ -415,12 +409,9 @@ def main():
     print("running the model in Icarus")
     bands, codes = run_model(folder, table)
     at_code = bands[bands[:, 0] == code]
-    plot = rawfile.read_one(folder / "band.raw")
-    frequency = plot["frequency"].real
+    frequency, s11, gain, _, _ = band_figures(folder / "band.raw")
     if not np.allclose(at_code[:, 1], frequency, rtol=1e-9):
         raise BenchError("the model's frequencies differ from the transistor run's")
-    s11 = sparams.db20(sparams.reflection(sparams.input_impedance(plot["v(rfin)"], plot["v(src)"])))
-    gain = sparams.differential_gain_db(plot["v(outp)"], plot["v(outn)"], plot["v(rfin)"])
     noise_plot = rawfile.read_one(folder / "noise.raw")
     noise_frequency = noise_plot["frequency"].real
     nf = noise.noise_figure_db(noise_plot["inoise_spectrum"], SOURCE_OHM, settings["temp"])

@@ -5,8 +5,8 @@ import sys
 
 import numpy as np
 
-from common import (BALUN_NOMINAL_MA, REPLICA_CURRENT, RF_DRIVE, ROOT, STAGE_CURRENT, STAGE_NOMINAL_MA,
-                    BenchError, check_current, coil_nh, controller_sources, corner, corner_operating_point, entry,
+from common import (BALUN_NOMINAL_MA, REPLICA_CURRENT, RF_DRIVE, ROOT, STAGE_CURRENT, STAGE_NOMINAL_MA, BenchError,
+                    band_figures, check_current, coil_nh, controller_sources, corner, corner_operating_point, entry,
                     figure, header_at, includes, read_values, search_lines, sensed_core, set_trial_lines, units)
 
 sys.path.insert(0, str(ROOT))
@@ -85,17 +85,6 @@ quit 0
 .endc
 .end
 """
-
-
-def band_figures(path):
-    plot = rawfile.read_one(path)
-    frequency = plot["frequency"].real
-    z_in = sparams.input_impedance(plot["v(rfin)"], plot["v(src)"])
-    s11_db = sparams.db20(sparams.reflection(z_in))
-    gain_db = sparams.differential_gain_db(plot["v(outp)"], plot["v(outn)"], plot["v(rfin)"])
-    phase = sparams.phase_error_deg(plot["v(outp)"], plot["v(outn)"])
-    imbalance = sparams.amplitude_imbalance_db(plot["v(outp)"], plot["v(outn)"])
-    return frequency, s11_db, gain_db, phase, imbalance
 
 
 CORNER_ANALYSES = """noise v(outp,outn) vsrc lin 76 3.1e9 10.6e9
@@ -212,7 +201,7 @@ def main():
     deck = DECK.format(
         header=header_at(settings["header"], TRIM_VDD, TRIM_TEMP), includes=includes(settings["netlist"]),
         core=sensed_core(), sources=controller_sources(TRIM_VDD, REFERENCE_MA), trim_vdd=TRIM_VDD,
-        trim_temp=TRIM_TEMP, reference=REFERENCE_MA, vdd=settings["vdd"], temp=settings["temp"],
+        trim_temp=TRIM_TEMP, reference=REFERENCE_MA,
         middle=MIDDLE_CODE, set_trial=set_trial_lines(), search=search_lines(TRIM_VDD), stage=STAGE_CURRENT,
         drive=RF_DRIVE, corner_point=corner_operating_point(settings["vdd"], settings["temp"]),
         input=f"i({SOURCE_COIL})", replica=REPLICA_CURRENT,

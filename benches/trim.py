@@ -3,9 +3,9 @@
 import sys
 
 import common
-from common import (BALUN_NOMINAL_MA, CLOCK_NS, REPLICA_CURRENT, SOLVER, STAGE_CURRENT, STAGE_NOMINAL_MA, BenchError,
-                    check_current, controller_sources, controller_trim, corner, entry, figure, header_at, includes,
-                    read_values, sensed_core, set_trial_lines, settle_cycles)
+from common import (BALUN_NOMINAL_MA, CLOCK_NS, REPLICA_CURRENT, RF_QUIET, SOLVER, STAGE_CURRENT, STAGE_NOMINAL_MA,
+                    BenchError, check_current, controller_sources, controller_trim, corner, entry, figure,
+                    header_at, includes, read_values, sensed_core, set_trial_lines, settle_cycles)
 
 sys.path.insert(0, str(common.ROOT))
 from rfextract.ngspice import run  # noqa: E402
@@ -13,12 +13,6 @@ from rfextract.ngspice import run  # noqa: E402
 VDD = 1.2
 TEMP = 27.0
 REFERENCE_MA = 2.0
-
-# RF port quiet, mixer load
-PORTS = """rsrc rfin 0 50
-cpad rfin 0 50f
-cloadp outp 0 150f
-cloadn outn 0 150f"""
 
 DECK = """linear sweep of the trim comparator
 {header}
@@ -121,7 +115,7 @@ def settling(settings, folder, start, trial):
                      f"echo threshold{cycles}_v = $&threshold{cycles}"]
     deck = STEP_DECK.format(header=header_at(settings["header"], VDD, TEMP), includes=includes(settings["netlist"]),
                             core=sensed_core(), sources=sources, steps="\n".join(steps), stop=stop,
-                            measures="\n".join(measures), solver=SOLVER, ports=PORTS)
+                            measures="\n".join(measures), solver=SOLVER, ports=RF_QUIET)
     path = folder / f"step_{start}_{trial}.sp"
     path.write_text(deck)
     print(f"running the step from code {start} to {trial}")
@@ -150,7 +144,7 @@ def main():
 
     deck = DECK.format(header=header_at(settings["header"], VDD, TEMP), includes=includes(settings["netlist"]),
                        sources=controller_sources(VDD, REFERENCE_MA), vdd=VDD, set_trial=set_trial_lines(),
-                       stage=STAGE_CURRENT, reference=REFERENCE_MA, solver=SOLVER, ports=PORTS)
+                       stage=STAGE_CURRENT, reference=REFERENCE_MA, solver=SOLVER, ports=RF_QUIET)
     path = folder / "sweep.sp"
     path.write_text(deck)
     print("running the linear sweep")
