@@ -202,7 +202,8 @@ and the test or run that now covers it. Runs are named by configuration and benc
    * - M1
      - A row that asks the model's gain to rise at every DAC code holds the design to
        something the circuit does not promise. At slow process and 85 C the gain
-       flattens at the top codes (0.007 dB from code 30 to 31), because the match moves
+       flattens at the top codes (0.007 dB from code 30 to 31, model,
+       ``make records`` at commit 8dc290b), because the match moves
        as gm grows.
      - minor
      - No such row. The least step is printed by ``model`` and recorded by

@@ -107,21 +107,21 @@ Each note gives a failure met in design, its cause and its fix. The notes up to 
 
 ## Real-number model
 
-The model (model/bedside_balun_model.sv) solves the stage's gate and X nodes for the source, the gate and source coils, Cgs, the feedback branch, the cascode and the two-resonance load, then multiplies by the balun's coupling and gm R with its output pole. Its parameters are measured at each corner by the model bench (benches/model.py) on the blocks alone, with the drawn cells extracted. The stage's Y matrix at RFIN, LGIN, G, S and X is taken at 6.85 GHz with 1 F ports and 1 H bias tees that carry DC through the coils' own resistance. The load and each coil are driven alone. gm at every code comes from two DC sweeps of the code with the gate stepped by 1 mV, scaled to the AC value at the trim code (DC over AC 0.991 to 0.999). The comparator's currents for every code come from the core with the replica and the reference mirror both held at the comparator's threshold.
+The model (model/bedside_balun_model.sv) solves the stage's gate and X nodes for the source, the gate and source coils, Cgs, the feedback branch, the cascode and the two-resonance load, then multiplies by the balun's coupling and gm R with its output pole. Its parameters are measured at each corner by the model bench (benches/model.py) on the blocks alone, with the drawn cells extracted. The stage's Y matrix at RFIN, LGIN, G, S and X is taken at 6.85 GHz with 1 F ports and 1 H bias tees that carry DC through the coils' own resistance. The load and each coil are driven alone. gm at every code comes from two DC sweeps of the code with the gate stepped by 1 mV, scaled to the AC value at the trim code (DC over AC 0.991 to 0.999 at the five corners, extraction, `make records` at commit 8dc290b). The comparator's currents for every code come from the core with the replica and the reference mirror both held at the comparator's threshold.
 
-**Gain 0.9 dB high.** The first fit took X's admittance from the Y matrix's row sum, less the body term through the cascode. That moved the residual of the S-to-X coupling (about 3 mS at 6.85 GHz) into X's own admittance, and X swings about twenty times more than S, so the model's mid-band gain read 12.20 dB against the transistors' 11.16 dB at typical. X's admittance is now y_XX less the feedback branch, and the source's own admittance is y_SS plus y_SG, which put the error at 0.07 dB. The real part of the gate current that v_gs drives (0.53 mS, the Miller share through the cascode) is kept too.
+**Gain 0.9 dB high.** The first fit took X's admittance from the Y matrix's row sum, less the body term through the cascode. That moved the residual of the S-to-X coupling (about 3 mS at 6.85 GHz) into X's own admittance, and X swings about twenty times more than S, so the model's mid-band gain read 12.20 dB against the transistors' 11.16 dB at typical (a Python prototype of the fit on the model bench's block runs at typical, extraction). X's admittance is now y_XX less the feedback branch, and the source's own admittance is y_SS plus y_SG, which put the error at 0.07 dB (same prototype, and the model bench at typical). The real part of the gate current that v_gs drives (0.53 mS, the Miller share through the cascode) is kept too.
 
 **Icarus limits.** Icarus 13 has no unpacked structs, and a case statement on a string variable compared the wrong widths at run time, so every parameter landed in the last name read. Complex values are a small class, and the table is read by one if-else chain that a macro writes out.
 
-**A per-code gain row that physics does not promise.** A row that asked the model's mid-band gain to rise at every code step was tried as the model's own row. At slow process and 85 C the gain flattens at the top codes (0.007 dB a step from code 30 to 31, run `make records`), because the match moves as gm grows, so the row would hold the design to something it need not do. The row was dropped. The least step is still printed and recorded, and the model's fault is a slip in the RF path's assembly instead (see the design review, case M1).
+**A per-code gain row that physics does not promise.** A row that asked the model's mid-band gain to rise at every code step was tried as the model's own row. At slow process and 85 C the gain flattens at the top codes (0.007 dB a step from code 30 to 31, model, `make records` at commit 8dc290b), because the match moves as gm grows, so the row would hold the design to something it need not do. The row was dropped. The least step is still printed and recorded, and the model's fault is a slip in the RF path's assembly instead (see the design review, case M1).
 
-**S11 at the top of the band.** The model's abs S11 follows the transistors within 1.3 dB below 10 GHz, but at the deep match near 10.6 GHz it reads 4.0 to 4.6 dB lower at three corners (for example -20.3 against -15.6 dB at fast transistors, high-resistance passives, 85 C), because the cascode and the balun are each fitted with one pole. The stretch row model_s11 (2 dB) is missed there. The gain at the middle of the band, which the specification's row judges, agrees within 0.1 dB at every corner.
+**S11 at the top of the band.** The model's abs S11 follows the transistors within 1.3 dB below 10 GHz, but at the deep match near 10.6 GHz it reads 4.0 to 4.6 dB lower at three corners (for example -20.3 dB from the model against -15.6 dB from the extracted transistors at fast transistors, high-resistance passives, 85 C, `make records` at commit 8dc290b), because the cascode and the balun are each fitted with one pole. The stretch row model_s11 (2 dB) is missed there. The gain at the middle of the band, which the specification's row judges, agrees within 0.1 dB at every corner (`bash .ci/run` at commit 401f6d8).
 
 ## Controller flow
 
 The controller goes through the kit's OpenROAD flow (flow/run.sh) with the slow and fast Liberty corners in one run and a 5% derate on cells and nets. The script times the routed design with its own OpenSTA step on the final database and parasitics, one corner at a time.
 
-**Reset without an input delay.** With only a bound on its release, check_setup reported rst_n as an input with no delay. It has a zero input delay now, and its release is bounded at 10 ns with no hold check, so the worst setup slack (8.61 ns) belongs to that bound and clocked paths keep tens of ns.
+**Reset without an input delay.** With only a bound on its release, check_setup reported rst_n as an input with no delay. It has a zero input delay now, and its release is bounded at 10 ns with no hold check, so the worst setup slack (8.61 ns on the routed layout, `bash .ci/run` at commit 401f6d8) belongs to that bound and clocked paths keep tens of ns.
 
 **Files written where make runs.** The flow's last stage writes and removes a capacitance file in make's working folder, so the script runs make inside its own work folder to leave the installed flow untouched.
 
