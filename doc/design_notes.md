@@ -143,4 +143,4 @@ Times are one thread, at typical, from `signoff sim signoff/bedside_balun.toml B
 | model | | 143 s |
 | flow (no corners, two threads) | | 92 s |
 
-One corner of the models configuration costs about 28 CPU minutes, so its five corners take about 140, the 20 mismatch samples of the rf bench about 53 and the tail-capacitor fault, which reruns the rf bench at five corners, about 13. The analog configuration adds three rf runs, DRC, LVS and extraction, about 9 minutes. The chip bench's three-tone window at a 4 ps step is the largest single cost. The model bench adds about 12 CPU minutes at five corners, and its planted fault reruns it. To pay for that, a mismatch sample of the rf bench runs only the trim, the band and the middle code, because its rows read nothing else, and the strap run is made at typical alone. The whole of `bash .ci/run` then took 29 min 17 s and 176 CPU minutes on 8 cores at commit 401f6d8, against 31 min 37 s and 202 CPU minutes at commit ab7874e without the model and the flow.
+One corner of the models configuration costs about 28 CPU minutes, so its five corners take about 140, the 20 mismatch samples of the rf bench about 53 and the tail-capacitor fault, which reruns the rf bench at five corners, about 13. The analog configuration adds three rf runs, DRC, LVS and extraction, about 9 minutes. The chip bench's three-tone window at a 4 ps step is the largest single cost. The model bench adds about 12 CPU minutes at five corners, and its planted fault reruns it. To pay for that, a mismatch sample of the rf bench runs only the trim, the band and the middle code, because its rows read nothing else, and the strap run is made at typical alone. The whole of `bash .ci/run` then took 29 min 17 s and 176 CPU minutes on 8 cores at commit 401f6d8, against 31 min 37 s and 202 CPU minutes at commit ab7874e without the model and the flow. The same benches took 33 min 46 s and 206 CPU minutes at commit 592b7b0 and 33 min 09 s and 198 CPU minutes at commit 57573d4, with the same figures, so the whole run is three to four minutes over the 30 minute aim.
