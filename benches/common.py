@@ -14,6 +14,14 @@ MODE_NS = 1600.0
 PAD_FARAD = 50e-15
 MIXER_LOAD_FARAD = 150e-15
 
+# The tester trims at 1.2 V and 27 C with a 2 mA reference; every bench that searches the code uses these
+TRIM_VDD = 1.2
+TRIM_TEMP = 27.0
+REFERENCE_MA = 2.0
+
+# The band, in Hz
+BAND = (3.1e9, 10.6e9)
+
 # KLU halves the transient decks' time on the extraction. The rf bench keeps the default
 # solver, because KLU breaks .noise.
 SOLVER = ".options klu"
@@ -162,7 +170,7 @@ def conversion_cycles():
     return 1 + 6 * (settle_cycles() + 1)
 
 
-def controller_trim(settings, folder, vdd=1.2, temp=27.0, reference_ma=2.0):
+def controller_trim(settings, folder, vdd=TRIM_VDD, temp=TRIM_TEMP, reference_ma=REFERENCE_MA):
     """Trim by the controller in d_cosim; returns its code, error flag and the time of TRIM_DONE."""
     from rfextract.ngspice import run
 

@@ -8,18 +8,15 @@ import sys
 import numpy as np
 
 import common
-from common import (BALUN_NOMINAL_MA, MIXER_LOAD_FARAD, PAD_FARAD, RF_DRIVE, RF_QUIET, STAGE_NOMINAL_MA, BenchError,
-                    band_figures, check_current, coil_nh, controller_sources, corner, corner_operating_point, entry,
-                    figure, header_at, includes, read_values, search_lines, sensed_core)
+from common import (BALUN_NOMINAL_MA, BAND, MIXER_LOAD_FARAD, PAD_FARAD, REFERENCE_MA, RF_DRIVE, RF_QUIET,
+                    STAGE_NOMINAL_MA, TRIM_TEMP, TRIM_VDD, BenchError, band_figures, check_current, coil_nh,
+                    controller_sources, corner, corner_operating_point, entry, figure, header_at, includes,
+                    read_values, search_lines, sensed_core)
 
 sys.path.insert(0, str(common.ROOT))
 from rfextract import band, noise, rawfile  # noqa: E402
 from rfextract.ngspice import run  # noqa: E402
 
-TRIM_VDD = 1.2
-TRIM_TEMP = 27.0
-REFERENCE_MA = 2.0
-BAND = (3.1e9, 10.6e9)
 MIDDLE_HZ = 6.85e9
 BAND_POINTS = 31
 NOISE_POINTS = 16
@@ -260,8 +257,7 @@ def stage_parameters(folder, temp_c):
     values.update(stage)
 
     # Load and coils, each driven alone
-    load = -1 / plots["rfin"]["i(vload)"][middle]
-    values["load_resistance"], values["load_capacitance"] = load.real, -1 / (omega * load.imag)
+    values["load_resistance"], values["load_capacitance"] = series_rc(-plots["rfin"]["i(vload)"][middle], omega)
     for name in COILS:
         impedance = -1 / plots["rfin"][f"i(vcoil_{name})"][middle]
         values[f"{name}_coil_resistance"], values[f"{name}_coil_inductance"] = series_rl(impedance, omega)

@@ -5,19 +5,16 @@ import sys
 
 import numpy as np
 
-from common import (BALUN_NOMINAL_MA, REPLICA_CURRENT, RF_DRIVE, ROOT, STAGE_CURRENT, STAGE_NOMINAL_MA, BenchError,
-                    band_figures, check_current, coil_nh, controller_sources, corner, corner_operating_point, entry,
-                    figure, header_at, includes, read_values, search_lines, sensed_core, set_trial_lines, units)
+from common import (BALUN_NOMINAL_MA, BAND, REFERENCE_MA, REPLICA_CURRENT, RF_DRIVE, ROOT, STAGE_CURRENT,
+                    STAGE_NOMINAL_MA, TRIM_TEMP, TRIM_VDD, BenchError, band_figures, check_current, coil_nh,
+                    controller_sources, corner, corner_operating_point, entry, figure, header_at, includes,
+                    read_values, search_lines, sensed_core, set_trial_lines, units)
 
 sys.path.insert(0, str(ROOT))
 from rfextract import band, noise, rawfile, sparams  # noqa: E402
 from rfextract.ngspice import run  # noqa: E402
 
-TRIM_VDD = 1.2
-TRIM_TEMP = 27.0
-BAND = (3.1e9, 10.6e9)
 MIDDLE_CODE = 16
-REFERENCE_MA = 2.0
 SOURCE_COIL = "l.xcore.xlna.xls.l1"
 STRAP_NH = 0.05
 

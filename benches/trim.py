@@ -3,16 +3,13 @@
 import sys
 
 import common
-from common import (BALUN_NOMINAL_MA, CLOCK_NS, REPLICA_CURRENT, RF_QUIET, SOLVER, STAGE_CURRENT, STAGE_NOMINAL_MA,
-                    BenchError, check_current, controller_sources, controller_trim, corner, entry, figure,
-                    header_at, includes, read_values, sensed_core, set_trial_lines, settle_cycles)
+from common import (BALUN_NOMINAL_MA, CLOCK_NS, REFERENCE_MA, REPLICA_CURRENT, RF_QUIET, SOLVER, STAGE_CURRENT,
+                    STAGE_NOMINAL_MA, TRIM_TEMP, TRIM_VDD, BenchError, check_current, controller_sources,
+                    controller_trim, corner, entry, figure, header_at, includes, read_values, sensed_core,
+                    set_trial_lines, settle_cycles)
 
 sys.path.insert(0, str(common.ROOT))
 from rfextract.ngspice import run  # noqa: E402
-
-VDD = 1.2
-TEMP = 27.0
-REFERENCE_MA = 2.0
 
 DECK = """linear sweep of the trim comparator
 {header}
@@ -92,14 +89,14 @@ def settling(settings, folder, start, trial):
     """
     step_ns = STEP_START_NS
     stop = step_ns + STEP_HOLD_NS
-    sources = controller_sources(VDD, REFERENCE_MA)
+    sources = controller_sources(TRIM_VDD, REFERENCE_MA)
     sources = "\n".join(line for line in sources.splitlines() if not line.startswith(("vcode", "vstrobe")))
     sources += "\nvstrobe lstrobe 0 dc 0"
     steps = []
     for index in range(5):
         weight = 2 ** (4 - index)
-        before = VDD * ((start // weight) % 2)
-        after = VDD * ((trial // weight) % 2)
+        before = TRIM_VDD * ((start // weight) % 2)
+        after = TRIM_VDD * ((trial // weight) % 2)
         steps.append(f"vcode{4 - index} lcode{4 - index} 0 pwl(0 {before:g} {step_ns}n {before:g} "
                      f"{step_ns + 0.08:g}n {after:g})")
     edges = [step_ns + CLOCK_NS * cycles for cycles in range(1, 5)]
@@ -113,9 +110,10 @@ def settling(settings, folder, start, trial):
                      f"echo replica{cycles}_a = $&replica{cycles}",
                      f"echo node{cycles}_v = $&node{cycles}",
                      f"echo threshold{cycles}_v = $&threshold{cycles}"]
-    deck = STEP_DECK.format(header=header_at(settings["header"], VDD, TEMP), includes=includes(settings["netlist"]),
-                            core=sensed_core(), sources=sources, steps="\n".join(steps), stop=stop,
-                            measures="\n".join(measures), solver=SOLVER, ports=RF_QUIET)
+    deck = STEP_DECK.format(header=header_at(settings["header"], TRIM_VDD, TRIM_TEMP),
+                            includes=includes(settings["netlist"]), core=sensed_core(), sources=sources,
+                            steps="\n".join(steps), stop=stop, measures="\n".join(measures), solver=SOLVER,
+                            ports=RF_QUIET)
     path = folder / f"step_{start}_{trial}.sp"
     path.write_text(deck)
     print(f"running the step from code {start} to {trial}")
@@ -139,12 +137,13 @@ def settling(settings, folder, start, trial):
 def main():
     settings = corner()
     folder = settings["dir"]
-    print(f"trim bench at {settings['name']} process, {VDD} V {TEMP} C")
-    code, trim_error, _ = controller_trim(settings, folder / "controller", VDD, TEMP, REFERENCE_MA)
+    print(f"trim bench at {settings['name']} process, {TRIM_VDD} V {TRIM_TEMP} C")
+    code, trim_error, _ = controller_trim(settings, folder / "controller", TRIM_VDD, TRIM_TEMP, REFERENCE_MA)
 
-    deck = DECK.format(header=header_at(settings["header"], VDD, TEMP), includes=includes(settings["netlist"]),
-                       sources=controller_sources(VDD, REFERENCE_MA), vdd=VDD, set_trial=set_trial_lines(),
-                       stage=STAGE_CURRENT, reference=REFERENCE_MA, solver=SOLVER, ports=RF_QUIET)
+    deck = DECK.format(header=header_at(settings["header"], TRIM_VDD, TRIM_TEMP),
+                       includes=includes(settings["netlist"]), sources=controller_sources(TRIM_VDD, REFERENCE_MA),
+                       vdd=TRIM_VDD, set_trial=set_trial_lines(), stage=STAGE_CURRENT, reference=REFERENCE_MA,
+                       solver=SOLVER, ports=RF_QUIET)
     path = folder / "sweep.sp"
     path.write_text(deck)
     print("running the linear sweep")
@@ -166,9 +165,9 @@ def main():
     below = []
     for trial in range(32):
         level = decisions[trial]
-        if VDD * 0.3 < level < VDD * 0.7 or level < 0:
+        if TRIM_VDD * 0.3 < level < TRIM_VDD * 0.7 or level < 0:
             raise BenchError(f"code {trial} gave no clean decision ({level:g} V)")
-        below.append(level > VDD / 2)
+        below.append(level > TRIM_VDD / 2)
     flips = [trial for trial in range(1, 32) if below[trial - 1] != below[trial]]
     print("sweep decisions, code 0 to 31:", "".join("b" if value else "a" for value in below))
     if len(flips) > 1:
