@@ -12,10 +12,10 @@ sys.path.insert(0, str(common.ROOT))
 from rfextract import rawfile, tones  # noqa: E402
 from rfextract.ngspice import run  # noqa: E402
 
-TONES = [3.1e9, 6.85e9, 10.6e9]
+TONES = [3.1e9, 6.9e9, 10.6e9]
 TONE_MV = 5.0
 TONE_START_NS = 3000.0
-WINDOW_NS = (3005.0, 3025.0)
+WINDOW_NS = (3005.0, 3015.0)
 GRID_PS = 4.0
 
 
@@ -42,6 +42,8 @@ DECK = """chip bench
 vsupply vdd 0 pwl(0 0 1u {vdd})
 rreset vdd rst_n 10k
 rmode test_mode 0 10k
+rpd pd 0 10k
+rlp lp 0 10k
 vclock trim_clk 0 dc 0
 rref trim_iref 0 1meg
 {fuse_lines}
@@ -61,7 +63,7 @@ cloadn outn 0 150f
 {grid_line}
 rgrid grid 0 1k
 
-xchip rfin outp outn vdd 0 trim_iref test_mode trim_clk rst_n {fuse_nodes}
+xchip rfin outp outn vdd 0 trim_iref test_mode trim_clk rst_n pd lp {fuse_nodes}
 + trim4 trim3 trim2 trim1 trim0 trim_done trim_err bedside_balun
 
 .control
@@ -129,7 +131,7 @@ def main():
     output = tones.amplitudes(time, plot["v(outp)"] - plot["v(outn)"], TONES, *window)
     pin = tones.amplitudes(time, plot["v(rfin)"], TONES, *window)
     gains = 20 * np.log10(np.abs(output) / np.abs(pin))
-    for label, gain in zip(("3g1", "6g85", "10g6"), gains):
+    for label, gain in zip(("3g1", "6g9", "10g6"), gains):
         figure(f"gain_{label}_db", gain)
     figure("gain_db", float(np.min(gains)))
 

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 STAGE_NOMINAL_MA = 6.0
 BALUN_NOMINAL_MA = 8.0
+BALUN_LP_NOMINAL_MA = 4.5
 CLOCK_NS = 100.0
 MODE_NS = 1600.0
 PAD_FARAD = 50e-15
@@ -119,6 +120,10 @@ rclock clock_source trim_clk 50
 iref trim_iref 0 pwl(0 0 1u {reference}m)
 rref trim_iref 0 1meg
 
+* full mode, power-down low
+vpd pd 0 dc 0
+vlp lp 0 dc 0
+
 * fuses blown to code 0, unused in test mode
 vfuse fuse 0 dc 0
 rload_done trim_done 0 1meg
@@ -127,7 +132,7 @@ rload_err trim_err 0 1meg
 * RF port quiet, mixer load
 {quiet_port}
 
-xchip rfin outp outn vdd 0 trim_iref test_mode trim_clk rst_n fuse fuse fuse fuse fuse
+xchip rfin outp outn vdd 0 trim_iref test_mode trim_clk rst_n pd lp fuse fuse fuse fuse fuse
 + trim4 trim3 trim2 trim1 trim0 trim_done trim_err bedside_balun
 
 .control
@@ -156,18 +161,23 @@ def place_controller(folder):
     (folder / "trim_ctrl.vvp").write_bytes(vvp.read_bytes())
 
 
-def settle_cycles():
-    """Whole clock cycles that the controller holds each trial's code before its strobe."""
+def controller_cycles(name):
+    """A whole-cycle count that rtl/trim_ctrl.sv declares as a localparam."""
     text = (ROOT / "rtl/trim_ctrl.sv").read_text()
-    found = re.findall(r"localparam\s+logic\s*\[\d+:0\]\s*SETTLE_CYCLES\s*=\s*\d+'d(\d+)\s*;", text)
+    found = re.findall(rf"localparam\s+logic\s*\[\d+:0\]\s*{name}\s*=\s*\d+'d(\d+)\s*;", text)
     if len(found) != 1:
-        raise BenchError("rtl/trim_ctrl.sv declares SETTLE_CYCLES {} times".format(len(found)))
+        raise BenchError(f"rtl/trim_ctrl.sv declares {name} {len(found)} times")
     return int(found[0])
 
 
+def settle_cycles():
+    """Whole clock cycles that the controller holds each trial's code before its strobe."""
+    return controller_cycles("SETTLE_CYCLES")
+
+
 def conversion_cycles():
-    """Rising clock edges from test mode to TRIM_DONE: start, five bits and the check strobe."""
-    return 1 + 6 * (settle_cycles() + 1)
+    """Rising clock edges from test mode to TRIM_DONE: the wake-up wait, start, five bits and the check strobe."""
+    return controller_cycles("WAKE_CYCLES") + 1 + 6 * (settle_cycles() + 1)
 
 
 def controller_trim(settings, folder, vdd=TRIM_VDD, temp=TRIM_TEMP, reference_ma=REFERENCE_MA):
@@ -240,9 +250,11 @@ def units(cell, prefix):
 CODE_SOURCES = ["vcode4", "vcode3", "vcode2", "vcode1", "vcode0"]
 
 
-def controller_sources(vdd, reference_ma):
-    """Tester reference and the controller's outputs as bench sources, for searches run by the deck."""
+def controller_sources(vdd, reference_ma, low_power=False):
+    """Tester reference, the mode pins and the controller's outputs as bench sources, for searches run by the deck."""
     return f"""vsupply vdd 0 dc {vdd}
+vpd lpd 0 dc 0
+vlp llp 0 dc {vdd if low_power else 0}
 iref trim_iref 0 dc {reference_ma}m
 rref trim_iref 0 1meg
 vcode4 lcode4 0 dc 0
@@ -275,6 +287,7 @@ cloadn outn 0 {MIXER_LOAD_FARAD * 1e15:g}f"""
 CORNER_OPERATING_POINT = """alter vtest dc = 0
 alter iref dc = 0
 alter vsupply dc = {vdd}
+alter vlp dc = {mode_level}
 option temp={temp}
 set level_now = {vdd}
 {set_trial}
@@ -285,12 +298,16 @@ let rest = abs(i(vsupply)) * 1000 - stage
 echo balun_and_bias_ma = $&rest"""
 
 
-def corner_operating_point(vdd, temp):
+def corner_operating_point(vdd, temp, low_power=False):
     """Control lines that hold the code in $code_now at the corner's supply and temperature, test mode off."""
-    return CORNER_OPERATING_POINT.format(vdd=vdd, temp=temp, set_trial=set_trial_lines(), stage=STAGE_CURRENT)
+    return CORNER_OPERATING_POINT.format(vdd=vdd, temp=temp, set_trial=set_trial_lines(), stage=STAGE_CURRENT,
+                                         mode_level=vdd if low_power else 0)
 
 
 TRIM_SEARCH = """* search MSB first, as the controller does
+* The search's transients run on KLU and the decks go back to Sparse after it, because KLU breaks
+* .noise. With Sparse the search stopped at its first step at some fast corners.
+option klu
 set result = 0
 set weight = 16
 while $weight >= 1
@@ -338,6 +355,7 @@ if $result < 31
 end
 echo search_result = $result
 echo check_decision = $check
+option sparse
 """
 
 

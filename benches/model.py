@@ -8,10 +8,10 @@ import sys
 import numpy as np
 
 import common
-from common import (BALUN_NOMINAL_MA, BAND, MIXER_LOAD_FARAD, PAD_FARAD, REFERENCE_MA, RF_DRIVE, RF_QUIET,
-                    STAGE_NOMINAL_MA, TRIM_TEMP, TRIM_VDD, BenchError, band_figures, check_current, coil_nh,
-                    controller_sources, corner, corner_operating_point, entry, figure, header_at, includes,
-                    read_values, search_lines, sensed_core)
+from common import (BALUN_LP_NOMINAL_MA, BALUN_NOMINAL_MA, BAND, MIXER_LOAD_FARAD, PAD_FARAD, REFERENCE_MA,
+                    RF_DRIVE, RF_QUIET, STAGE_NOMINAL_MA, TRIM_TEMP, TRIM_VDD, BenchError, band_figures,
+                    check_current, coil_nh, controller_sources, corner, corner_operating_point, entry, figure,
+                    header_at, includes, read_values, search_lines, sensed_core, set_trial_lines)
 
 sys.path.insert(0, str(common.ROOT))
 from rfextract import band, noise, rawfile  # noqa: E402
@@ -35,12 +35,13 @@ TRANSISTORS = """model bench: the RF path on transistors
 * 50 ohm source, pad and mixer load
 {drive}
 
-xcore rfin outp outn trim_iref lcode4 lcode3 lcode2 lcode1 lcode0 lstrobe ltest_en cmp vdd 0 balun_core
+xcore rfin outp outn trim_iref lcode4 lcode3 lcode2 lcode1 lcode0 lstrobe ltest_en lpd llp cmp vdd 0 balun_core
 
 .control
 set num_threads=1
 set filetype=ascii
 option temp={trim_temp}
+
 {search}
 
 * corner's supply and temperature with the code held
@@ -51,10 +52,53 @@ write band.raw v(src) v(rfin) v(outp) v(outn)
 noise v(outp,outn) vsrc lin {noise_points} {start} {stop}
 setplot previous
 write noise.raw inoise_spectrum
+
+* low-power mode at the corner, same code
+alter vlp dc = {vdd}
+ac lin {band_points} {start} {stop}
+write lp_band.raw v(src) v(rfin) v(outp) v(outn)
+noise v(outp,outn) vsrc lin {noise_points} {start} {stop}
+setplot previous
+write lp_noise.raw inoise_spectrum
+
+* strobes at the code and the code above, at trim conditions with LP held high
+option klu
+alter vtest dc = {trim_vdd}
+alter iref dc = {reference}m
+alter vsupply dc = {trim_vdd}
+alter vlp dc = {trim_vdd}
+option temp={trim_temp}
+set below = -1
+set above = -1
+if $result > 0
+  set code_now = $result
+{strobe}
+  set below = "$&decision"
+end
+if $result < 31
+  let sum = $result + 1
+  set code_now = "$&sum"
+{strobe}
+  set above = "$&decision"
+end
+echo strobe_at_code = $below
+echo strobe_above_code = $above
 quit 0
 .endc
 .end
 """
+
+# One strobe as the search makes it
+STROBE = """  set level_now = {trim_vdd}
+{set_trial}
+  tran 0.5n 60n
+  let decision = -1
+  meas tran decision find v(cmp) at=58n
+  echo trial $code_now decision $&decision
+  if decision < 0
+    echo trial_failed = 1
+    quit 1
+  end"""
 
 # The code as a swept source, so that one DC sweep visits every code
 CODE_SOURCES = "\n".join(
@@ -69,9 +113,11 @@ vsupply vdd 0 dc {vdd}
 vsweep sweep 0 dc {code}
 {code_sources}
 vtest test_en 0 dc 0
+vpd pd 0 dc 0
+vlp lp 0 dc 0
 
 * stage and balun with their bias; the gate step gives gm from two DC sweeps
-xbias code4 code3 code2 code1 code0 vb itail vdd 0 bias_gen
+xbias code4 code3 code2 code1 code0 pd lp vb itail vdd 0 bias_gen
 vstep vb_stage vb dc 0
 xstage rfin lgin g s x out vb_stage vrep test_en vdd 0 lna_stage
 rrep vrep vdd 1meg
@@ -117,6 +163,18 @@ write stage_noise.raw onoise_spectrum
 noise v(outp,outn) vdrive_x lin 3 {start} {stop}
 setplot previous
 write balun_noise.raw inoise_spectrum
+
+* low-power mode: X driven again for the balun and its load on X
+alter vlp dc = {vdd}
+op
+let stage = abs(lx#branch) * 1000
+echo lp_stage_ma = $&stage
+let rest = abs(i(vsupply)) * 1000 - stage
+echo lp_balun_and_bias_ma = $&rest
+{low_power_run}
+noise v(outp,outn) vdrive_x lin 3 {start} {stop}
+setplot previous
+write lp_balun_noise.raw inoise_spectrum
 quit 0
 .endc
 .end
@@ -134,9 +192,11 @@ vsweep sweep 0 dc 0
 {code_sources}
 vtest ltest_en 0 dc {vdd}
 vstrobe lstrobe 0 dc 0
+vpd lpd 0 dc 0
+vlp llp 0 dc 0
 {quiet_port}
 
-xcore rfin outp outn trim_iref lcode4 lcode3 lcode2 lcode1 lcode0 lstrobe ltest_en cmp vdd 0 balun_core_held
+xcore rfin outp outn trim_iref lcode4 lcode3 lcode2 lcode1 lcode0 lstrobe ltest_en lpd llp cmp vdd 0 balun_core_held
 
 .control
 set num_threads=1
@@ -174,13 +234,13 @@ def coil_lines():
     return "\n".join(lines)
 
 
-def port_runs():
+def port_runs(ports=PORTS, prefix=""):
     probes = " ".join([f"i(vsense_{port})" for port in PORTS] + ["v(out)", "v(outp)", "v(outn)", "i(vload)"]
                       + [f"i(vcoil_{name})" for name in COILS])
     lines = []
-    for port in PORTS:
+    for port in ports:
         lines += [f"alter vdrive_{port} acmag = 1", f"ac lin 3 {BAND[0]:g} {BAND[1]:g}",
-                  f"write port_{port}.raw {probes}", f"alter vdrive_{port} acmag = 0"]
+                  f"write {prefix}port_{port}.raw {probes}", f"alter vdrive_{port} acmag = 0"]
     return "\n".join(lines)
 
 
@@ -238,6 +298,28 @@ def balun_fit(frequencies, gains):
     return math.sqrt(low * (1 + frequencies[0] ** 2 * inverse_square)), 1 / math.sqrt(inverse_square)
 
 
+def balun_parameters(drive, frequency, middle):
+    """Coupling through Cc, then gm R with its output pole from the band's ends, from the run that drives X."""
+    balun = np.abs((drive["v(outp)"] - drive["v(outn)"]) / drive["v(out)"])
+    gain, pole = balun_fit(frequency, balun)
+    return {"coupling": abs(drive["v(out)"][middle]), "balun_gain": gain, "balun_pole_hz": pole}
+
+
+def low_power_parameters(y, drive, frequency, middle, balun_noise):
+    """The balun and X's own admittance with LP high: the full mode's Y matrix with the X column of drive."""
+    if not np.allclose(drive["frequency"].real, frequency, rtol=1e-9):
+        raise BenchError("the low-power run that drives X differs in frequency")
+    x = PORTS.index("x")
+    y = y.copy()
+    y[:, x] = [drive[f"i(vsense_{node})"][middle] for node in PORTS]
+    stage, _, _ = from_y_matrix(y, frequency[middle])
+    values = {"lp_output_conductance": stage["output_conductance"],
+              "lp_output_capacitance": stage["output_capacitance"]}
+    values.update({f"lp_{name}": value for name, value in balun_parameters(drive, frequency, middle).items()})
+    values["lp_balun_noise"] = balun_noise
+    return values
+
+
 def stage_parameters(folder, temp_c):
     """Model parameters from the blocks' port, load, coil and noise runs, at the middle frequency."""
     plots = {port: rawfile.read_one(folder / f"port_{port}.raw") for port in PORTS}
@@ -262,11 +344,8 @@ def stage_parameters(folder, temp_c):
         impedance = -1 / plots["rfin"][f"i(vcoil_{name})"][middle]
         values[f"{name}_coil_resistance"], values[f"{name}_coil_inductance"] = series_rl(impedance, omega)
 
-    # Balun: coupling through Cc, then gm R with its output pole from the band's ends
-    drive = plots["x"]
-    values["coupling"] = abs(drive["v(out)"][middle])
-    balun = np.abs((drive["v(outp)"] - drive["v(outn)"]) / drive["v(out)"])
-    values["balun_gain"], values["balun_pole_hz"] = balun_fit(frequency, balun)
+    # Balun: coupling through Cc, then gm R with its output pole
+    values.update(balun_parameters(plots["x"], frequency, middle))
 
     # Noise: M1's channel from the shorted stage, less the feedback resistor's share
     gm = values["trim_transconductance"]
@@ -274,6 +353,11 @@ def stage_parameters(folder, temp_c):
     shorted = rawfile.read_one(folder / "stage_noise.raw")["onoise_spectrum"].real[middle] ** 2
     values["channel_noise_factor"] = (shorted - thermal * feedback.real) / (thermal * gm * abs(cascode) ** 2)
     values["balun_noise"] = rawfile.read_one(folder / "balun_noise.raw")["inoise_spectrum"].real[middle]
+
+    # Balun in low-power mode
+    balun_noise = rawfile.read_one(folder / "lp_balun_noise.raw")["inoise_spectrum"].real[middle]
+    values.update(low_power_parameters(y, rawfile.read_one(folder / "lp_port_x.raw"), frequency, middle,
+                                       balun_noise))
     return values
 
 
@@ -318,7 +402,7 @@ def write_table(path, settings, code, values, gm, replica, reference):
 
 
 def run_model(folder, table):
-    """Icarus on the model: the band at the trim code, and every code at the middle frequency."""
+    """Icarus on the model in each mode: the band at every code, and every code at the middle frequency."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
@@ -332,17 +416,45 @@ def run_model(folder, table):
     (folder / "model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "FATAL" in result.stdout + result.stderr:
         raise BenchError(f"the model failed: {(result.stdout + result.stderr).strip()[-300:]}")
-    bands, codes = [], []
+    lines = {kind: [] for kind in ("band", "code", "lp_band", "lp_code")}
     for line in result.stdout.splitlines():
         words = line.split()
-        if words[:1] == ["band"] and len(words) == 6:
-            bands.append([float(word) for word in words[1:]])
-        elif words[:1] == ["code"] and len(words) == 6:
-            codes.append([float(word) for word in words[1:]])
-    bands, codes = np.array(bands), np.array(codes)
-    if bands.shape != (32 * BAND_POINTS, 5) or codes.shape != (32, 5):
-        raise BenchError(f"the model printed {len(bands)} band and {len(codes)} code lines")
-    return bands, codes
+        if words[:1] and words[0] in lines and len(words) == 6:
+            lines[words[0]].append([float(word) for word in words[1:]])
+    bands, codes, lp_bands, lp_codes = (np.array(rows) for rows in lines.values())
+    for kind, rows in lines.items():
+        if np.array(rows).shape != ((32 * BAND_POINTS if kind.endswith("band") else 32), 5):
+            raise BenchError(f"the model printed {len(rows)} {kind} lines")
+    return bands, codes, lp_bands, lp_codes
+
+
+def compare(folder, prefix, code, bands, temp):
+    """The model's band at the code against the transistors' band and noise runs, in one mode."""
+    at_code = bands[bands[:, 0] == code]
+    frequency, s11, gain, _, _ = band_figures(folder / f"{prefix}band.raw")
+    if not np.allclose(at_code[:, 1], frequency, rtol=1e-9):
+        raise BenchError("the model's frequencies differ from the transistor run's")
+    noise_plot = rawfile.read_one(folder / f"{prefix}noise.raw")
+    noise_frequency = noise_plot["frequency"].real
+    nf = noise.noise_figure_db(noise_plot["inoise_spectrum"], SOURCE_OHM, temp)
+    middle = int(np.argmin(np.abs(frequency - MIDDLE_HZ)))
+    figure(f"{prefix}model_gain_db", at_code[middle, 3])
+    figure(f"{prefix}transistor_gain_db", gain[middle])
+    figure(f"{prefix}gain_error_db", abs(at_code[middle, 3] - gain[middle]))
+    figure(f"{prefix}s11_error_db", band.greatest(frequency, np.abs(at_code[:, 2] - s11), *BAND))
+    model_nf = np.interp(noise_frequency, at_code[:, 1], at_code[:, 4])
+    figure(f"{prefix}nf_error_db", band.greatest(noise_frequency, np.abs(model_nf - nf), *BAND))
+
+
+def low_power_code(code, below, above):
+    """The code that the search reaches with LP high, from its strobes at the code and above it."""
+    if code > 0 and not below > 0.7 * TRIM_VDD:
+        raise BenchError(f"with LP high the strobe at code {code} reads {below:g} V, so the trim code "
+                         f"comes out below full mode's {code}")
+    if code < 31 and not above < 0.3 * TRIM_VDD:
+        raise BenchError(f"with LP high the strobe at code {code + 1} reads {above:g} V, so the trim code "
+                         f"comes out above full mode's {code}")
+    return code
 
 
 def main():
@@ -353,19 +465,29 @@ def main():
           f"blocks and transistors at {settings['vdd']} V {settings['temp']} C")
     start, stop = BAND
 
-    # Transistors: trim search, then the band at the corner
+    # Transistors: trim search, then the band at the corner in each mode
     deck = TRANSISTORS.format(
         header=header_at(settings["header"], TRIM_VDD, TRIM_TEMP), includes=includes(settings["netlist"]),
         sources=controller_sources(TRIM_VDD, REFERENCE_MA), drive=RF_DRIVE, trim_temp=TRIM_TEMP,
         search=search_lines(TRIM_VDD), corner_point=corner_operating_point(settings["vdd"], settings["temp"]),
-        band_points=BAND_POINTS, noise_points=NOISE_POINTS, start=f"{start:g}", stop=f"{stop:g}")
+        band_points=BAND_POINTS, noise_points=NOISE_POINTS, start=f"{start:g}", stop=f"{stop:g}",
+        vdd=settings["vdd"], trim_vdd=TRIM_VDD, reference=REFERENCE_MA,
+        strobe=STROBE.format(trim_vdd=TRIM_VDD, set_trial=set_trial_lines()))
     (folder / "transistors.sp").write_text(deck)
-    print("running the trim search and the RF path at the corner")
-    values = read_values(run(folder / "transistors.sp"), ["search_result", "stage_ma", "balun_and_bias_ma"])
+    print("running the trim search and the RF path at the corner, in full and low-power mode")
+    values = read_values(run(folder / "transistors.sp"), ["search_result", "stage_ma", "balun_and_bias_ma",
+                                                          "strobe_at_code", "strobe_above_code"])
     code = int(values["search_result"])
     figure("trim_code", code, 0)
     check_current("stage", values["stage_ma"], STAGE_NOMINAL_MA)
     check_current("balun_and_bias", values["balun_and_bias_ma"], BALUN_NOMINAL_MA)
+
+    # Low-power mode on the same code: its strobes must give the search's result again
+    if code > 0:
+        figure("lp_strobe_at_code_v", values["strobe_at_code"])
+    if code < 31:
+        figure("lp_strobe_above_code_v", values["strobe_above_code"])
+    figure("lp_trim_code", low_power_code(code, values["strobe_at_code"], values["strobe_above_code"]), 0)
 
     # Blocks alone at the corner and the trim code
     deck = BLOCKS.format(
@@ -373,12 +495,16 @@ def main():
         includes=includes(settings["netlist"]), vdd=settings["vdd"], code=code,
         code_sources=CODE_SOURCES.format(prefix="", level=settings["vdd"]), load=f"{MIXER_LOAD_FARAD:g}",
         source_coil=f"{coil_nh('xls'):g}", shunt_coil=f"{coil_nh('xl5'):g}", ports=port_lines(),
-        coils=coil_lines(), step=GATE_STEP_V, port_runs=port_runs(), start=f"{start:g}", stop=f"{stop:g}")
+        coils=coil_lines(), step=GATE_STEP_V, port_runs=port_runs(), start=f"{start:g}", stop=f"{stop:g}",
+        low_power_run=port_runs(["x"], "lp_"))
     (folder / "blocks.sp").write_text(deck)
-    print("running the blocks alone: code sweeps, ports, load, coils and noise")
-    values = read_values(run(folder / "blocks.sp"), ["stage_ma", "balun_and_bias_ma"])
+    print("running the blocks alone: code sweeps, ports, load, coils and noise, then X with LP high")
+    values = read_values(run(folder / "blocks.sp"), ["stage_ma", "balun_and_bias_ma", "lp_stage_ma",
+                                                     "lp_balun_and_bias_ma"])
     check_current("blocks_stage", values["stage_ma"], STAGE_NOMINAL_MA)
     check_current("blocks_balun_and_bias", values["balun_and_bias_ma"], BALUN_NOMINAL_MA)
+    check_current("blocks_lp_stage", values["lp_stage_ma"], STAGE_NOMINAL_MA)
+    check_current("blocks_lp_balun_and_bias", values["lp_balun_and_bias_ma"], BALUN_LP_NOMINAL_MA)
     parameters = stage_parameters(folder, settings["temp"])
     gm, stage_current = transconductances(folder, code, parameters["trim_transconductance"],
                                          parameters["source_coil_resistance"])
@@ -400,30 +526,21 @@ def main():
     figure("balun_gain", parameters["balun_gain"], 3)
     figure("cascode_pole_ghz", parameters["cascode_pole_hz"] / 1e9, 2)
     figure("balun_pole_ghz", parameters["balun_pole_hz"] / 1e9, 2)
+    figure("lp_balun_gain", parameters["lp_balun_gain"], 3)
+    figure("lp_balun_pole_ghz", parameters["lp_balun_pole_hz"] / 1e9, 2)
 
-    # Model against transistors
+    # Model against transistors, full mode and then low-power mode
     print("running the model in Icarus")
-    bands, codes = run_model(folder, table)
-    at_code = bands[bands[:, 0] == code]
-    frequency, s11, gain, _, _ = band_figures(folder / "band.raw")
-    if not np.allclose(at_code[:, 1], frequency, rtol=1e-9):
-        raise BenchError("the model's frequencies differ from the transistor run's")
-    noise_plot = rawfile.read_one(folder / "noise.raw")
-    noise_frequency = noise_plot["frequency"].real
-    nf = noise.noise_figure_db(noise_plot["inoise_spectrum"], SOURCE_OHM, settings["temp"])
-    middle = int(np.argmin(np.abs(frequency - MIDDLE_HZ)))
-    figure("model_gain_db", at_code[middle, 3])
-    figure("transistor_gain_db", gain[middle])
-    figure("gain_error_db", abs(at_code[middle, 3] - gain[middle]))
-    figure("s11_error_db", band.greatest(frequency, np.abs(at_code[:, 2] - s11), *BAND))
-    model_nf = np.interp(noise_frequency, at_code[:, 1], at_code[:, 4])
-    figure("nf_error_db", band.greatest(noise_frequency, np.abs(model_nf - nf), *BAND))
+    bands, codes, lp_bands, lp_codes = run_model(folder, table)
+    compare(folder, "", code, bands, settings["temp"])
+    compare(folder, "lp_", code, lp_bands, settings["temp"])
 
     # Every code at the middle frequency
     steps = np.diff(codes[:, 1])
     for index, row in enumerate(codes):
         print(f"code {index}: stage {1000 * stage_current[index]:.3f} mA, gm {1000 * gm[index]:.2f} mS, "
-              f"gain {row[1]:.3f} dB, replica {1e6 * replica[index]:.1f} uA, reads below {int(row[4])}")
+              f"gain {row[1]:.3f} dB (low-power {lp_codes[index, 1]:.3f} dB), "
+              f"replica {1e6 * replica[index]:.1f} uA, reads below {int(row[4])}")
     figure("least_gain_step_db", float(np.min(steps)))
     below = np.nonzero(codes[:, 4] > 0.5)[0]
     figure("model_trim_code", int(below.max()) if below.size else -1, 0)

@@ -1,11 +1,12 @@
 """rf bench"""
 
+import argparse
 import os
 import sys
 
 import numpy as np
 
-from common import (BALUN_NOMINAL_MA, BAND, REFERENCE_MA, REPLICA_CURRENT, RF_DRIVE, ROOT, STAGE_CURRENT,
+from common import (BALUN_LP_NOMINAL_MA, BALUN_NOMINAL_MA, BAND, REFERENCE_MA, REPLICA_CURRENT, RF_DRIVE, ROOT, STAGE_CURRENT,
                     STAGE_NOMINAL_MA, TRIM_TEMP, TRIM_VDD, BenchError, band_figures, check_current, coil_nh,
                     controller_sources, corner, corner_operating_point, entry, figure, header_at, includes,
                     read_values, search_lines, sensed_core, set_trial_lines, units)
@@ -34,7 +35,7 @@ iport1 0 rfin dc 0 ac 0
 iport2 0 outp dc 0 ac 0
 iport3 0 outn dc 0 ac 0
 
-xcore rfin outp outn trim_iref lcode4 lcode3 lcode2 lcode1 lcode0 lstrobe ltest_en cmp vdd 0 balun_core_sensed
+xcore rfin outp outn trim_iref lcode4 lcode3 lcode2 lcode1 lcode0 lstrobe ltest_en lpd llp cmp vdd 0 balun_core_sensed
 
 .control
 set num_threads=1
@@ -71,6 +72,7 @@ write untrimmed.raw v(src) v(rfin) v(outp) v(outn)
 alter vtest dc = {trim_vdd}
 alter iref dc = {reference}m
 alter vsupply dc = {trim_vdd}
+alter vlp dc = {trim_mode_level}
 option temp={trim_temp}
 set code_now = $result
 set level_now = {trim_vdd}
@@ -177,11 +179,14 @@ def corner_figures(folder, temp, strapped):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--mode", choices=["full", "low_power"], default="full")
+    low_power = parser.parse_args().mode == "low_power"
     settings = corner()
     folder = settings["dir"]
     folder.mkdir(parents=True, exist_ok=True)
-    print(f"rf bench at {settings['name']}: trim at {TRIM_VDD} V {TRIM_TEMP} C, "
-          f"measure at {settings['vdd']} V {settings['temp']} C, seed {settings['seed'] or 'none'}")
+    print(f"rf bench at {settings['name']} in {'low-power' if low_power else 'full'} mode: trim at {TRIM_VDD} V "
+          f"{TRIM_TEMP} C, measure at {settings['vdd']} V {settings['temp']} C, seed {settings['seed'] or 'none'}")
 
     inputs, replica = units("lna_stage", "XM1"), units("lna_stage", "XMR")
     source_coil = coil_nh("xls")
@@ -190,17 +195,17 @@ def main():
     s11_limit = os.environ.get("SIGNOFF_S11_LIMIT_DB", "")
     gain_limit = os.environ.get("SIGNOFF_GAIN_LIMIT_DB", "")
     sample = bool(s11_limit and gain_limit)
-    strapped = settings["name"] == "tt" and not sample
+    strapped = settings["name"] == "tt" and not sample and not low_power
     corner_analyses = "" if sample else CORNER_ANALYSES
     if strapped:
         corner_analyses += STRAP.format(source_coil=SOURCE_COIL, source_coil_value=f"{source_coil:g}n",
                                         strapped_coil=f"{source_coil + STRAP_NH:g}n")
     deck = DECK.format(
         header=header_at(settings["header"], TRIM_VDD, TRIM_TEMP), includes=includes(settings["netlist"]),
-        core=sensed_core(), sources=controller_sources(TRIM_VDD, REFERENCE_MA), trim_vdd=TRIM_VDD,
-        trim_temp=TRIM_TEMP, reference=REFERENCE_MA,
+        core=sensed_core(), sources=controller_sources(TRIM_VDD, REFERENCE_MA, low_power), trim_vdd=TRIM_VDD,
+        trim_temp=TRIM_TEMP, reference=REFERENCE_MA, trim_mode_level=TRIM_VDD if low_power else 0,
         middle=MIDDLE_CODE, set_trial=set_trial_lines(), search=search_lines(TRIM_VDD), stage=STAGE_CURRENT,
-        drive=RF_DRIVE, corner_point=corner_operating_point(settings["vdd"], settings["temp"]),
+        drive=RF_DRIVE, corner_point=corner_operating_point(settings["vdd"], settings["temp"], low_power),
         input=f"i({SOURCE_COIL})", replica=REPLICA_CURRENT,
         corner_analyses=corner_analyses)
     deck_path = folder / "rf.sp"
@@ -226,7 +231,7 @@ def main():
     check_current("stage", values["stage_ma"], STAGE_NOMINAL_MA)
 
     # The bias generator's current rides on the balun's share here
-    check_current("balun_and_bias", values["balun_and_bias_ma"], BALUN_NOMINAL_MA)
+    check_current("balun_and_bias", values["balun_and_bias_ma"], BALUN_LP_NOMINAL_MA if low_power else BALUN_NOMINAL_MA)
     figure("trim_stage_ma", values["trim_stage_ma"])
     figure("replica_density_ratio", density_ratio)
 

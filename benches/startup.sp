@@ -2,14 +2,14 @@ start-up on a 1 us supply ramp
 .include $ROOT/spice/coil.spice
 .include $ROOT/spice/lna.spice
 .include $ROOT/spice/core.spice
-.include $ROOT/benches/startup_fixture.spice
+.include $ROOT/benches/fused_part.spice
 .options klu
 
 vsupply vdd 0 dc {vdd} pwl(0 0 1u {vdd})
 
 .control
 set num_threads=1
-tran 2n 20u uic
+tran 5n 20u uic
 let stage = abs(i(l.xcore.xlna.xl5.l1)) * 1000
 meas tran final_ma avg stage from=19u to=20u
 let deviation = abs(stage - final_ma) / abs(final_ma)

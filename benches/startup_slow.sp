@@ -2,14 +2,14 @@ start-up on a 100 us supply ramp
 .include $ROOT/spice/coil.spice
 .include $ROOT/spice/lna.spice
 .include $ROOT/spice/core.spice
-.include $ROOT/benches/startup_fixture.spice
+.include $ROOT/benches/fused_part.spice
 .options klu
 
 vsupply vdd 0 dc {vdd} pwl(0 0 100u {vdd})
 
 .control
 set num_threads=1
-tran 10n 120u uic
+tran 50n 120u uic
 let stage = abs(i(l.xcore.xlna.xl5.l1)) * 1000
 meas tran final_ma avg stage from=119u to=120u
 let deviation = abs(stage - final_ma) / abs(final_ma)

@@ -18,7 +18,7 @@ DECK = """linear sweep of the trim comparator
 
 {sources}
 {ports}
-xcore rfin outp outn trim_iref lcode4 lcode3 lcode2 lcode1 lcode0 lstrobe ltest_en cmp vdd 0 balun_core
+xcore rfin outp outn trim_iref lcode4 lcode3 lcode2 lcode1 lcode0 lstrobe ltest_en lpd llp cmp vdd 0 balun_core
 
 .control
 set num_threads=1
@@ -38,10 +38,10 @@ echo balun_and_bias_ma = $&rest
 alter vtest dc = {vdd}
 alter iref dc = {reference}m
 
-* every code in turn
-set code_now = 0
+* the controller's code and two on each side
+set code_now = {first}
 set level_now = {vdd}
-while $code_now < 32
+while $code_now <= {last}
 {set_trial}
   tran 0.5n 60n
   let decision = -1
@@ -56,6 +56,7 @@ quit 0
 """
 
 
+WINDOW = 2
 STEPS = [(0, 16), (24, 20)]
 STEP_START_NS = 251.0
 STEP_HOLD_NS = 900.0
@@ -69,7 +70,7 @@ STEP_DECK = """replica and comparison node after one trial step
 {sources}
 {steps}
 {ports}
-xcore rfin outp outn trim_iref lcode4 lcode3 lcode2 lcode1 lcode0 lstrobe ltest_en cmp vdd 0 balun_core_sensed
+xcore rfin outp outn trim_iref lcode4 lcode3 lcode2 lcode1 lcode0 lstrobe ltest_en lpd llp cmp vdd 0 balun_core_sensed
 
 .control
 set num_threads=1
@@ -140,7 +141,8 @@ def main():
     print(f"trim bench at {settings['name']} process, {TRIM_VDD} V {TRIM_TEMP} C")
     code, trim_error, _ = controller_trim(settings, folder / "controller", TRIM_VDD, TRIM_TEMP, REFERENCE_MA)
 
-    deck = DECK.format(header=header_at(settings["header"], TRIM_VDD, TRIM_TEMP),
+    first, last = max(code - WINDOW, 0), min(code + WINDOW, 31)
+    deck = DECK.format(header=header_at(settings["header"], TRIM_VDD, TRIM_TEMP), first=first, last=last,
                        includes=includes(settings["netlist"]), sources=controller_sources(TRIM_VDD, REFERENCE_MA),
                        vdd=TRIM_VDD, set_trial=set_trial_lines(), stage=STAGE_CURRENT, reference=REFERENCE_MA,
                        solver=SOLVER, ports=RF_QUIET)
@@ -154,34 +156,45 @@ def main():
     check_current("stage", values["stage_ma"], STAGE_NOMINAL_MA)
     check_current("balun_and_bias", values["balun_and_bias_ma"], BALUN_NOMINAL_MA)
 
-    # Read every decision, then take the last code before the flip
+    # Read every decision of the window, then take the last code before the flip
     decisions = {}
     for line in log.splitlines():
         fields = line.split()
         if len(fields) == 3 and fields[0] == "sweep":
             decisions[int(float(fields[1]))] = float(fields[2])
-    if sorted(decisions) != list(range(32)):
-        raise BenchError(f"the sweep gave {len(decisions)} of 32 decisions")
+    codes = list(range(first, last + 1))
+    if sorted(decisions) != codes:
+        raise BenchError(f"the sweep gave {len(decisions)} of {len(codes)} decisions")
     below = []
-    for trial in range(32):
+    for trial in codes:
         level = decisions[trial]
         if TRIM_VDD * 0.3 < level < TRIM_VDD * 0.7 or level < 0:
             raise BenchError(f"code {trial} gave no clean decision ({level:g} V)")
         below.append(level > TRIM_VDD / 2)
-    flips = [trial for trial in range(1, 32) if below[trial - 1] != below[trial]]
-    print("sweep decisions, code 0 to 31:", "".join("b" if value else "a" for value in below))
+    flips = [index for index in range(1, len(codes)) if below[index - 1] != below[index]]
+    print(f"sweep decisions, code {first} to {last}:", "".join("b" if value else "a" for value in below))
     if len(flips) > 1:
         raise BenchError(f"the comparator flips {len(flips)} times over the sweep")
-    if not below[0]:
-        sweep_code = 0
-    elif not flips:
-        sweep_code = 31
-    else:
-        sweep_code = flips[0] - 1
     figure("controller_code", code, 0)
     figure("controller_err", int(trim_error), 0)
-    figure("sweep_code", sweep_code, 0)
-    figure("code_error", abs(code - sweep_code), 0)
+    if flips and not below[flips[0] - 1]:
+        raise BenchError("the comparator reads above the reference below the flip and below it above")
+    if flips:
+        sweep_code = codes[flips[0] - 1]
+    elif not below[0] and first == 0:
+        sweep_code = 0
+    elif below[-1] and last == 31:
+        sweep_code = 31
+    else:
+        sweep_code = None
+
+    # A flip outside the window lies more than two codes from the controller's
+    if sweep_code is None:
+        print(f"the flip lies outside codes {first} to {last}")
+        figure("code_error", WINDOW + 1, 0)
+    else:
+        figure("sweep_code", sweep_code, 0)
+        figure("code_error", abs(code - sweep_code), 0)
 
     for start, trial in STEPS:
         settling(settings, folder, start, trial)

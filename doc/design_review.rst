@@ -5,7 +5,10 @@ The plan was reviewed before design by reviewers who had no part in it and worke
 concrete cases through it by hand. A second reading of the plan and the specification
 added cases S1 to S3, and a reading of the plan for closing the corners and drawing the
 core, against the first cut as built, added D1 to D6, and a reading of the plans for the
-real-number model and the controller's flow added M1 to M4. Each case below held for the plan, and the table gives the fix
+real-number model and the controller's flow added M1 to M4. A reading of the drawn core, the
+model and the controller as landed added F1 to F9, and a reading of the plan for the low-power
+mode and power-down added E1 to E5. E6 to E8 were found while the modes were built and measured.
+Each case below held for the plan or the design as it then stood, and the table gives the fix
 and the test or run that now covers it. Runs are named by configuration and bench, so
 ``rf`` is the bench of that name in ``signoff/bedside_balun.toml``.
 
@@ -52,7 +55,8 @@ and the test or run that now covers it. Runs are named by configuration and benc
        fault could not fail anything.
      - serious
      - A configuration of kind analog for the drawn core, with its own locked limits.
-     - not built yet (listed in ``signoff/pending``)
+     - ``signoff/bedside_balun_core.toml`` (DRC, LVS and ``core_gain``) and its planted
+       fault ``load_segment_order``, caught by LVS
    * - R6
      - An MSB-first search returns the last code below the reference and a sweep the
        first code above it, so the trim row would always read one step.
@@ -189,8 +193,8 @@ and the test or run that now covers it. Runs are named by configuration and benc
      - The benches stopped the controller at a fixed 3.2 us, so a longer conversion
        would never raise TRIM_DONE.
      - minor
-     - The benches take the controller's hold from the RTL and stop after its cycle
-       count (25 cycles).
+     - The benches take the controller's hold and wake-up wait from the RTL and stop after
+       its cycle count (46 cycles).
      - ``chip`` and ``trim`` at every corner
    * - D6
      - A window that ends on a falling clock edge depends on the tester's duty cycle,
@@ -234,3 +238,121 @@ and the test or run that now covers it. Runs are named by configuration and benc
      - The constraints bound the release of RST_N at a tenth of the clock period, with
        no hold check, at both corners with the 5% derate.
      - ``flow`` (``flow_setup``, whose worst path is that bound)
+   * - F1
+     - The replica's source wiring drops about 20 mV against 3.5 mV for M1's, so the
+       replica would read its density about 10% low in silicon, which a capacitance-only
+       extraction cannot show.
+     - serious
+     - The replica's source path is drawn like M1's and shown on a resistance extraction.
+     - not built yet (listed in ``signoff/pending``)
+   * - F2
+     - The balun's supply and tail straps carry 2.4 to 15 mA/um against the kit's 1 to 2 mA/um.
+     - serious
+     - Stacked upper-metal straps sized for the fast, cold corner, and a strap table.
+     - not built yet (listed in ``signoff/pending``)
+   * - F3
+     - The tail's wiring (125 fF, twelve times C3) is the layout's share of the amplitude
+       imbalance.
+     - serious for the balance aim
+     - M6 under the pair on short rails, C9 retuned.
+     - not built yet (listed in ``signoff/pending``); the imbalance is printed by ``rf``
+       and ``rf_lp``
+   * - F4
+     - Five altered controllers passed the controller's bench, because it dropped TEST_MODE
+       half a cycle after TRIM_DONE, repeated the search's answer at the check strobe and
+       never cleared a conversion midway.
+     - serious
+     - The bench follows the tester's order, checks every strobe's code, clocks 46 edges
+       past TRIM_DONE, clears the controller at every edge with the clock running and
+       stopped, and answers some check strobes against the search.
+     - ``logic`` and its planted faults ``check_plus_two``, ``test_mode_no_clear``,
+       ``test_mode_clocked_clear``, ``done_returns_idle``, ``check_answer_ignored``,
+       ``state_not_reset``, ``pd_clocked_clear``, ``test_en_in_power_down`` and
+       ``wake_after_synchroniser``
+   * - F5
+     - With TRIM_CLK stopped, TEST_MODE dropped and raised again left TRIM_DONE high over
+       the previous code.
+     - serious
+     - RST_N low, TEST_MODE low and PD high clear the controller at once and are released
+       through a synchroniser, so TRIM_DONE only marks a code found since TEST_MODE rose.
+     - ``logic`` (the stale-code case and the clears at every edge)
+   * - F6
+     - The controller's TRIM_ERR was printed but held to no row.
+     - serious
+     - A row of the project's own holds it at 0.
+     - ``trim_err`` from ``chip`` at every corner
+   * - F7
+     - The datasheet left out the coil pins, their DC currents and the DC resistance allowed
+       in the source return, which lowers M1's current where the replica cannot see it.
+     - serious for integration
+     - The datasheet's pin table gives each coil pin's DC current, the coils' DC resistance
+       that the design assumes, and 0.1 ohm as the largest added resistance in the S return
+       (at most 0.56% of M1's current, scratch operating points at the five corners).
+     - the datasheet, section Integration
+   * - F8
+     - The model-agreement sentence said that the model's match near 10.6 GHz is deeper
+       than the transistors', where it is shallower.
+     - minor
+     - The sentence is corrected from the records.
+     - ``doc/records`` (read)
+   * - F9
+     - lna_stage.tcl and the design notes still gave Ls as 73 pH, the pending reason of
+       ``core_gain`` blamed the command, and the README put the rule measurement in the
+       wrong configuration.
+     - minor
+     - The text, the pending reason and the bench table are corrected.
+     - reading
+   * - E1
+     - With VPD held at VDD in power-down, VC floats and the cascodes starve, so the bias
+       generator would wake only in about a millisecond.
+     - serious
+     - VC is held at VDD in power-down with its bias stack opened. Measured, this alone
+       still let VC collapse at release (E6).
+     - ``wake`` at typical and the two slow corners
+   * - E2
+     - An armed start-up sinks about 0.1 mA from the held VP in power-down.
+     - serious
+     - S is held high and MS3's source is opened by a series switch.
+     - ``pd_current`` and the planted fault ``startup_switch_polarity`` (217 uA at typical)
+   * - E3
+     - Switching half of MT's gates moves about 11% of VPD's gate load and kicks M1's bias
+       by several percent.
+     - serious
+     - MT's switched units stay on and are steered between ITAIL and a dump diode, and LP
+       is held static during a trim.
+     - ``lp_switch`` and ``lp_stage_shift`` (the stage's current moves by under 1e-6 %)
+   * - E4
+     - The new benches would push the whole run past 180 CPU minutes.
+     - serious
+     - The chip bench's tones at 3.1, 6.9 and 10.6 GHz in a 10 ns window, the trim
+       bench's sweep over five codes, the wake deck on a 10 ns print step.
+     - the CPU time of ``bash .ci/run`` (design notes, section CPU time)
+   * - E5
+     - Half the tail leaves about 6.2 dB of least gain at slow, 1.08 V and -20 C, no margin.
+     - serious
+     - The share was measured at 35, 36 and 37 of 64 units (6.72, 6.87 and 7.01 dB) and
+       36 (9/16) kept.
+     - ``lp_gain`` at typical and the two slow corners
+   * - E6
+     - At release, the MQ1 and MQ0 stack drained VC to about 0.3 V within 20 ns while MQ,
+       on the gate line VPD, was still off. The cascodes starved, VPD crept down for 0.4 to
+       2.3 us, and the wake-up read 2.05 us at typical and 2.86 us at slow and hot.
+     - serious
+     - MQ is a unit of the core's mirror on VP, so VC comes up with the core. The hold of
+       E1 no longer decides the wake-up, so its planted fault ``vc_hold_missing`` is listed
+       as a miss.
+     - ``wake`` and the planted fault ``cascode_bias_on_gate_line``
+   * - E7
+     - With EN low, MEP held NG at VDD and RB joined it to the TRIM_IREF pin, so a pin held
+       low drew current (1.2 uA into the bench's 1 Mohm, over the power-down budget).
+     - serious
+     - A switch cuts the pin from the mirror while EN is low, and the cascode gates are held
+       at VDD.
+     - ``pd_current`` and ``pd_comparator``
+   * - E8
+     - The steering switches in MT's drains cut ITAIL by 0.8% and the least gain by 0.04 dB
+       at typical.
+     - minor
+     - Both groups of MT's units feed ITAIL through switches of equal density, and the unit
+       was widened to restore 200.25 uA.
+     - ``rf`` and ``chip`` at every corner

@@ -21,6 +21,10 @@ from rfextract import band, noise, rawfile, sparams  # noqa: E402
 
 LIMITS = ROOT / "signoff/bedside_balun.limits.toml"
 CORNERS = ["tt", "ss_1p08V_m20C", "ss_1p08V_85C", "ff_1p32V_m20C", "ff_wcs_1p08V_85C"]
+
+# Low-power mode: the rf_lp bench's corners in CI, and the plots that the datasheet shows for it
+LOW_POWER_CORNERS = ["tt", "ss_1p08V_m20C", "ss_1p08V_85C"]
+LOW_POWER_PLOTS = ["gain", "nf"]
 BAND = (3.1e9, 10.6e9)
 SOURCE_OHM = 50.0
 SOURCE = ("Extracted core: stage, load and balun from Magic's capacitance-only extraction, "
@@ -62,20 +66,20 @@ def limits():
     return corners, bounds
 
 
-def corner_folders(runs):
-    """Each corner's rf folder, found once among the run folders."""
+def corner_folders(runs, bench, corners):
+    """Each corner's bench folder, found once among the run folders."""
     found = {}
     for run in runs:
         if not run.is_dir():
             raise PlotError(f"run folder {run} does not exist")
-        held = [name for name in CORNERS if (run / "spec/rf" / name).is_dir()]
+        held = [name for name in corners if (run / "spec" / bench / name).is_dir()]
         if not held:
-            raise PlotError(f"{run} holds no rf bench folder spec/rf/CORNER for any of {', '.join(CORNERS)}")
+            raise PlotError(f"{run} holds no bench folder spec/{bench}/CORNER for any of {', '.join(corners)}")
         for name in held:
             if name in found:
                 raise PlotError(f"corner {name} is in both {found[name]} and {run}")
-            found[name] = run / "spec/rf" / name
-    missing = [name for name in CORNERS if name not in found]
+            found[name] = run / "spec" / bench / name
+    missing = [name for name in corners if name not in found]
     if missing:
         raise PlotError(f"no run folder holds corner {', '.join(missing)}")
     return found
@@ -112,8 +116,8 @@ def curves(folder, temp):
     return result
 
 
-def check_against_bench(name, data, figures):
-    for _, row, figure, worst, *_ in PLOTS:
+def check_against_bench(name, data, figures, plots):
+    for _, row, figure, worst, *_ in plots:
         if figure not in figures:
             raise PlotError(f"{name}: the bench printed no {figure}")
         value = worst(*data[row], *BAND)
@@ -134,9 +138,9 @@ def save_small(figure, path):
     return path.stat().st_size
 
 
-def draw(stem, row, title, label, data, bound, run, out):
+def draw(stem, row, title, label, data, bound, run, out, bench):
     figure, axes = plt.subplots(figsize=(6.4, 4.2))
-    for name in CORNERS:
+    for name in data:
         frequency, values = data[name][row]
         axes.plot(frequency / 1e9, values, linewidth=1.4, label=name)
 
@@ -148,7 +152,7 @@ def draw(stem, row, title, label, data, bound, run, out):
     axes.set_title(title, fontsize=11)
     axes.grid(True, linewidth=0.4, alpha=0.5)
     axes.legend(fontsize=7, loc="best", framealpha=0.9)
-    figure.text(0.01, 0.01, f"{SOURCE}\nrf bench, {run}.", fontsize=6.5, va="bottom")
+    figure.text(0.01, 0.01, f"{SOURCE}\n{bench} bench, {run}.", fontsize=6.5, va="bottom")
     figure.subplots_adjust(left=0.11, right=0.98, top=0.92, bottom=0.2)
     return save_small(figure, out / f"{stem}.png")
 
@@ -156,26 +160,34 @@ def draw(stem, row, title, label, data, bound, run, out):
 def main():
     parser = argparse.ArgumentParser(description="Plot the rf bench's curves at the five corners for the datasheet.")
     parser.add_argument("runs", nargs="+", type=Path, help="run folders of `signoff sim ... rf`, one or more corners each")
+    parser.add_argument("--mode", choices=["full", "low_power"], default="full",
+                        help="low_power plots the rf_lp bench's gain and noise figure")
     parser.add_argument("--run", required=True, help='the run that made the folders, e.g. "signoff sim at commit 93fe670"')
     parser.add_argument("--out", type=Path, default=ROOT / "doc/plots")
     arguments = parser.parse_args()
 
+    low_power = arguments.mode == "low_power"
+    bench = "rf_lp" if low_power else "rf"
+    names = LOW_POWER_CORNERS if low_power else CORNERS
+    plots = [plot for plot in PLOTS if plot[1] in LOW_POWER_PLOTS] if low_power else PLOTS
     try:
         corners, bounds = limits()
-        folders = corner_folders(arguments.runs)
+        folders = corner_folders(arguments.runs, bench, names)
 
         # Read each corner and check it against the bench's own figures
         data = {}
-        for name in CORNERS:
+        for name in names:
             temp = float(corners[name]["temp"])
             print(f"reading {name} ({temp:g} C) from {folders[name]}")
             data[name] = curves(folders[name], temp)
-            check_against_bench(name, data[name], bench_figures(folders[name]))
+            check_against_bench(name, data[name], bench_figures(folders[name]), plots)
 
         # Draw one plot a figure
         arguments.out.mkdir(parents=True, exist_ok=True)
-        for stem, row, _, _, title, label in PLOTS:
-            size = draw(stem, row, title, label, data, bounds[row], arguments.run, arguments.out)
+        for stem, row, _, _, title, label in plots:
+            if low_power:
+                stem, title = f"lp_{stem}", f"{title}, low-power mode"
+            size = draw(stem, row, title, label, data, bounds[row], arguments.run, arguments.out, bench)
             print(f"wrote {arguments.out / stem}.png ({size / 1024:.1f} kB)")
     except (PlotError, rawfile.RawFileError, ValueError) as error:
         print(f"plot_datasheet: {error}", file=sys.stderr)

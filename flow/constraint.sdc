@@ -17,7 +17,7 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # Tester and comparator inputs, a fifth of the period
-set inputs [get_ports {test_mode cmp_below fuse[*]}]
+set inputs [get_ports {cmp_below fuse[*]}]
 set_input_delay -clock clk -max [expr {0.2 * $clk_period}] $inputs
 set_input_delay -clock clk -min 0.0 $inputs
 
@@ -25,9 +25,13 @@ set_input_delay -clock clk -min 0.0 $inputs
 set_output_delay -clock clk -max [expr {0.2 * $clk_period}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
-# Asynchronous reset from the tester
-# The tester releases it at no set time, so its recovery is bounded at a tenth of the period and its removal is not checked.
-# The zero input delay only keeps check_setup clean, because the exceptions replace both checks.
-set_input_delay -clock clk 0.0 [get_ports rst_n]
-set_max_delay -ignore_clock_latency -from [get_ports rst_n] [expr {0.1 * $clk_period}]
-set_false_path -hold -from [get_ports rst_n]
+# Asynchronous clears from the tester: RST_N low, TEST_MODE low and PD high
+# Each clears the release synchroniser at once and is released through it on a rising edge,
+# and the tester changes them at no set time, so their recovery at the synchroniser is bounded
+# at a tenth of the period and their removal is not checked.
+# The zero input delay only keeps check_setup clean and times their paths through TEST_EN and
+# the DAC's multiplexer against the output delay alone.
+set clears [get_ports {rst_n test_mode pd}]
+set_input_delay -clock clk 0.0 $clears
+set_max_delay -ignore_clock_latency -from $clears -to [all_registers -async_pins] [expr {0.1 * $clk_period}]
+set_false_path -hold -from $clears

@@ -95,7 +95,7 @@ puts "lna_stage: array and ring done"
 
 # Strap the source down to its pin
 # Keep S wide on metal 2 to 4 all the way to the pin, because the source coil is
-# only 73 pH and strap inductance is not extracted.
+# only 50 pH and strap inductance is not extracted.
 via 2 $left -0.9 $right 0.2
 via 3 $left -0.9 $right 0.2
 rect m4 $left -1.0 $right 0.3

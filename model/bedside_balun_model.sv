@@ -65,6 +65,7 @@ endfunction
 module bedside_balun_model (
     input  real        frequency,
     input  logic [4:0] code,
+    input  logic       low_power,
     output real        s11_db,
     output real        gain_db,
     output real        noise_figure_db,
@@ -74,6 +75,7 @@ module bedside_balun_model (
     localparam real PI = 3.14159265358979;
     localparam real BOLTZMANN = 1.380649e-23;
     localparam real T0 = 290.0;
+    localparam integer PARAMETERS = 45;
 
     // Parameters of one corner, from its table
     real temperature_c;
@@ -87,6 +89,8 @@ module bedside_balun_model (
     real feedback_resistance, feedback_capacitance, cascode_gain, cascode_pole_hz;
     real output_conductance, output_capacitance, load_resistance, load_capacitance;
     real coupling, balun_gain, balun_pole_hz, balun_noise;
+    real lp_output_conductance, lp_output_capacitance;
+    real lp_coupling, lp_balun_gain, lp_balun_pole_hz, lp_balun_noise;
     real trim_transconductance, reference_current;
     real transconductance [0:31];
     real replica_current [0:31];
@@ -162,6 +166,12 @@ module bedside_balun_model (
             `PARAMETER(balun_gain)
             `PARAMETER(balun_pole_hz)
             `PARAMETER(balun_noise)
+            `PARAMETER(lp_output_conductance)
+            `PARAMETER(lp_output_capacitance)
+            `PARAMETER(lp_coupling)
+            `PARAMETER(lp_balun_gain)
+            `PARAMETER(lp_balun_pole_hz)
+            `PARAMETER(lp_balun_noise)
             `PARAMETER(trim_transconductance)
             `PARAMETER(reference_current)
             else $fatal(1, "model: unknown parameter %s", name);
@@ -169,8 +179,8 @@ module bedside_balun_model (
         $fclose(file);
 
         // Refuse a table with a parameter or a code missing
-        if (names.size() != 39 || transconductance_seen != 32'hffffffff || replica_seen != 32'hffffffff)
-            $fatal(1, "model: %s lacks entries (%0d of 39 parameters)", path, names.size());
+        if (names.size() != PARAMETERS || transconductance_seen != 32'hffffffff || replica_seen != 32'hffffffff)
+            $fatal(1, "model: %s lacks entries (%0d of %0d parameters)", path, names.size(), PARAMETERS);
         loaded = 1'b1;
     end
 
@@ -189,11 +199,32 @@ module bedside_balun_model (
         return div(sub(mul(a_gate, right_out), mul(a_out, right_gate)), det);
     endfunction
 
-    always @(frequency, code, loaded) if (loaded) begin : compute
+    always @(frequency, code, low_power, loaded) if (loaded) begin : compute
         Complex y_pad, y_cin, y_coil_node, y_gate_coil, v_thevenin, z_source;
         Complex y_source_coil, y_feedback, y_shunt, y_series, y_x, a_source;
         Complex v_x, z_gate, z_in, a_balun, reflection;
         real thermal, signal, noise;
+        real x_conductance, x_capacitance, balun_coupling, balun_gm_r, balun_pole, balun_input_noise;
+
+        // Balun for the mode
+        // With LP high the balun's tail runs on 36 of its 64 units. The balun's input conductance through Cc
+        // falls with its gm, so X's own admittance takes a low-power value as well.
+        if ($isunknown(low_power)) $fatal(1, "model: low_power is %b, neither 0 nor 1", low_power);
+        if (low_power) begin
+            x_conductance = lp_output_conductance;
+            x_capacitance = lp_output_capacitance;
+            balun_coupling = lp_coupling;
+            balun_gm_r = lp_balun_gain;
+            balun_pole = lp_balun_pole_hz;
+            balun_input_noise = lp_balun_noise;
+        end else begin
+            x_conductance = output_conductance;
+            x_capacitance = output_capacitance;
+            balun_coupling = coupling;
+            balun_gm_r = balun_gain;
+            balun_pole = balun_pole_hz;
+            balun_input_noise = balun_noise;
+        end
 
         omega = 2.0 * PI * frequency;
         kelvin = temperature_c + 273.15;
@@ -225,7 +256,7 @@ module bedside_balun_model (
         y_shunt = series_rl(omega, shunt_coil_resistance, shunt_coil_inductance);
         y_series = inv(cx(series_coil_resistance + load_resistance,
                           omega * series_coil_inductance - 1.0 / (omega * load_capacitance)));
-        y_x = add(add(cx(output_conductance, omega * output_capacitance), y_shunt), y_series);
+        y_x = add(add(cx(x_conductance, omega * x_capacitance), y_shunt), y_series);
 
         // Source node: d_source v_s = i_s + (gm + jwCgs) v_g
         d_source = add(y_source_coil, cx(gm + g_body, omega * (source_capacitance + gate_source_capacitance)));
@@ -250,7 +281,7 @@ module bedside_balun_model (
 
         // Gain from RFIN to the differential output, for 1 V behind the source resistance
         v_x = x_from(mul(v_thevenin, y_source), cx(0.0), cx(0.0));
-        a_balun = div(cx(coupling * balun_gain), cx(1.0, frequency / balun_pole_hz));
+        a_balun = div(cx(balun_coupling * balun_gm_r), cx(1.0, frequency / balun_pole));
         gain_db = 10.0 * $log10(abs2(mul(v_x, a_balun)) / abs2(div(z_in, add(z_in, cx(source_resistance)))));
 
         // Noise at X from each main source, against the source resistance's at 290 K
@@ -262,7 +293,7 @@ module bedside_balun_model (
               + abs2(x_from(cx(0.0), y_source_coil, cx(0.0))) * thermal * source_coil_resistance
               + abs2(x_from(cx(0.0), cx(0.0), y_shunt)) * thermal * shunt_coil_resistance
               + abs2(x_from(cx(0.0), cx(0.0), y_series)) * thermal * (series_coil_resistance + load_resistance)
-              + balun_noise * balun_noise;
+              + balun_input_noise * balun_input_noise;
         noise_figure_db = 10.0 * $log10(1.0 + noise / signal);
     end
 

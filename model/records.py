@@ -1,5 +1,6 @@
 """Model records at every corner"""
 
+import os
 import subprocess
 import sys
 import tomllib
@@ -14,7 +15,13 @@ RUNS = ROOT / "build/records"
 WORKERS = 3
 COLUMNS = range(0, 31, 2)
 FIGURES = ["trim_code", "model_trim_code", "model_gain_db", "transistor_gain_db", "gain_error_db",
-           "s11_error_db", "nf_error_db", "least_gain_step_db"]
+           "s11_error_db", "nf_error_db", "least_gain_step_db", "lp_trim_code", "lp_model_gain_db",
+           "lp_transistor_gain_db", "lp_gain_error_db", "lp_s11_error_db", "lp_nf_error_db"]
+
+# The fast corners of the low-power rows, which CI leaves to the records
+LOW_POWER_CORNERS = ["ff_1p32V_m20C", "ff_wcs_1p08V_85C"]
+LOW_POWER_FIGURES = ["trim_code", "s11_max_db", "gain_min_db", "flatness_db", "nf_max_db", "phase_error_deg",
+                     "mu_min", "imbalance_db"]
 
 
 def commit():
@@ -22,22 +29,30 @@ def commit():
     return found.stdout.strip() or "unknown"
 
 
-def run_corner(corner):
-    """The model bench at one corner, in its own folder."""
-    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "0", "--out",
-               str((RUNS / corner).relative_to(ROOT))]
+def run_bench(job):
+    """One signoff run in its own folder; returns its command, exit status and CPU time."""
+    bench, corner = job
+    name = corner if bench == "model" else f"{bench}_{corner}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out",
+               str((RUNS / name).relative_to(ROOT))]
     print(f"records: {' '.join(command)}")
     sys.stdout.flush()
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    (RUNS / f"{corner}.log").write_text(done.stdout + done.stderr)
-    return " ".join(command), done.returncode
+
+    # Wait for the run with wait4, because its rusage holds the CPU time of every process below it
+    with open(RUNS / f"{name}.log", "w") as log:
+        process = subprocess.Popen(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    print(f"records: {bench} at {corner} ended with exit status {process.returncode}")
+    sys.stdout.flush()
+    return " ".join(command), process.returncode, usage.ru_utime + usage.ru_stime
 
 
-def printed(log):
+def printed(log, names):
     values = {}
     for line in log.splitlines():
         words = line.split()
-        if len(words) == 3 and words[1] == "=" and words[0] in FIGURES:
+        if len(words) == 3 and words[1] == "=" and words[0] in names:
             values[words[0]] = words[2]
     return values
 
@@ -50,12 +65,26 @@ def table(title, rows, frequencies, column):
     return lines
 
 
-def write_corner(corner, command, status, stamp):
+def band_rows(model_log, kind, corner):
+    """Band lines of one mode: frequency, S11, gain and noise figure, 31 points a code."""
+    rows = [[] for _ in range(32)]
+    for line in model_log.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [kind]:
+            rows[int(words[1])].append([float(word) for word in words[2:]])
+    if any(len(row) != 31 for row in rows):
+        raise SystemExit(f"records: the model log at {corner} lacks {kind} lines")
+    return rows
+
+
+def write_corner(corner, command, status, seconds, stamp):
     folder = RUNS / corner / "spec/model" / corner
-    head = [f"# Model records at {corner}, made by `make records` at commit {stamp}:",
-            f"# {command}, then the model (model/bedside_balun_model.sv) in Icarus through benches/model_tb.sv.",
+    head = [f"# Model records at {corner}, written by model/records.py (`make records`) at commit {stamp}:",
+            f"# {command}, then the model (model/bedside_balun_model.sv) in Icarus through benches/model_tb.sv,",
+            f"# {seconds:.0f} s of CPU time.",
             "# Figures come from the real-number model, whose parameters come from block simulations",
-            "# on the extraction of the drawn cells and the schematics of the bias generator and comparator."]
+            "# on the extraction of the drawn cells and the schematics of the bias generator and comparator.",
+            "# Full mode comes first, then low-power mode (LP high) at the same code."]
     log_path, model_log = folder / "command.log", folder / "model.log"
     parameters = folder / "model_parameters.txt"
     if status != 0 or not (log_path.exists() and model_log.exists() and parameters.exists()):
@@ -64,42 +93,109 @@ def write_corner(corner, command, status, stamp):
         (RECORDS / f"model_{corner}.txt").write_text("\n".join(lines) + "\n")
         return corner, "failed", {}
 
-    # Band lines: code, frequency, S11, gain and noise figure
-    rows = [[] for _ in range(32)]
-    for line in model_log.read_text().splitlines():
-        words = line.split()
-        if words[:1] == ["band"]:
-            rows[int(words[1])].append([float(word) for word in words[2:]])
-    if any(len(row) != 31 for row in rows):
-        raise SystemExit(f"records: the model log at {corner} lacks band lines")
+    rows = band_rows(model_log, "band", corner)
+    lp_rows = band_rows(model_log, "lp_band", corner)
     frequencies = [rows[0][point][0] for point in COLUMNS]
-    values = printed(log_path.read_text())
+    values = printed(log_path.read_text(), FIGURES)
     lines = head + ["", "## Bench figures"] + [f"{name} = {values.get(name, 'missing')}" for name in FIGURES]
     lines += [""] + table("Voltage gain (dB), code by frequency (GHz)", rows, frequencies, 2)
     lines += [""] + table("abs S11 (dB), code by frequency (GHz)", rows, frequencies, 1)
     lines += [""] + table("Noise figure (dB), code by frequency (GHz)", rows, frequencies, 3)
+    lines += [""] + table("Low-power mode: voltage gain (dB), code by frequency (GHz)", lp_rows, frequencies, 2)
+    lines += [""] + table("Low-power mode: abs S11 (dB), code by frequency (GHz)", lp_rows, frequencies, 1)
+    lines += [""] + table("Low-power mode: noise figure (dB), code by frequency (GHz)", lp_rows, frequencies, 3)
     (RECORDS / f"model_{corner}.txt").write_text("\n".join(lines) + "\n")
     (RECORDS / f"parameters_{corner}.txt").write_text(
-        f"# Written by `make records` at commit {stamp} from {command}\n" + parameters.read_text())
+        f"# Written by model/records.py (`make records`) at commit {stamp} from {command}\n" + parameters.read_text())
     return corner, "passed" if len(values) == len(FIGURES) else "incomplete", values
+
+
+def low_power_rows():
+    """Bounds of the rf_lp rows, by figure."""
+    rows = {}
+    for row in tomllib.loads((ROOT / CONFIG).read_text()).get("spec", []):
+        bench, _, name = row["figure"].partition(".")
+        if bench == "rf_lp":
+            rows[name] = (row["name"], row.get("min"), row.get("max"))
+    return rows
+
+
+def verdict(value, bounds):
+    """Row, bound and verdict of one figure against its low-power row."""
+    if bounds is None:
+        return "none", "", ""
+    name, low, high = bounds
+    text = " and ".join(part for part in [f"at least {low:g}" if low is not None else "",
+                                          f"at most {high:g}" if high is not None else ""] if part)
+    if value == "missing":
+        return name, text, "missing"
+    number = float(value)
+    met = (low is None or number >= low) and (high is None or number <= high)
+    return name, text, "met" if met else "missed"
+
+
+def write_low_power(runs, model_codes, stamp):
+    """The rf bench in low-power mode at the fast corners, into one record."""
+    rows = low_power_rows()
+    lines = ["# rf bench in low-power mode at the fast corners, written by model/records.py (`make records`)",
+             f"# at commit {stamp}. CI runs the low-power rows at typical and the two slow corners.", ""]
+    statuses = []
+    for corner, (command, status, seconds) in zip(LOW_POWER_CORNERS, runs):
+        folder = RUNS / f"rf_lp_{corner}" / "spec/rf_lp" / corner
+        log_path = folder / "command.log"
+        values = printed(log_path.read_text(), LOW_POWER_FIGURES) if log_path.exists() else {}
+        complete = status == 0 and len(values) == len(LOW_POWER_FIGURES)
+        statuses.append(complete)
+        lines += [f"## {corner}", "", f"Command: `{command}`, exit status {status}, {seconds:.0f} s of CPU time.", ""]
+        if status != 0:
+            reason = (RUNS / f"rf_lp_{corner}.log").read_text().strip().splitlines()[-3:]
+            lines += ["FAILED:", ""] + [f"    {line}" for line in reason] + [""]
+        lines += ["| Figure | Value | Row | Bound | Verdict |", "|---|---|---|---|---|"]
+        for name in LOW_POWER_FIGURES:
+            value = values.get(name, "missing")
+            row, bound, judged = verdict(value, rows.get(name)) if name != "trim_code" else ("", "", "")
+            lines.append(f"| {name} | {value} | {row} | {bound} | {judged} |")
+
+        # Low-power trim against the model bench's full-mode trim at the same corner
+        full_code, lp_code = model_codes.get(corner, "missing"), values.get("trim_code", "missing")
+        if "missing" in (full_code, lp_code):
+            same = "not compared"
+        else:
+            same = "the same" if lp_code == full_code else "different"
+        lines += ["", f"Trim code in full mode (model bench at {corner}): {full_code}, {same}.", ""]
+    (RECORDS / "rf_lp_fast.txt").write_text("\n".join(lines))
+    return statuses
 
 
 def main():
     corners = [entry["name"] for entry in tomllib.loads(LIMITS.read_text())["corner"]]
+    missing = [corner for corner in LOW_POWER_CORNERS if corner not in corners]
+    if missing:
+        raise SystemExit(f"records: no corner {', '.join(missing)} in {LIMITS.name}")
     RECORDS.mkdir(parents=True, exist_ok=True)
     RUNS.mkdir(parents=True, exist_ok=True)
     stamp = commit()
+    jobs = [("model", corner) for corner in corners] + [("rf_lp", corner) for corner in LOW_POWER_CORNERS]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = list(pool.map(run_corner, corners))
+        runs = list(pool.map(run_bench, jobs))
+    model_runs, low_power_runs = runs[:len(corners)], runs[len(corners):]
 
-    results = [write_corner(corner, command, status, stamp) for corner, (command, status) in zip(corners, runs)]
-    summary = [f"# Model records made by `make records` at commit {stamp}, one line a corner", ""]
-    for corner, status, values in results:
+    results = [write_corner(corner, *run, stamp) for corner, run in zip(corners, model_runs)]
+    model_codes = {corner: values.get("trim_code", "missing") for corner, _, values in results}
+    low_power = write_low_power(low_power_runs, model_codes, stamp)
+
+    summary = [f"# Model records written by model/records.py (`make records`) at commit {stamp}, one line a corner",
+               ""]
+    for (corner, status, values), (_, _, seconds) in zip(results, model_runs):
         figures = ", ".join(f"{name} {value}" for name, value in values.items())
-        summary.append(f"{corner}: {status}" + (f": {figures}" if figures else ""))
-        print(f"records: {corner} {status}")
+        summary.append(f"{corner}: {status}, {seconds:.0f} s CPU" + (f": {figures}" if figures else ""))
+        print(f"records: model at {corner} {status}")
+    for corner, complete, (_, status, seconds) in zip(LOW_POWER_CORNERS, low_power, low_power_runs):
+        state = "passed" if complete else f"failed (exit status {status})" if status else "incomplete"
+        summary.append(f"rf_lp at {corner}: {state}, {seconds:.0f} s CPU (see rf_lp_fast.txt)")
+        print(f"records: rf_lp at {corner} {state}")
     (RECORDS / "summary.txt").write_text("\n".join(summary) + "\n")
-    return 0 if all(status == "passed" for _, status, _ in results) else 1
+    return 0 if all(status == "passed" for _, status, _ in results) and all(low_power) else 1
 
 
 if __name__ == "__main__":

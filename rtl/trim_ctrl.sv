@@ -5,6 +5,7 @@
 module trim_ctrl (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       pd,
     input  logic       test_mode,
     input  logic       cmp_below,
     input  logic [4:0] fuse,
@@ -29,7 +30,15 @@ module trim_ctrl (
     // settles to well under a tenth of a step after the most significant bit's change
     localparam logic [1:0] SETTLE_CYCLES = 2'd3;
 
+    // Whole cycles from the release of the clears to the first trial, synchroniser included,
+    // so that the bias has woken from power-down (at most 2 us) before the MSB's code is applied
+    localparam logic [4:0] WAKE_CYCLES = 5'd21;
+
     state_t     state;
+    logic       enable;
+    logic [1:0] release_q;
+    logic       running;
+    logic [4:0] wake_count;
     logic [1:0] wait_count;
     logic [2:0] bit_index;
     logic [4:0] result;
@@ -38,6 +47,16 @@ module trim_ctrl (
     logic [4:0] check_code;
     logic [4:0] search_code;
     logic       strobe_q;
+
+    // RST_N low, TEST_MODE low and PD high each clear the search at once, with or without TRIM_CLK
+    assign enable = rst_n & test_mode & ~pd;
+
+    // Release synchroniser: the clear passes at once, its release only on a rising edge
+    always_ff @(posedge clk or negedge enable) begin
+        if (!enable) release_q <= 2'b00;
+        else         release_q <= {release_q[0], 1'b1};
+    end
+    assign running = release_q[1];
 
     assign trial = result | (5'd1 << bit_index);
     assign kept  = cmp_below ? trial : result;
@@ -50,9 +69,10 @@ module trim_ctrl (
     end
 
     // Search sequence
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge running) begin
+        if (!running) begin
             state       <= IDLE;
+            wake_count  <= 5'd0;
             wait_count  <= 2'd0;
             bit_index   <= 3'd4;
             result      <= 5'd0;
@@ -61,23 +81,19 @@ module trim_ctrl (
             trim_code   <= 5'd0;
             trim_done   <= 1'b0;
             trim_err    <= 1'b0;
-        end else if (!test_mode) begin
-            state       <= IDLE;
-            wait_count  <= 2'd0;
-            bit_index   <= 3'd4;
-            search_code <= 5'd0;
-            strobe_q    <= 1'b0;
-            trim_done   <= 1'b0;
-            trim_err    <= 1'b0;
         end else begin
             case (state)
+                // The synchroniser's two cycles count inside the wait
                 IDLE: begin
-                    result      <= 5'd0;
-                    bit_index   <= 3'd4;
-                    search_code <= 5'b10000;
-                    trim_done   <= 1'b0;
-                    trim_err    <= 1'b0;
-                    state       <= SET_BIT;
+                    result    <= 5'd0;
+                    bit_index <= 3'd4;
+                    if (wake_count == WAKE_CYCLES - 5'd2) begin
+                        wake_count  <= 5'd0;
+                        search_code <= 5'b10000;
+                        state       <= SET_BIT;
+                    end else begin
+                        wake_count <= wake_count + 5'd1;
+                    end
                 end
 
                 SET_BIT: begin
@@ -129,6 +145,7 @@ module trim_ctrl (
                     state       <= DONE;
                 end
 
+                // Held until a clear
                 DONE: ;
 
                 default: state <= IDLE;
@@ -136,9 +153,11 @@ module trim_ctrl (
         end
     end
 
+    // TEST_EN is off under any clear, so power-down turns off the comparator and the replica's cascode
+    assign test_en = enable;
+    assign strobe  = strobe_q;
+
     // Fused code whenever test mode is low, with no reset needed
-    assign test_en  = test_mode;
-    assign strobe   = test_mode & strobe_q;
     assign dac_code = test_mode ? search_code : fuse;
 
 endmodule

@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module trim_ctrl_cosim (
-    input  logic [8:0]  din,
+    input  logic [9:0]  din,
     output logic [13:0] dout
 );
 
@@ -13,6 +13,7 @@ module trim_ctrl_cosim (
         .test_mode (din[2]),
         .cmp_below (din[3]),
         .fuse      (din[8:4]),
+        .pd        (din[9]),
         .dac_code  (dout[4:0]),
         .strobe    (dout[5]),
         .test_en   (dout[6]),

@@ -99,6 +99,10 @@ PLAIN = {
     "reference_current": 1e-3,
 }
 
+# Low-power parameters and the full-mode ones that they stand for
+LOW_POWER = ["output_conductance", "output_capacitance", "coupling", "balun_gain", "balun_pole_hz", "balun_noise"]
+PLAIN.update({f"lp_{name}": PLAIN[name] for name in LOW_POWER})
+
 
 def write_table(path, values, skip=None, extra=""):
     lines = ["# test table"] + [f"{name} {value:.9e}" for name, value in values.items() if name != skip]
@@ -118,13 +122,13 @@ def run_model(folder, values, **kwargs):
                           capture_output=True, text=True)
 
 
-def band_lines(result):
-    rows = [line.split() for line in result.stdout.splitlines() if line.startswith("band ")]
+def band_lines(result, prefix=""):
+    rows = [line.split() for line in result.stdout.splitlines() if line.startswith(f"{prefix}band ")]
     return {(int(row[1]), round(float(row[2]) / 1e6)): [float(value) for value in row[3:]] for row in rows}
 
 
-def code_lines(result):
-    rows = [line.split() for line in result.stdout.splitlines() if line.startswith("code ")]
+def code_lines(result, prefix=""):
+    rows = [line.split() for line in result.stdout.splitlines() if line.startswith(f"{prefix}code ")]
     return {int(row[1]): int(row[5]) for row in rows}
 
 
@@ -173,3 +177,105 @@ def test_model_refuses_a_bad_table(tmp_path, case):
         result = run_model(tmp_path, PLAIN, extra="coupling 1.0\n")
     assert result.returncode != 0
     assert "FATAL" in result.stdout + result.stderr
+
+
+def test_model_in_low_power_mode_with_the_full_balun_matches_full_mode(tmp_path):
+    print("running the model in both modes on one balun")
+    values = dict(PLAIN, balun_gain=1.6, balun_pole_hz=12e9, balun_noise=1.2e-9, coupling=0.9,
+                  output_capacitance=0.3e-12)
+    values.update({f"lp_{name}": values[name] for name in LOW_POWER})
+    result = run_model(tmp_path, values)
+    assert result.returncode == 0, result.stdout + result.stderr
+    full, low = band_lines(result), band_lines(result, "lp_")
+    assert len(full) == len(low) == 32 * 31
+    assert low == full
+    assert code_lines(result, "lp_") == code_lines(result)
+
+
+def test_model_low_power_gain_follows_gm_r(tmp_path):
+    print("running the model with the low-power gm R at half the full mode's")
+    result = run_model(tmp_path, dict(PLAIN, lp_balun_gain=0.5))
+    assert result.returncode == 0, result.stdout + result.stderr
+    full, low = band_lines(result), band_lines(result, "lp_")
+    for point, (s11, gain, nf) in full.items():
+        assert low[point][0] == pytest.approx(s11, abs=1e-4)
+        assert low[point][1] == pytest.approx(gain + 20 * math.log10(0.5), abs=2e-4)
+        assert low[point][2] == pytest.approx(nf, abs=1e-4)
+
+
+def test_model_low_power_x_conductance_sets_the_gain(tmp_path):
+    print("running the model with X's low-power conductance at twice the full mode's")
+    result = run_model(tmp_path, dict(PLAIN, lp_output_conductance=0.02))
+    assert result.returncode == 0, result.stdout + result.stderr
+    s11, gain, _ = band_lines(result, "lp_")[(3, 6850)]
+    assert s11 < -40
+    assert gain == pytest.approx(20 * math.log10(0.04 / 0.02), abs=1e-3)
+
+
+@pytest.mark.parametrize("name", [f"lp_{name}" for name in LOW_POWER])
+def test_model_refuses_a_table_without_a_low_power_parameter(tmp_path, name):
+    print(f"running the model on a table without {name}")
+    result = run_model(tmp_path, PLAIN, skip=name)
+    assert result.returncode != 0
+    assert "FATAL" in result.stdout + result.stderr
+
+
+def test_model_refuses_an_open_mode_input(tmp_path):
+    print("running the model with low_power left open")
+    write_table(tmp_path / "table.txt", PLAIN)
+    (tmp_path / "open_tb.sv").write_text("""module open_tb;
+    real frequency = 6.85e9, s11_db, gain_db, noise_figure_db;
+    logic [4:0] code = 5'd3;
+    logic replica_below;
+    bedside_balun_model model (.frequency(frequency), .code(code), .s11_db(s11_db), .gain_db(gain_db),
+        .noise_figure_db(noise_figure_db), .replica_below(replica_below));
+    initial begin
+        #1 $display("gain %f", gain_db);
+        $finish;
+    end
+endmodule
+""")
+    sources = [str(tmp_path / "open_tb.sv"), str(ROOT / "model/bedside_balun_model.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "open.vvp")] + sources, check=True)
+    result = subprocess.run(["vvp", "-n", str(tmp_path / "open.vvp"), f"+parameters={tmp_path / 'table.txt'}"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "low_power" in result.stdout + result.stderr
+
+
+def x_drive(y, frequencies, coupling, balun_gain, balun_pole_hz):
+    """A run that drives X, as the blocks deck writes it, for the stage's Y matrix at each frequency."""
+    x = bench.PORTS.index("x")
+    out = coupling * np.ones(frequencies.size, dtype=complex)
+    differential = out * balun_gain / (1 + 1j * frequencies / balun_pole_hz)
+    drive = {"frequency": frequencies.astype(complex), "v(out)": out, "v(outp)": differential / 2,
+             "v(outn)": -differential / 2}
+    for row, node in enumerate(bench.PORTS):
+        drive[f"i(vsense_{node})"] = np.array([y(frequency)[row, x] for frequency in frequencies])
+    return drive
+
+
+def test_low_power_fit_gives_back_the_balun_and_x():
+    print("fitting the low-power balun and X from a run that drives X")
+    frequencies = np.array([3.1e9, 6.85e9, 10.6e9])
+    low = dict(STAGE, output_conductance=2.5e-4, output_capacitance=306e-15)
+    drive = x_drive(lambda frequency: stage_y(low, frequency), frequencies, 0.9, 1.16, 11.9e9)
+    values = bench.low_power_parameters(stage_y(STAGE, FREQUENCY), drive, frequencies, 1, 1.6e-9)
+    assert values["lp_output_conductance"] == pytest.approx(2.5e-4, rel=1e-9)
+    assert values["lp_output_capacitance"] == pytest.approx(306e-15, rel=1e-9)
+    assert values["lp_coupling"] == pytest.approx(0.9, rel=1e-9)
+    assert values["lp_balun_gain"] == pytest.approx(1.16, rel=1e-9)
+    assert values["lp_balun_pole_hz"] == pytest.approx(11.9e9, rel=1e-9)
+    assert values["lp_balun_noise"] == 1.6e-9
+
+
+@pytest.mark.parametrize("code, below, above, passes", [
+    (16, 1.2, 0.0, True), (16, 0.0, 0.0, False), (16, 1.2, 1.2, False), (0, -1.0, 0.0, True),
+    (31, 1.2, -1.0, True)])
+def test_low_power_code_from_the_strobes(code, below, above, passes):
+    print(f"checking the low-power code {code} from strobes reading {below} and {above} V")
+    if passes:
+        assert bench.low_power_code(code, below, above) == code
+    else:
+        with pytest.raises(bench.BenchError):
+            bench.low_power_code(code, below, above)

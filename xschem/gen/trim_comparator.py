@@ -3,7 +3,7 @@ import sys
 from sch import Sch
 
 P = dict(wt='1u', lt='0.13u', wm='80u', lm='0.3u', ngm=16, nunit=8, wx='14.9u', ngx=3, wc='80u', lc='0.13u', ngc=16,
-         lrb='4u', wrb='10u', win='8u', lin='0.26u', ngin=2, ccap='17u')
+         lrb='4u', wrb='10u', wis='40u', ngis=8, win='8u', lin='0.26u', ngin=2, ccap='17u')
 for arg in sys.argv[2:]:
     key, value = arg.split('=')
     P[key] = value
@@ -16,19 +16,22 @@ s.pins(-500, -300, [('iopin', 'IREF'), ('iopin', 'VREP'), ('ipin', 'EN'), ('ipin
 # reference input branch
 s.mos('p', 0, -150, f'MR1[{n-1}:0]', 'NA', 'NG', 'VDD', 'VDD', P['wm'], P['lm'], ng=P['ngm'],
       note='eight units of 80u/0.3u: Vov near 0.1 V leaves 0.35 V of headroom, 190 um2 a side for the ratio')
-s.mos('p', 0, 100, f'MR2[{n-1}:0]', 'NG', 'IREF', 'NA', 'VDD', P['wc'], P['lc'], ng=P['ngc'],
+s.mos('p', 0, 100, f'MR2[{n-1}:0]', 'NG', 'NI', 'NA', 'VDD', P['wc'], P['lc'], ng=P['ngc'],
       note='cascode: input and output mains see the same Vsd')
-s.res('rppd', 0, 350, 'RB', 'NG', 'IREF', P['wrb'], P['lrb'],
+s.res('rppd', 0, 350, 'RB', 'NG', 'NI', P['wrb'], P['lrb'],
       note='self-bias: 2 mA sets about 0.2 V of Vsd across the mains')
 s.mos('p', -300, -150, 'MEP', 'NG', 'EN', 'VDD', 'VDD', '2u', '0.13u',
       note='EN low: mains and cascodes off')
+s.mos('n', -300, 350, 'MIS', 'NI', 'EN', 'IREF', 'VSS', P['wis'], '0.13u', ng=P['ngis'],
+      note='EN low: the pin is cut off, so whatever holds it draws nothing through RB. 2 mA drops about 50 mV')
+s.mos('p', -300, 600, 'MIH', 'NI', 'EN', 'VDD', 'VDD', '1u', '0.13u', note='EN low: cascode gates at VDD')
 
 # reference output branch
 s.mos('p', 600, -150, f'MO1[{n-1}:0]', 'NB', 'NG', 'VDD', 'VDD', P['wm'], P['lm'], ng=P['ngm'],
       note='output units, matched to MR1')
 s.mos('p', 1000, -150, 'MOX', 'NB', 'NG', 'VDD', 'VDD', P['wx'], P['lm'], ng=P['ngx'],
       note='+1.55%: half a DAC step of offset, sized up 0.8% for the cascode Vds error')
-s.mos('p', 600, 100, f'MO2[{n-1}:0]', 'VREP', 'IREF', 'NB', 'VDD', P['wc'], P['lc'], ng=P['ngc'],
+s.mos('p', 600, 100, f'MO2[{n-1}:0]', 'VREP', 'NI', 'NB', 'VDD', P['wc'], P['lc'], ng=P['ngc'],
       note='cascode: tens of kohm at VREP')
 s.mos('n', 600, 350, 'MPD', 'VREP', 'ENB', 'VSS', 'VSS', '1u', '0.13u',
       note='holds VREP low outside test mode')

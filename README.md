@@ -2,7 +2,7 @@
 
 bedside-balun is a 3.1 to 10.6 GHz ultra-wideband low-noise amplifier with a single-ended 50 ohm input and a balanced output into a mixer (150 fF per side). It is a hard macro on IHP SG13G2 at 1.2 V for the UWB link and ranging receiver of a wearable patch.
 
-A cascode common-source stage is matched by two feedback paths at once: inductive source degeneration matches the upper band, and a shunt-series feedback resistor matches the lower band. A two-resonance load (a shunt coil against the output capacitance, plus a series RLC branch) flattens the gain with no second stage and no current reuse. A differential-pair active balun turns the stage's output into a balanced pair. A constant-gm bias with a 5-bit current DAC sets the input device's current, and the trim code is found once in production by a StrongARM comparator and a successive-approximation controller. The topology follows "Feedback ultra-wideband amplifier with unbalanced input and balanced output" (E. V. Balashov, A. S. Korotkov), section "Inductively degenerated common-source amplifier with shunt-series feedback and two resonance load circuit".
+A cascode common-source stage is matched by two feedback paths at once: inductive source degeneration matches the upper band, and a shunt-series feedback resistor matches the lower band. A two-resonance load (a shunt coil against the output capacitance, plus a series RLC branch) flattens the gain with no second stage and no current reuse. A differential-pair active balun turns the stage's output into a balanced pair. A constant-gm bias with a 5-bit current DAC sets the input device's current, and the trim code is found once in production by a StrongARM comparator and a successive-approximation controller. Besides full operation the macro has a low-power mode, which cuts the balun's tail to 9/16, and a power-down that turns every current off and wakes within a defined time. The topology follows "Feedback ultra-wideband amplifier with unbalanced input and balanced output" (E. V. Balashov, A. S. Korotkov), section "Inductively degenerated common-source amplifier with shunt-series feedback and two resonance load circuit".
 
 ```
                  VDD                           VDD      VDD
@@ -15,7 +15,7 @@ A cascode common-source stage is matched by two feedback paths at once: inductiv
                  M1 source--Ls--VSS               OUTN = M4 drain, OUTP = M5 drain
 
  bias_gen: constant-gm core, start-up, 5-bit DAC --> bias device (VB) --> M1 gate through 10 kohm
-                                                                     --> replica, cascoded like M1
+           power-down holds (PD), tail steering (LP)                 --> replica, cascoded like M1
  trim_comparator: tester reference mirror into VREP, StrongARM, SR latch --> trim_ctrl (SystemVerilog)
 ```
 
@@ -26,14 +26,14 @@ A cascode common-source stage is matched by two feedback paths at once: inductiv
 | Cascode stage | xschem/lna_stage.sch | M1 (12 units), cascode M2, Rf and Cf, gate resistor, Cin, Cc, the trim replica and its cascode |
 | Two-resonance load | xschem/lna_load.sch | series C1 and R2 |
 | Active balun | xschem/lna_balun.sch | M4 and M5 (7 units each), loads R3 and R4, tail M6 and its mirror |
-| Bias generator | xschem/bias_gen.sch | constant-gm core, start-up, 5-bit steering DAC, bias device, balun tail reference |
-| Trim comparator | xschem/trim_comparator.sch | reference mirror, threshold divider, StrongARM, SR latch |
+| Bias generator | xschem/bias_gen.sch | constant-gm core, start-up, 5-bit steering DAC, bias device, balun tail reference with its low-power steering, power-down holds |
+| Trim comparator | xschem/trim_comparator.sch | reference mirror and its pin switch, threshold divider, StrongARM, SR latch |
 | RF path | spice/lna.spice | stage, load, balun and the four coils |
-| Analog core | spice/core.spice | RF path, bias generator, comparator and the kit buffers from the controller |
+| Analog core | spice/core.spice | RF path, bias generator, comparator and the kit buffers from the controller and the mode pins |
 | Macro | spice/bedside_balun.spice | analog core and the controller in d_cosim |
-| Trim controller | rtl/trim_ctrl.sv | SAR search, check strobe, TRIM_ERR, fused code path |
+| Trim controller | rtl/trim_ctrl.sv | asynchronous clears with a release synchroniser, wake-up wait, SAR search, check strobe, TRIM_ERR, fused code path |
 | Drawn core | layout/lna_stage.tcl, layout/lna_load.tcl, layout/lna_balun.tcl | one Magic Tcl script a cell, on the kit's device generators and the shared procs in layout/draw.tcl |
-| Real-number model | model/bedside_balun_model.sv | gain, abs S11 and noise figure against frequency and trim code, and the comparator's decision at every code, from a table of parameters for one corner |
+| Real-number model | model/bedside_balun_model.sv | gain, abs S11 and noise figure against frequency, trim code and mode, and the comparator's decision at every code, from a table of parameters for one corner |
 | Controller flow | flow/ | the kit's OpenROAD flow on the controller, with slow and fast corners and a 5% derate |
 
 The coils are lumped, with a series resistance that gives a Q of 8 at 6.85 GHz (spice/coil.spice), and stay outside the drawn core: Lg 1.2 nH, Ls 0.05 nH, L5 4.0 nH and L6 1.85 nH. The bias generator's and comparator's schematics are typed out by the scripts in xschem/gen.
@@ -49,16 +49,28 @@ The stage, the load and the balun are drawn (picture below, written by layout/pl
 | RFIN | input | RF input, driven from 50 ohm |
 | OUTP, OUTN | output | balanced output into the mixer, 150 fF per side |
 | VDD, VSS | supply | 1.2 V, 1.08 to 1.32 V |
+| PD | input | power-down, active high: every current off, the controller cleared |
+| LP | input | low-power mode, active high: the balun's tail at 9/16 of full |
 | TRIM_IREF | input | tester reference current (2 mA sunk by the tester), test mode only |
 | TEST_MODE | input | enters the trim |
 | TRIM_CLK | input | tester clock for the controller, 10 MHz |
 | RST_N | input | asynchronous reset of the controller, active low |
 | FUSE[4:0] | input | fused trim code, taken by the DAC whenever TEST_MODE is low |
 | TRIM_CODE[4:0] | output | code found by the controller |
-| TRIM_DONE | output | the code is valid (cleared on TRIM_CLK while TEST_MODE is low) |
+| TRIM_DONE | output | the code is valid (cleared at once while TEST_MODE is low, PD is high or RST_N is low) |
 | TRIM_ERR | output | the flip lies outside the DAC's range |
 
-The trim code is the largest code at which the comparator reads the replica's current below the reference. The controller holds each trial's code for three whole cycles of TRIM_CLK before it strobes, so a conversion takes 25 cycles (2.5 us at 10 MHz).
+The trim code is the largest code at which the comparator reads the replica's current below the reference. RST_N low, TEST_MODE low and PD high each clear the controller at once, and it is released on rising edges of TRIM_CLK. It then waits 21 cycles for the bias to wake and holds each trial's code for three whole cycles before it strobes, so a conversion takes 46 cycles (4.6 us at 10 MHz).
+
+## Modes
+
+| Mode | PD | LP | What changes |
+|---|---|---|---|
+| Full | 0 | 0 | every row of the specification |
+| Low power | 0 | 1 | the bias generator steers 28 of the tail reference's 64 units into a dump diode, so the balun's tail falls to 9/16; the stage, the replica, the DAC and the trim code do not change |
+| Power-down | 1 | either | the bias generator holds VP, VPD and VC at VDD and VN, VB and ITAIL at VSS, opens the start-up's and the cascode bias stack's paths, and the controller holds TEST_EN low |
+
+The RF rows of the specification are held in low-power mode too, with the specification's limits, by rows of the project's own. The wake-up after PD falls is measured to the last moment at which the stage's or the supply's current lies more than 2% from its final value.
 
 ## Results
 
@@ -114,16 +126,19 @@ Two longer jobs stay outside CI. `make records` runs the model bench at every co
 
 | Bench | Form | Figures |
 |---|---|---|
-| rf | benches/rf.py | trim search at 1.2 V and 27 C on the transistor comparator, then at the corner: abs S11, gain, flatness, noise figure, phase error, mu, the figures at the middle code, each block's share of the output noise, and the mismatch verdict |
-| chip | benches/chip.py | the controller trims in d_cosim at 1.2 V and 27 C, then the macro runs at the corner with FUSE set to that code and reset never asserted: supply power and the gain of three tones at 3.1, 6.85 and 10.6 GHz in one 20 ns window |
-| trim | benches/trim.py | the controller's code against a linear sweep of the comparator |
+| rf | benches/rf.py | trim search at 1.2 V and 27 C on the transistor comparator, then at the corner: abs S11, gain, flatness, noise figure, phase error, mu, amplitude imbalance, the figures at the middle code, each block's share of the output noise, and the mismatch verdict |
+| rf_lp | benches/rf.py --mode low_power | the same in low-power mode, with LP held high through the trim and the measurement, and no mismatch samples |
+| chip | benches/chip.py | the controller trims in d_cosim at 1.2 V and 27 C, then the macro runs at the corner with FUSE set to that code and reset never asserted: supply power, the controller's TRIM_ERR, and the gain of three tones at 3.1, 6.9 and 10.6 GHz in one 10 ns window |
+| trim | benches/trim.py | the controller's code against a linear sweep of the comparator over that code and two codes on each side (a flip outside the window reads as 3 LSB) |
+| powerdown | benches/powerdown.sp | supply current 20 to 21 us after power-up with PD high, and the comparator's own current with EN and CLK low |
+| wake | benches/wake.sp | at code 16: PD low after 20 us of power-down, a 100 ns pulse on PD, then LP high and low again: the wake-up times, the settling after each LP edge, the stage's shift while LP moves, and the supply power in both modes |
 | startup, startup_slow | benches/startup.sp, benches/startup_slow.sp | settling of the input stage's current after a 1 us ramp (from its start) and a 100 us ramp (from its end) |
-| logic | benches/logic.sh | the controller's self-checking bench and reset test in Icarus, with the flip placed at every code and beyond the range, and against the model's comparator at each corner's table in doc/records |
+| logic | benches/logic.sh | the controller's self-checking bench and reset test in Icarus: the tester's order, every strobe's code, the flip placed at every code and beyond the range, check strobes answered against the search, TEST_MODE, PD and RST_N dropped at every cycle of a conversion with the clock running and stopped, and conversions against the model's comparator at each corner's table in doc/records |
 | model | benches/model.py | block simulations at the corner (the stage's Y matrix at RFIN, LGIN, G, S and X, the load, the coils, the stage's and the balun's noise, gm at every code, and the replica and reference currents at every code), then the model in Icarus against the transistors: the mid-band gain error, and the abs S11 and noise-figure differences over the band |
 | flow | flow/run.sh | the kit's OpenROAD flow on the controller, then OpenSTA on the routed design at the slow and fast corners: setup and hold slack and the router's violations |
 | balun_alone | benches/balun_alone.sp | the balun's own gain at 3.1 and 10.6 GHz |
 | core (analog configuration) | benches/rf.py | the least gain after trim, on the extraction |
-| rules (analog configuration) | layout/measure_rules.py | the farthest N+ from a substrate tie (LU.b) and the count of spacings beside wide metal that break the kit's wide-metal rule, measured on the drawn cells' GDS |
+| rules (models configuration, no corners) | layout/measure_rules.py | the farthest N+ from a substrate tie (LU.b) and the count of spacings beside wide metal that break the kit's wide-metal rule, measured on the drawn cells' GDS |
 
 The S-parameter, stability, noise-figure and tone extraction is in rfextract/ and is tested by tests/test_rfextract.py. The noise figure follows the IEEE definition with the source at 290 K, so the source resistor's noise, which ngspice gives at the simulation's temperature, is corrected. Benches read currents only through what the extraction keeps: the coils in spice/lna.spice, their own supply and reference sources, and an ammeter between the replica and the comparator in a copy of the core that the bench makes. Every operating point prints the stage's current and the balun's (with the bias generator's), and a bench fails when either lies outside half to twice its nominal value. The rule measurements are tested by tests/test_measure_rules.py on small GDS cases built in the tests.
 

@@ -12,7 +12,7 @@ Each note gives a failure met in design, its cause and its fix. The notes up to 
 
 **Bias current for 6 mA.** M1's drain sits at 0.46 V against the bias device's 0.69 V, so 125 uA in the bias device gives only about 5.5 mA in M1. About 137 uA is needed. The trim absorbs the difference, because the replica and M1 share the gate line.
 
-**Source inductance sensitivity.** S11 degrades to -7.6 dB with Ls at zero, so Ls carries the upper-band match. The joint tuning of stage, load and balun settled on Ls = 0.073 nH (spice/lna.spice), below the 0.1 nH first planned, because M1's Miller capacitance already cuts the real part that degeneration gives and a larger Ls pushed the upper band's match past the pad's. Every ground-return inductance of the layout adds to it unseen, since Magic extracts no inductance. The rf bench prints S11 and the least gain at typical with 50 pH added to the source coil: -10.24 dB and 9.89 dB, against -11.34 dB and 10.44 dB without it (`signoff sim signoff/bedside_balun.toml rf --corner tt --samples 0`, schematic without wire loads).
+**Source inductance sensitivity.** S11 degrades to -7.6 dB with Ls at zero, so Ls carries the upper-band match. The joint tuning of the first cut's stage, load and balun settled on Ls = 0.073 nH, below the 0.1 nH first planned, because M1's Miller capacitance already cuts the real part that degeneration gives and a larger Ls pushed the upper band's match past the pad's. Retuned on the extraction, Ls is now 0.05 nH (50 pH, spice/lna.spice, see Drawn core). Every ground-return inductance of the layout adds to it unseen, since Magic extracts no inductance. The rf bench prints S11 and the least gain at typical with 50 pH added to the source coil: -10.24 dB and 9.89 dB, against -11.34 dB and 10.44 dB without it (`signoff sim signoff/bedside_balun.toml rf --corner tt --samples 0`, schematic without wire loads).
 
 ## Active balun
 
@@ -32,7 +32,7 @@ Each note gives a failure met in design, its cause and its fix. The notes up to 
 
 ## Bias generator and DAC
 
-**Bias device's source resistor five times too large.** It copied a 130 ohm drop, while the source coil of 0.073 nH has 0.39 ohm, or 19 ohm at 1/48 of the current. The resistor was set to 19 ohm (6.4 ohm once the bias device became three fingers), and the typical trim code moved from 12 to 16.
+**Bias device's source resistor five times too large.** It copied a 130 ohm drop, while the first cut's source coil of 0.073 nH had 0.39 ohm, or 19 ohm at 1/48 of the current. The resistor was set to 19 ohm (6.4 ohm once the bias device became three fingers), and the typical trim code moved from 12 to 16.
 
 **DAC range too narrow for mismatch.** At slow, 1.08 V and -20 C, the 20 mismatch samples needed codes 17 to 31 (4.3 codes of spread, one sigma), and three of them reached code 31 with TRIM_ERR. The bias device is one finger, and its own mismatch cancels in the trim but still uses DAC range. The DAC now steps by 3.1% from 0.62 of nominal (0.62 to 1.58), the comparator's reference carries half of that step (1.55%), and the codes at 1.2 V and 27 C are 16 at typical, 23 at slow and 9 at fast. Quantisation grows from 0.7% to 0.9% of current (one sigma). With this alone, 19 of 20 samples passed and one still reached code 31, so the row was met with no sample to spare.
 
@@ -84,6 +84,24 @@ Each note gives a failure met in design, its cause and its fix. The notes up to 
 **Missing controller image.** When the compiled controller is not in the run folder, d_cosim loads nothing, ngspice runs on with a dead controller, and a later run hung. Each bench copies the image into its own folder, and the ngspice runner stops at the first line that marks a failed run.
 
 **TRIM_DONE left high.** A second conversion read the first one's result, because TRIM_DONE stayed high after test mode. TRIM_DONE and TRIM_ERR now clear while TEST_MODE is low.
+
+**TRIM_DONE over a stale code.** The clear on TEST_MODE low was synchronous, so with TRIM_CLK stopped a tester that dropped and raised TEST_MODE saw TRIM_DONE high over the previous part's code, and a PD pulse between two edges was never seen. RST_N low, TEST_MODE low and PD high now clear the controller at once through a two-flop release synchroniser, whose release waits for rising edges. The wait of WAKE_CYCLES (21) counts the synchroniser's two cycles, so a conversion takes 46 rising edges.
+
+**A bench that passed broken controllers.** The controller's bench dropped TEST_MODE half a cycle after TRIM_DONE, answered the check strobe as the search had, never dropped TEST_MODE or raised PD during a conversion, and held TEST_MODE low in the reset test. A controller with its check strobe at the result plus two, or one that ignored TEST_MODE low during a conversion, passed it. The bench now follows the tester's order, checks the DAC code at every strobe against the sequence that its own comparator's answers imply, clears the controller at every edge of a conversion with the clock running and stopped, and answers some check strobes against the search. A hold of 20 edges after TRIM_DONE missed a controller whose DONE state returned to IDLE by one edge, so the bench clocks 46 more edges. Each slip is a planted fault of the logic bench.
+
+## Modes
+
+The notes in this section come from the drawn cells' extraction with the bias generator and the comparator schematic. The decks and scans that they name are kept in the project unless they say otherwise.
+
+**Tail reference short after steering.** The low-power mode steers 28 of MT's 64 units into a dump diode (MTD, sized at M7's current density, so the steered units see ITAIL's drain voltage in both modes). Every unit now feeds ITAIL through a PMOS switch (always on for the 36 fixed units, so both groups drop the same), and the switches' drop cut ITAIL from 200.3 to 198.6 uA at typical. The rf bench's least gain fell from 11.06 to 11.02 dB (`signoff sim signoff/bedside_balun.toml rf --corner tt --samples 0`). The unit was widened from 4.009 to 4.045 um, which gives 200.25 uA in full mode and 112.75 uA (0.563 of full) in low-power mode (a scratch operating point of the bias generator into a copy of M7, not kept).
+
+**Low-power share.** The share was measured at slow, 1.08 V and -20 C before it was chosen. The balun alone (balun_alone with its reference at the share, scratch copies of the deck) gains 1.59, 1.73 and 1.87 dB at 3.1 GHz and -1.04, -0.90 and -0.76 dB at 10.6 GHz with 35, 36 and 37 of 64 units, against 4.53 and 1.95 dB in full mode. The rf bench in low-power mode gives a least gain of 6.72, 6.87 and 7.01 dB and a phase error of 8.56, 7.88 and 7.26 degrees (`signoff sim signoff/bedside_balun.toml rf_lp --corner ss_1p08V_m20C --samples 0`, one copy of the project for each share). The planned 36 of 64 (9/16) leaves 0.87 dB above the 6 dB limit, more than the 0.5 dB asked for, and was kept.
+
+**Reference pin drew current with test mode off.** The power-down bench read 1.35 uA at typical, 1.20 uA of it in the comparator. With EN low, MEP holds the mirror's gate line NG at VDD, and RB joined NG to the TRIM_IREF pin, so whatever held the pin low drew current through RB (1.2 V into the bench's 1 Mohm). An NMOS switch (MIS, 40 um) now cuts the pin from the mirror while EN is low and MIH holds the cascode gates at VDD, so the pin draws nothing however it is held. In test mode the switch drops about 50 mV of the 2 mA, on the pin's side of the mirror. The power-down current at typical is 0.153 uA, 0.006 uA of it in the comparator (`signoff sim signoff/bedside_balun.toml powerdown --corner tt`).
+
+**Cascodes starved at release.** The wake-up was measured first at slow, 1.08 V and -20 C: 0.886 us from PD's fall, set by the stage's current (`signoff sim signoff/bedside_balun.toml wake --corner ss_1p08V_m20C`). A transient of the same deck with the bias generator's nodes saved (not kept) showed the cause. VC was held at VDD in power-down, but at release the MQ1 and MQ0 stack reconnected while MQ, whose gate was the gate line VPD, was still off, so VC fell to about 0.3 V within 20 ns. The cascodes MC2 and MC3 then starved, VPD crept down through MC3 for about 400 ns until MQ turned on and the loop snapped, and VB and M1's gate followed through the gate resistor. At typical and at slow, 1.08 V and 85 C the creep lasted 1.5 to 2.3 us, with VC near 0.15 V and NC2 and NC3 near VSS, and the wake-up read 2.05 and 2.86 us against the 2 us limit. MQ is now one unit of the core's own mirror on VP, which the start-up pulls down at once, so VC comes up with the core. The wake-up is now 0.36 us at typical, 0.48 us at slow and hot and 0.47 us at slow and cold (wake bench at the three corners), still set by the stage's current, which follows VB through the 10 kohm gate resistor into M1's gate line (about 60 ns a time constant). Because VC now follows the core, its hold at VDD in power-down no longer decides the wake-up (0.367 us at typical with the hold left out), and the planted fault that leaves it out is listed as a miss. The starved-cascode failure itself is planted as the fault that puts MQ back on VPD. The same starvation had slowed the start-up after a supply ramp: at slow, 1.08 V and -20 C the startup bench now settles 1.11 us after the ramp's start, against 2.77 us before (`signoff sim signoff/bedside_balun.toml startup --corner ss_1p08V_m20C`).
+
+**Wake deck's time step.** The deck spends 20 us in power-down before PD falls, and a 2 ns step made it take 205 s at typical. A 10 ns print step lets ngspice take its own steps through the quiet power-down, and the wake-up moved from 0.370 to 0.364 us at typical, within the step (71 s).
 
 ## Benches
 
