@@ -28,6 +28,10 @@ ac lin 31 3.1e9 10.6e9
 let gain_db = db((v(outp)-v(outn))/v(in))
 meas ac balun_gain_3g1_db find gain_db at=3.1e9
 meas ac balun_gain_10g6_db find gain_db at=10.6e9
+
+* measure the outputs' departure from opposite phase
+let phase_error_deg = (pi - abs(ph(v(outp) / v(outn)))) * 180 / pi
+meas ac balun_phase_error_deg max phase_error_deg from=3.1e9 to=10.6e9
 .endc
 
 .end

@@ -183,7 +183,8 @@ and the test or run that now covers it. Runs are named by configuration and benc
        is simulated from its extraction the fault no longer changes any figure.
      - serious
      - The fault changes the balun's layout script and its schematic together.
-     - planted fault ``balun_tail_capacitor``, caught by ``phase_error`` on the extraction
+     - planted fault ``balun_tail_capacitor``, caught on the extraction by ``balun_phase``
+       (34.9 to 39.1 deg against 10 at the five corners, ``balun_alone``)
    * - D4
      - The trim budget used a quantisation of 0.7%, but a 3.1% step gives 0.9% one sigma.
      - minor
