@@ -3,7 +3,7 @@
 set -uo pipefail
 
 corners="ss_1p32V_m20C ff_1p08V_85C ss_bcs_1p08V_m20C"
-benches="rf startup trim balun_alone"
+benches="rf rf_lp startup trim balun_alone powerdown wake"
 out=build/crossings
 record=benches/crossings/results.txt
 mkdir -p "$out"

@@ -3,7 +3,7 @@ import sys
 from sch import Sch
 
 P = dict(wc='8u', lc='0.5u', lq='2u', wp='4u', lp='1u', wcp='12u', lcp='3u', wn='16u', ln='4u', lr='30.4u',
-         wr='2u', wfix='43.38u', ngfix=12, wdac='15.18u', ngdac=3, wunit='4.045u', tail_units=64, lp_units=36, wrs='4.43u', lrs='1.44u')
+         wr='2u', wfix='43.38u', ngfix=12, wdac='15.18u', ngdac=3, wunit='4.045u', tail_units=64, lp_units=38, wrs='4.43u', lrs='1.44u')
 for arg in sys.argv[2:]:
     key, value = arg.split('=')
     P[key] = value

@@ -118,7 +118,7 @@ Two commands do all the work on a fresh machine:
 | `make sim` | netlists the cells, draws the core, compiles the controller and runs the whole circuit at typical through the chip bench on the extraction: power-up, trim by the controller, then three tones with the fused code |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in signoff/ |
 
-Two longer jobs stay outside CI. `make records` runs the model bench at every corner and writes the model's gain, abs S11 and noise figure for every code and frequency, with each corner's parameter table, to doc/records (failures are written there too). The controller's bench reads those tables, so run it again whenever a block changes. `make crossings` runs the shortest benches at the crossings of the ranges. The datasheet's plots are written by doc/plot_datasheet.py from the rf bench's run folders, which needs matplotlib as well.
+Two longer jobs stay outside CI. `make records` runs the model bench at every corner and writes the model's gain, abs S11 and noise figure in both modes for every code and frequency, with each corner's parameter table, to doc/records, and runs the rf bench in low-power mode at the two fast corners (doc/records/rf_lp_fast.txt). Failures are written there too. The controller's bench reads those tables, so run it again whenever a block changes. `make crossings` runs the shortest benches at the crossings of the ranges. The datasheet's plots are written by doc/plot_datasheet.py from the rf and rf_lp benches' run folders, which needs matplotlib as well.
 
 `bash .ci/run` installs the Python packages and runs `make test`. signoff/bedside_balun.toml holds every row on the extracted core at five corners. signoff/bedside_balun_core.toml holds the drawn cells to the kit's DRC and to LVS against their schematics, with the core's own gain row at three corners. While you design, run one bench at one corner, for example `signoff sim signoff/bedside_balun.toml rf --corner tt --samples 0`.
 
@@ -147,5 +147,5 @@ The S-parameter, stability, noise-figure and tone extraction is in rfextract/ an
 - doc/design_review.rst: the cases found in the plan and where each is covered.
 - doc/datasheet.md: the macro's user guide, with its electrical table, plots and the trim procedure.
 - doc/design_notes.md: the failures met in design, with their causes and fixes, and the benches' CPU times.
-- doc/records: the model's tables at every corner, code and frequency, written by `make records`.
+- doc/records: the model's tables at every corner, code, frequency and mode, and the fast corners of the low-power mode, written by `make records`.
 - signoff/pending: every figure not met yet and every part not built yet.

@@ -133,7 +133,13 @@ The model (model/bedside_balun_model.sv) solves the stage's gate and X nodes for
 
 **A per-code gain row that physics does not promise.** A row that asked the model's mid-band gain to rise at every code step was tried as the model's own row. At slow process and 85 C the gain flattens at the top codes (0.007 dB a step from code 30 to 31, model, `make records` at commit 8dc290b), because the match moves as gm grows, so the row would hold the design to something it need not do. The row was dropped. The least step is still printed and recorded, and the model's fault is a slip in the RF path's assembly instead (see the design review, case M1).
 
-**S11 at the top of the band.** The model's abs S11 follows the transistors within 1.3 dB below 10 GHz, but at the deep match near 10.6 GHz it reads 4.0 to 4.6 dB lower at three corners (for example -20.3 dB from the model against -15.6 dB from the extracted transistors at fast transistors, high-resistance passives, 85 C, `make records` at commit 8dc290b), because the cascode and the balun are each fitted with one pole. The stretch row model_s11 (2 dB) is missed there. The gain at the middle of the band, which the specification's row judges, agrees within 0.1 dB at every corner (`bash .ci/run` at commit 401f6d8).
+**S11 at the top of the band.** The model's abs S11 follows the transistors within 1.3 dB below 10 GHz, but near 10.6 GHz, where the transistors match deepest, the model's match is 3.9 to 4.6 dB shallower at three corners (for example -15.6 dB from the model against -20.3 dB from the extracted transistors at fast transistors, high-resistance passives, 85 C, `make records` and the rf bench on the tree of the modes), because the cascode and the balun are each fitted with one pole. The stretch row model_s11 (2 dB) is missed there. The gain at the middle of the band, which the specification's row judges, agrees within 0.1 dB at every corner (`bash .ci/run` at commit 401f6d8).
+
+**Low-power mode in the model.** In low-power mode the model swaps six parameters for their low-power values: X's own conductance and capacitance, the coupling through Cc, gm R, the balun's output pole and its noise. The model bench drives X once more with LP high at the end of its block deck, and that column replaces X's column of the full-mode Y matrix; a trial fit of all five ports with LP high moved no other stage parameter by more than 0.2%. At typical the balun's gm R falls from 1.591 to 1.159 and X's conductance from 355 to 252 uS (`make records` on the tree of this change). The transistors' side runs AC and noise with LP high at the same code, and two strobes at the code and the code above, with LP held high at the trim conditions, confirm that the trim code does not move with the mode.
+
+**Search stopped at its first step.** At fast transistors, high-resistance passives and 85 C the model bench's search, and the rf bench in low-power mode at fast, 1.32 V and -20 C, stopped at the first step of a trial's transient ("timestep too small" at the supply's branch or at a node of the comparator's divider), after an operating point that Sparse reached only by stepping. Setting the latch's starting state got one trial through and the next one failed. The search now runs on KLU, which crosses both, and the decks go back to Sparse after it for the AC and noise runs, because KLU breaks .noise. Every full-mode figure of the rf and model benches at typical came out the same.
+
+**Model's comparator one code early at typical.** Since the comparator's pin switch and the cascode bias's move to VP, the model's comparator, whose currents come from the core with the replica and the reference mirror held at the threshold, flips at code 15 at typical, where the transistors' search and the controller give 16. The flip lies within a fraction of a step of code 16 there. The other four corners agree (`make records`).
 
 ## Controller flow
 
