@@ -332,8 +332,9 @@ and the test or run that now covers it. Runs are named by configuration and benc
      - Half the tail leaves about 6.2 dB of least gain at slow, 1.08 V and -20 C, no margin.
      - serious
      - The share was measured at 35, 36 and 37 of 64 units (6.72, 6.87 and 7.01 dB) and
-       36 (9/16) kept.
-     - ``lp_gain`` at typical and the two slow corners
+       36 (9/16) kept. The crossing of slow transistors with low-resistance passives then
+       read 5.87 dB with 36 units, so 38 are kept (6.15 dB there, 14.92 mW at typical).
+     - ``lp_gain`` at typical and the two slow corners, ``make crossings``
    * - E6
      - At release, the MQ1 and MQ0 stack drained VC to about 0.3 V within 20 ns while MQ,
        on the gate line VPD, was still off. The cascodes starved, VPD crept down for 0.4 to

@@ -2,7 +2,7 @@
 
 bedside-balun is a 3.1 to 10.6 GHz ultra-wideband low-noise amplifier with a single-ended 50 ohm input and a balanced output into a mixer (150 fF per side). It is a hard macro on IHP SG13G2 at 1.2 V for the UWB link and ranging receiver of a wearable patch.
 
-A cascode common-source stage is matched by two feedback paths at once: inductive source degeneration matches the upper band, and a shunt-series feedback resistor matches the lower band. A two-resonance load (a shunt coil against the output capacitance, plus a series RLC branch) flattens the gain with no second stage and no current reuse. A differential-pair active balun turns the stage's output into a balanced pair. A constant-gm bias with a 5-bit current DAC sets the input device's current, and the trim code is found once in production by a StrongARM comparator and a successive-approximation controller. Besides full operation the macro has a low-power mode, which cuts the balun's tail to 9/16, and a power-down that turns every current off and wakes within a defined time. The topology follows "Feedback ultra-wideband amplifier with unbalanced input and balanced output" (E. V. Balashov, A. S. Korotkov), section "Inductively degenerated common-source amplifier with shunt-series feedback and two resonance load circuit".
+A cascode common-source stage is matched by two feedback paths at once: inductive source degeneration matches the upper band, and a shunt-series feedback resistor matches the lower band. A two-resonance load (a shunt coil against the output capacitance, plus a series RLC branch) flattens the gain with no second stage and no current reuse. A differential-pair active balun turns the stage's output into a balanced pair. A constant-gm bias with a 5-bit current DAC sets the input device's current, and the trim code is found once in production by a StrongARM comparator and a successive-approximation controller. Besides full operation the macro has a low-power mode, which cuts the balun's tail to 38/64 of full, and a power-down that turns every current off and wakes within a defined time. The topology follows "Feedback ultra-wideband amplifier with unbalanced input and balanced output" (E. V. Balashov, A. S. Korotkov), section "Inductively degenerated common-source amplifier with shunt-series feedback and two resonance load circuit".
 
 ```
                  VDD                           VDD      VDD
@@ -50,7 +50,7 @@ The stage, the load and the balun are drawn (picture below, written by layout/pl
 | OUTP, OUTN | output | balanced output into the mixer, 150 fF per side |
 | VDD, VSS | supply | 1.2 V, 1.08 to 1.32 V |
 | PD | input | power-down, active high: every current off, the controller cleared |
-| LP | input | low-power mode, active high: the balun's tail at 9/16 of full |
+| LP | input | low-power mode, active high: the balun's tail at 38/64 of full |
 | TRIM_IREF | input | tester reference current (2 mA sunk by the tester), test mode only |
 | TEST_MODE | input | enters the trim |
 | TRIM_CLK | input | tester clock for the controller, 10 MHz |
@@ -67,7 +67,7 @@ The trim code is the largest code at which the comparator reads the replica's cu
 | Mode | PD | LP | What changes |
 |---|---|---|---|
 | Full | 0 | 0 | every row of the specification |
-| Low power | 0 | 1 | the bias generator steers 28 of the tail reference's 64 units into a dump diode, so the balun's tail falls to 9/16; the stage, the replica, the DAC and the trim code do not change |
+| Low power | 0 | 1 | the bias generator steers 26 of the tail reference's 64 units into a dump diode, so the balun's tail falls to 38/64; the stage, the replica, the DAC and the trim code do not change |
 | Power-down | 1 | either | the bias generator holds VP, VPD and VC at VDD and VN, VB and ITAIL at VSS, opens the start-up's and the cascode bias stack's paths, and the controller holds TEST_EN low |
 
 The RF rows of the specification are held in low-power mode too, with the specification's limits, by rows of the project's own. The wake-up after PD falls is measured to the last moment at which the stage's or the supply's current lies more than 2% from its final value.

@@ -93,9 +93,11 @@ Each note gives a failure met in design, its cause and its fix. The notes up to 
 
 The notes in this section come from the drawn cells' extraction with the bias generator and the comparator schematic. The decks and scans that they name are kept in the project unless they say otherwise.
 
-**Tail reference short after steering.** The low-power mode steers 28 of MT's 64 units into a dump diode (MTD, sized at M7's current density, so the steered units see ITAIL's drain voltage in both modes). Every unit now feeds ITAIL through a PMOS switch (always on for the 36 fixed units, so both groups drop the same), and the switches' drop cut ITAIL from 200.3 to 198.6 uA at typical. The rf bench's least gain fell from 11.06 to 11.02 dB (`signoff sim signoff/bedside_balun.toml rf --corner tt --samples 0`). The unit was widened from 4.009 to 4.045 um, which gives 200.25 uA in full mode and 112.75 uA (0.563 of full) in low-power mode (a scratch operating point of the bias generator into a copy of M7, not kept).
+**Tail reference short after steering.** The low-power mode steers 26 of MT's 64 units into a dump diode (MTD, sized at M7's current density, so the steered units see ITAIL's drain voltage in both modes). Every unit now feeds ITAIL through a PMOS switch (always on for the fixed units, so both groups drop the same), and the switches' drop cut ITAIL from 200.3 to 198.6 uA at typical. The rf bench's least gain fell from 11.06 to 11.02 dB (`signoff sim signoff/bedside_balun.toml rf --corner tt --samples 0`). The unit was widened from 4.009 to 4.045 um, which gives 200.25 uA in full mode (a scratch operating point of the bias generator into a copy of M7, not kept). These figures were taken with 36 of the 64 units kept, before the share below was raised.
 
-**Low-power share.** The share was measured at slow, 1.08 V and -20 C before it was chosen. The balun alone (balun_alone with its reference at the share, scratch copies of the deck) gains 1.59, 1.73 and 1.87 dB at 3.1 GHz and -1.04, -0.90 and -0.76 dB at 10.6 GHz with 35, 36 and 37 of 64 units, against 4.53 and 1.95 dB in full mode. The rf bench in low-power mode gives a least gain of 6.72, 6.87 and 7.01 dB and a phase error of 8.56, 7.88 and 7.26 degrees (`signoff sim signoff/bedside_balun.toml rf_lp --corner ss_1p08V_m20C --samples 0`, one copy of the project for each share). The planned 36 of 64 (9/16) leaves 0.87 dB above the 6 dB limit, more than the 0.5 dB asked for, and was kept.
+**Low-power share.** The share was measured at slow, 1.08 V and -20 C before it was chosen. The balun alone (balun_alone with its reference at the share, scratch copies of the deck) gains 1.59, 1.73 and 1.87 dB at 3.1 GHz and -1.04, -0.90 and -0.76 dB at 10.6 GHz with 35, 36 and 37 of 64 units, against 4.53 and 1.95 dB in full mode. The rf bench in low-power mode gives a least gain of 6.72, 6.87 and 7.01 dB and a phase error of 8.56, 7.88 and 7.26 degrees (`signoff sim signoff/bedside_balun.toml rf_lp --corner ss_1p08V_m20C --samples 0`, one copy of the project for each share). The planned 36 of 64 (9/16) leaves 0.87 dB above the 6 dB limit, more than the 0.5 dB asked for, and was kept at first.
+
+**Low-power gain at a crossing.** `make crossings` then ran the rf bench in low-power mode at slow transistors with low-resistance passives, 1.08 V and -20 C, where the balun's loads and gm R are lowest, and read a least gain of 5.87 dB with 36 units, below the 6 dB limit. The same crossing gives 6.01 dB with 37 units and 6.15 dB with 38, and the supply power at typical in low-power mode is 14.62, 14.77 and 14.92 mW (`signoff sim benches/crossings/crossings.toml rf_lp --corner ss_bcs_1p08V_m20C --samples 0` and the wake bench at typical, one copy of the project for each share). 38 units (19/32) meet both limits, with 0.15 dB of gain at the crossing and 0.08 mW of power at typical to spare, so they are kept. Neither limit leaves room for more, and the 12 mW stretch aim is out of reach with the stage's current unchanged. At slow, 1.08 V and -20 C the least gain in low-power mode is now 7.17 dB (`signoff sim signoff/bedside_balun.toml rf_lp --corner ss_1p08V_m20C --samples 0`).
 
 **Reference pin drew current with test mode off.** The power-down bench read 1.35 uA at typical, 1.20 uA of it in the comparator. With EN low, MEP holds the mirror's gate line NG at VDD, and RB joined NG to the TRIM_IREF pin, so whatever held the pin low drew current through RB (1.2 V into the bench's 1 Mohm). An NMOS switch (MIS, 40 um) now cuts the pin from the mirror while EN is low and MIH holds the cascode gates at VDD, so the pin draws nothing however it is held. In test mode the switch drops about 50 mV of the 2 mA, on the pin's side of the mirror. The power-down current at typical is 0.153 uA, 0.006 uA of it in the comparator (`signoff sim signoff/bedside_balun.toml powerdown --corner tt`).
 
