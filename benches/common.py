@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 STAGE_NOMINAL_MA = 6.0
 BALUN_NOMINAL_MA = 8.0
-BALUN_LP_NOMINAL_MA = 4.5
+BALUN_LP_NOMINAL_MA = 5.0
 CLOCK_NS = 100.0
 MODE_NS = 1600.0
 PAD_FARAD = 50e-15
@@ -304,6 +304,18 @@ def corner_operating_point(vdd, temp, low_power=False):
                                          mode_level=vdd if low_power else 0)
 
 
+# One strobe of the comparator at the code in $code_now, as the search makes it
+STROBE = """  set level_now = {trim_vdd}
+{set_trial}
+  tran 0.5n 60n
+  let decision = -1
+  meas tran decision find v(cmp) at=58n
+  echo trial $code_now decision $&decision
+  if decision < 0
+    echo trial_failed = 1
+    quit 1
+  end"""
+
 TRIM_SEARCH = """* search MSB first, as the controller does
 * The search's transients run on KLU and the decks go back to Sparse after it, because KLU breaks
 * .noise. With Sparse the search stopped at its first step at some fast corners.
@@ -313,16 +325,7 @@ set weight = 16
 while $weight >= 1
   let sum = $result + $weight
   set code_now = "$&sum"
-  set level_now = {trim_vdd}
-{set_trial}
-  tran 0.5n 60n
-  let decision = -1
-  meas tran decision find v(cmp) at=58n
-  echo trial $code_now decision $&decision
-  if decision < 0
-    echo trial_failed = 1
-    quit 1
-  end
+{strobe}
   if decision > {trim_vdd} * 0.7
     set result = $code_now
   else
@@ -361,7 +364,8 @@ option sparse
 
 def search_lines(trim_vdd):
     """Control lines of the MSB-first search and its check strobe; leave $result and $check."""
-    return TRIM_SEARCH.format(trim_vdd=trim_vdd, set_trial=set_trial_lines())
+    strobe = STROBE.format(trim_vdd=trim_vdd, set_trial=set_trial_lines())
+    return TRIM_SEARCH.format(trim_vdd=trim_vdd, set_trial=set_trial_lines(), strobe=strobe)
 
 
 def band_figures(path):

@@ -9,7 +9,7 @@ import numpy as np
 
 import common
 from common import (BALUN_LP_NOMINAL_MA, BALUN_NOMINAL_MA, BAND, MIXER_LOAD_FARAD, PAD_FARAD, REFERENCE_MA,
-                    RF_DRIVE, RF_QUIET, STAGE_NOMINAL_MA, TRIM_TEMP, TRIM_VDD, BenchError, band_figures,
+                    RF_DRIVE, RF_QUIET, STAGE_NOMINAL_MA, STROBE, TRIM_TEMP, TRIM_VDD, BenchError, band_figures,
                     check_current, coil_nh, controller_sources, corner, corner_operating_point, entry, figure,
                     header_at, includes, read_values, search_lines, sensed_core, set_trial_lines)
 
@@ -87,18 +87,6 @@ quit 0
 .endc
 .end
 """
-
-# One strobe as the search makes it
-STROBE = """  set level_now = {trim_vdd}
-{set_trial}
-  tran 0.5n 60n
-  let decision = -1
-  meas tran decision find v(cmp) at=58n
-  echo trial $code_now decision $&decision
-  if decision < 0
-    echo trial_failed = 1
-    quit 1
-  end"""
 
 # The code as a swept source, so that one DC sweep visits every code
 CODE_SOURCES = "\n".join(

@@ -26,8 +26,8 @@ let power = supply * v(vdd)
 * segments from each edge's 50% point; the last 0.5 us of each gives its final value
 compose starts values 20.0005u 25.1005u 30.0005u 32.0005u
 compose stops values 25u 30u 32u 34u
-compose balun_low values 4 4 2.25 4
-compose balun_high values 16 16 9 16
+compose balun_low values 4 4 2.5 4
+compose balun_high values 16 16 10 16
 let settle_us = vector(4)
 let stage_us = vector(4)
 let supply_us = vector(4)

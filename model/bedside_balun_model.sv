@@ -207,7 +207,7 @@ module bedside_balun_model (
         real x_conductance, x_capacitance, balun_coupling, balun_gm_r, balun_pole, balun_input_noise;
 
         // Balun for the mode
-        // With LP high the balun's tail runs on 36 of its 64 units. The balun's input conductance through Cc
+        // With LP high the balun's tail runs on 38 of its 64 units. The balun's input conductance through Cc
         // falls with its gm, so X's own admittance takes a low-power value as well.
         if ($isunknown(low_power)) $fatal(1, "model: low_power is %b, neither 0 nor 1", low_power);
         if (low_power) begin

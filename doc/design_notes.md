@@ -103,6 +103,8 @@ The notes in this section come from the drawn cells' extraction with the bias ge
 
 **Cascodes starved at release.** The wake-up was measured first at slow, 1.08 V and -20 C: 0.886 us from PD's fall, set by the stage's current (`signoff sim signoff/bedside_balun.toml wake --corner ss_1p08V_m20C`). A transient of the same deck with the bias generator's nodes saved (not kept) showed the cause. VC was held at VDD in power-down, but at release the MQ1 and MQ0 stack reconnected while MQ, whose gate was the gate line VPD, was still off, so VC fell to about 0.3 V within 20 ns. The cascodes MC2 and MC3 then starved, VPD crept down through MC3 for about 400 ns until MQ turned on and the loop snapped, and VB and M1's gate followed through the gate resistor. At typical and at slow, 1.08 V and 85 C the creep lasted 1.5 to 2.3 us, with VC near 0.15 V and NC2 and NC3 near VSS, and the wake-up read 2.05 and 2.86 us against the 2 us limit. MQ is now one unit of the core's own mirror on VP, which the start-up pulls down at once, so VC comes up with the core. The wake-up is now 0.36 us at typical, 0.48 us at slow and hot and 0.47 us at slow and cold (wake bench at the three corners), still set by the stage's current, which follows VB through the 10 kohm gate resistor into M1's gate line (about 60 ns a time constant). Because VC now follows the core, its hold at VDD in power-down no longer decides the wake-up (0.367 us at typical with the hold left out), and the planted fault that leaves it out is listed as a miss. The starved-cascode failure itself is planted as the fault that puts MQ back on VPD. The same starvation had slowed the start-up after a supply ramp: at slow, 1.08 V and -20 C the startup bench now settles 1.11 us after the ramp's start, against 2.77 us before (`signoff sim signoff/bedside_balun.toml startup --corner ss_1p08V_m20C`).
 
+**Low-power current check set for the old share.** At fast transistors with low-resistance passives, 1.08 V and 85 C (`make crossings`), the rf bench in low-power mode stopped because the balun's and the bias generator's current, 9.09 mA, lay above twice the 4.5 mA nominal that had been set for 36 units, and the wake deck read its low-power segment as not woken for the same reason. The low-power nominal is now 5.0 mA (38 of 64 units of the full mode's 8 mA, with the bias generator's share), in the rf bench and the wake deck alike.
+
 **Wake deck's time step.** The deck spends 20 us in power-down before PD falls, and a 2 ns step made it take 205 s at typical. A 10 ns print step lets ngspice take its own steps through the quiet power-down, and the wake-up moved from 0.370 to 0.364 us at typical, within the step (71 s).
 
 ## Benches
@@ -121,7 +123,7 @@ The notes in this section come from the drawn cells' extraction with the bias ge
 
 **A step size not in the product.** The 24 to 20 step reads a settling error of 0 at corners where the trim code is far below 20, because the replica's current is then held by the comparator's mirror at both codes. The figure only means something near the flip.
 
-**Core row counted as schematic.** In the analog configuration the core bench trims and measures on the extracted stage, load and balun, with the bias generator and the comparator from their schematics (listed with an empty layout). signoff counts such a row as met only when every cell that its bench lists is drawn, so core_gain read "met on the schematic" and failed at 11.06, 9.81 and 10.19 dB against 6 dB (`bash .ci/run` at commit 549e40c). The two blocks stay schematic by design, so the row stays in signoff/pending with a reason that starts with "tool:", and the gain and chip rows of the models configuration, on the same extraction at five corners, stand in.
+**Core row counted as schematic.** In the analog configuration the core bench trims and measures on the extracted stage, load and balun, with the bias generator and the comparator from their schematics (listed with an empty layout). signoff counts such a row as met only when every cell that its bench lists is drawn, so core_gain read "met on the schematic" and failed at 11.06, 9.81 and 10.19 dB against 6 dB (`bash .ci/run` at commit 549e40c). The command is right to count a bench with undrawn cells as schematic, so the row stays in signoff/pending until the bias generator and the comparator are drawn, and the gain and chip rows of the models configuration, on the same extraction at five corners, stand in meanwhile.
 
 **Rule bench without a netlist.** In the analog configuration a command bench must list a cell and read $SIGNOFF_NETLIST, and the rule measurement reads only GDS. It runs in the models configuration instead, as a command bench with no_corners, beside the controller's bench.
 
