@@ -327,7 +327,8 @@ and the test or run that now covers it. Runs are named by configuration and benc
      - serious
      - The chip bench's tones at 3.1, 6.9 and 10.6 GHz in a 10 ns window, the trim
        bench's sweep over five codes, the wake deck on a 10 ns print step.
-     - the CPU time of ``bash .ci/run`` (design notes, section CPU time)
+     - the CPU time of ``bash .ci/run``: 155 CPU minutes at commit 86f5d0c (design notes,
+       section CPU time)
    * - E5
      - Half the tail leaves about 6.2 dB of least gain at slow, 1.08 V and -20 C, no margin.
      - serious

@@ -74,38 +74,58 @@ The RF rows of the specification are held in low-power mode too, with the specif
 
 ## Results
 
-Every figure below comes from `signoff run signoff/bedside_balun.toml` as `bash .ci/run` ran it on a clean clone at commit 401f6d8 (the same figures as at commit 549e40c, before the model and the flow). The stage, the load and the balun are simulated from their extraction (capacitance only), and the bias generator and the comparator from their schematics, so signoff's own table labels these rows "met on the schematic". The model's row compares the model with the extracted transistors at the same corner and trim code, and `make records` at commit 8dc290b gave the same figures.
+Every figure below comes from `signoff run` on both configurations as `bash .ci/run` ran it on a clean clone at commit 86f5d0c, in 31 min 35 s and 155 CPU minutes (9198 s user, 121 s system) on 8 cores. The stage, the load and the balun are simulated from their extraction (capacitance only), and the bias generator and the comparator from their schematics, so signoff's own table labels these rows "met on the schematic". The model's rows compare the model with the extracted transistors at the same corner and trim code.
 
 | Row | Limit | tt, 1.2 V, 27 C | ss, 1.08 V, -20 C | ss, 1.08 V, 85 C | ff, 1.32 V, -20 C | ff, high-resistance passives, 1.08 V, 85 C |
 |---|---|---|---|---|---|---|
-| abs S11, greatest in band (dB) | at most -8 | -9.94 | -9.45 | -9.73 | -10.63 | -9.81 |
-| voltage gain, least in band (dB) | at least 6 | 11.06 | 9.81 | 11.27 | 10.19 | 11.85 |
-| flatness (dB) | at most 3 | 1.15 | 1.17 | 1.03 | 1.43 | 1.03 |
+| abs S11, greatest in band (dB) | at most -8 | -9.94 | -9.45 | -9.73 | -10.64 | -9.81 |
+| voltage gain, least in band (dB) | at least 6 | 11.06 | 9.80 | 11.28 | 10.18 | 11.86 |
+| flatness (dB) | at most 3 | 1.15 | 1.17 | 1.02 | 1.42 | 1.03 |
 | noise figure, greatest in band (dB) | at most 7.5 | 4.93 | 5.00 | 5.76 | 4.68 | 5.35 |
-| phase error (deg) | at most 10 | 3.49 | 4.49 | 4.23 | 2.62 | 2.10 |
+| phase error (deg) | at most 10 | 3.49 | 4.48 | 4.23 | 2.62 | 2.09 |
 | mu, least from 0.1 to 30 GHz | at least 1 | 1.260 | 1.231 | 1.237 | 1.285 | 1.246 |
-| whole macro, least gain of three tones (dB) | at least 6 | 11.14 | 9.82 | 11.31 | 10.20 | 11.93 |
+| whole macro, least gain of three tones (dB) | at least 6 | 11.13 | 9.81 | 11.31 | 10.18 | 11.94 |
 | supply power (mW) | at most 20, at tt | 18.86 | | | | |
 | trim code, controller against sweep (LSB) | at most 0 | 0 | 0 | 0 | 0 | 0 |
-| start-up on a 1 us ramp (us) | at most 5 | 1.41 | 2.77 | 1.81 | 1.15 | 1.49 |
+| controller's TRIM_ERR | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| start-up on a 1 us ramp (us) | at most 5 | 1.14 | 1.11 | 0.99 | 1.13 | 1.13 |
 | start-up after a 100 us ramp (us) | at most 5 | 0 | 0 | 0 | 0 | 0 |
-| replica's current density over M1's | 0.99 to 1.01 | 0.9941 | 0.9961 | 0.9961 | 0.9969 | 0.9929 |
+| replica's current density over M1's | 0.99 to 1.01 | 0.9939 | 0.9960 | 0.9960 | 0.9969 | 0.9931 |
+| the balun's own phase error (deg) | at most 10 | 3.49 | 4.56 | 4.30 | 2.62 | 2.19 |
 | trim code at 1.2 V and 27 C | | 16 | 22 | 22 | 9 | 20 |
-| model's gain at 6.85 GHz less the transistors' (dB), model | at most 1 | 0.07 | 0.09 | 0.07 | 0.01 | 0.01 |
-| controller's worst setup slack, slow and fast libraries (ns) | at least 0 | 8.61 | | | | |
-| controller's worst hold slack, slow and fast libraries (ns) | at least 0 | 0.105 | | | | |
+| model's gain at 6.85 GHz less the transistors' (dB), model | at most 1 | 0.07 | 0.09 | 0.06 | 0.02 | 0.01 |
+| the same in low-power mode (dB), model | at most 1 | 0.08 | 0.10 | 0.07 | 0.02 | 0.01 |
+| low-power abs S11, greatest in band (dB) | at most -8 | -9.95 | -9.49 | -9.81 | | |
+| low-power voltage gain, least in band (dB) | at least 6 | 8.63 | 7.17 | 8.98 | | |
+| low-power flatness (dB) | at most 3 | 1.15 | 1.16 | 1.01 | | |
+| low-power noise figure, greatest in band (dB) | at most 7.5 | 5.36 | 5.64 | 6.23 | | |
+| low-power phase error (deg) | at most 10 | 3.26 | 6.64 | 4.28 | | |
+| low-power mu, least from 0.1 to 30 GHz | at least 1 | 1.254 | 1.227 | 1.232 | | |
+| supply current in power-down (uA) | at most 1, at tt | 0.153 | 0.004 | 0.423 | 0.075 | 5.42 |
+| wake-up after 20 us of power-down (us) | at most 2 | 0.36 | 0.47 | 0.48 | | |
+| wake-up after a 100 ns PD pulse (us) | at most 2 | 0.33 | 0.43 | 0.45 | | |
+| supply settling after LP changes (us) | at most 1 | 0.063 | 0.075 | 0.075 | | |
+| stage's current shift while LP changes (%) | at most 2 | under 1e-6 | under 1e-6 | under 1e-6 | | |
+| supply power in low-power mode (mW) | at most 15, at tt | 14.92 | | | | |
+| controller's worst setup slack, slow and fast libraries (ns) | at least 0 | 9.22 | | | | |
+| controller's worst hold slack, slow and fast libraries (ns) | at least 0 | 0.127 | | | | |
 | controller's routing violations | at most 0 | 0 | | | | |
-| amplitude imbalance (dB), stretch | at most 3 | 4.03 | 5.10 | 4.57 | 3.73 | 4.07 |
+| amplitude imbalance (dB), stretch | at most 3 | 4.03 | 5.11 | 4.57 | 3.74 | 4.07 |
+| low-power amplitude imbalance (dB), stretch | at most 3 | 5.00 | 6.57 | 5.48 | | |
 
-At slow process, 1.08 V and -20 C, all 20 fixed-seed mismatch samples meet the S11 and gain rows with their own trim codes (codes 19 to 25, the row asks for 19 of 20), with abs S11 from -9.53 to -9.31 dB and least gain from 9.69 to 10.25 dB. Before trim, at the middle code 16, the samples' abs S11 spreads from -9.27 to -8.64 dB and their least gain from 9.09 to 10.01 dB. The controller's bench and reset test find no failure and no unknown output. The project's own measurement of the drawn cells puts the farthest N+ area 8.53 um from a substrate tie (LU.b allows 20 um) and finds no spacing beside wide metal that breaks the kit's rule.
+The low-power rows run at typical and the two slow corners in CI. `make records` at commit 1665902 ran the low-power mode at the fast corners too, where every row holds (least gain 7.82 and 9.70 dB, abs S11 -10.61 and -9.87 dB, doc/records/rf_lp_fast.txt). The power-down current is limited at typical and printed at the other corners, where leakage grows with temperature and at fast process.
 
-Of the stretch rows, the noise figure of 6 dB is met at every corner, and abs S11 of -10 dB is met only at fast and cold (-9.45 dB at slow and cold). The outputs' amplitude imbalance is 3.7 to 5.1 dB, OUTN the larger, above the 3 dB that the project aims at, because C9 trades balance in amplitude for balance in phase. With 50 pH added in series with the source coil, which stands for strap inductance that Magic does not extract, abs S11 at typical is -8.96 dB and the least gain 10.81 dB.
+At slow process, 1.08 V and -20 C, all 20 fixed-seed mismatch samples meet the S11 and gain rows with their own trim codes (codes 19 to 24, the row asks for 19 of 20), with abs S11 from -9.51 to -9.30 dB and least gain from 9.66 to 10.20 dB. Before trim, at the middle code 16, the samples' abs S11 spreads from -9.24 to -8.68 dB and their least gain from 9.07 to 9.79 dB. The controller's bench and reset test find no failure and no unknown output. The project's own measurement of the drawn cells puts the farthest N+ area 8.53 um from a substrate tie (LU.b allows 20 um) and finds no spacing beside wide metal that breaks the kit's rule.
 
-The controller's slacks are timed on its routed layout at the slow and fast libraries with a 5% derate at 10 MHz, so they stand in the first column alone. The flow took 92 CPU seconds. The controller's bench also converts against the model's comparator at each corner's table and returns the model's trim code at all five. The model's abs S11 and noise figure are printed against the transistors' as stretch rows of the project's own: the noise figure agrees within 0.11 dB everywhere, and abs S11 within 1.3 dB below 10 GHz but only within 4.0 to 4.6 dB at the deep match near 10.6 GHz at three corners, above the 2 dB that the project aims at (the datasheet, section "Model agreement"). The model's planted fault returns the load's series coil to VDD, a slip in the RF path's netlist that no block's own simulation sees, and the model's gain then differs from the transistors' by 2.01 dB at typical.
+Of the stretch rows, the noise figure of 6 dB is met at every corner in full mode, and abs S11 of -10 dB is met only at fast and cold. The outputs' amplitude imbalance is 3.7 to 5.1 dB in full mode and 5.0 to 6.6 dB in low-power mode, OUTN the larger, above the 3 dB that the project aims at, because C9 trades balance in amplitude for balance in phase. The wake-up misses its 300 ns aim (0.36 to 0.48 us, set by M1's gate line through the 10 kohm gate resistor), and the low-power mode misses the 12 mW aim. With 50 pH added in series with the source coil, which stands for strap inductance that Magic does not extract, abs S11 at typical is -8.95 dB and the least gain 10.82 dB.
 
-In the analog configuration the drawn cells pass the kit's DRC with no error and match their schematics in LVS, and the planted layout fault fails LVS. The core bench reads a least gain of 11.06, 9.81 and 10.19 dB at tt, slow and cold, and fast and cold, but signoff counts the row as met only when every cell of the bench is drawn, so core_gain stays in signoff/pending with a reason that starts with "tool:". Only that row and the low-power variant, which is later work, stay in signoff/pending. The models configuration ends SIGNOFF PASS and the analog configuration SIGNOFF OPEN.
+The controller's slacks are timed on its routed layout at the slow and fast libraries with a 5% derate at 10 MHz, so they stand in the first column alone; the worst setup slack belongs to the 10 ns bound on the release of the asynchronous clears. The controller's bench also converts against the model's comparator at each corner's table. The model's abs S11 differs from the transistors' by up to 4.6 dB near 10.6 GHz, where its match is shallower (the datasheet, section "Model agreement"), above the 2 dB that the project aims at.
 
-The shortest benches were also run outside CI at the crossings of the ranges with the core extracted (`make crossings`, results in benches/crossings/results.txt). Every RF, start-up and trim row holds there.
+Every planted fault but one is caught: the ten controller slips by the logic bench, the tail capacitor by the balun's own phase error (34.9 to 39.1 deg), the load's series coil returned to VDD by the model row (1.81 to 2.28 dB), the start-up switch's polarity by the power-down current (217 uA at typical) and the cascode bias on the gate line by the wake row (2.86 us at slow and hot). The slip that leaves VC's power-down hold out no longer moves the wake-up (0.36 to 0.48 us with it), because the cascode bias now rises with the core, so it stays in signoff/pending as a listed miss.
+
+In the analog configuration the drawn cells pass the kit's DRC with no error and match their schematics in LVS, and the planted layout fault fails LVS. The core bench reads a least gain of 11.06, 9.80 and 10.18 dB at tt, slow and cold, and fast and cold, but the bench lists the bias generator and the comparator, which are not drawn yet, so signoff judges core_gain on the schematic and it waits in signoff/pending for their layouts. signoff/pending also lists the listed fault and the layout repairs that come with that work. Both configurations end SIGNOFF OPEN.
+
+The shortest benches, with the low-power, power-down and wake benches, were also run outside CI at the crossings of the ranges with the core extracted (`make crossings` on the tree of commit 5745c41, results in benches/crossings/results.txt). Every RF, start-up, trim and wake row holds there. The power-down current (5.4 uA) and the low-power supply power (19.1 mW) at fast transistors with low-resistance passives, 1.08 V and 85 C read above limits that are set at typical only.
 
 ## Getting started
 

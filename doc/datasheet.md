@@ -2,7 +2,7 @@
 
 bedside-balun is a 3.1 to 10.6 GHz ultra-wideband low-noise amplifier with a single-ended 50 ohm input and a balanced output that drives a mixer. It is a hard macro on IHP SG13G2 for 1.2 V, made for the UWB link and ranging receiver of a wearable patch.
 
-A cascode common-source stage is matched over the whole band by two feedback paths. Inductive source degeneration matches the upper band and a shunt-series feedback resistor matches the lower band. A two-resonance load (a shunt coil against the output capacitance, and a series RLC branch) flattens the gain, and a differential-pair active balun turns the stage's output into a balanced pair. A constant-gm bias with a 5-bit current DAC sets the input device's current. The DAC code is found once in production by an on-chip StrongARM comparator and a successive-approximation controller, and you fuse it.
+A cascode common-source stage is matched over the whole band by two feedback paths. Inductive source degeneration matches the upper band and a shunt-series feedback resistor matches the lower band. A two-resonance load (a shunt coil against the output capacitance, and a series RLC branch) flattens the gain, and a differential-pair active balun turns the stage's output into a balanced pair. A constant-gm bias with a 5-bit current DAC sets the input device's current. The DAC code is found once in production by an on-chip StrongARM comparator and a successive-approximation controller, and you fuse it. A low-power mode cuts the balun's tail current, and a power-down turns every current off.
 
 ```
                  VDD                           VDD      VDD
@@ -15,7 +15,7 @@ A cascode common-source stage is matched over the whole band by two feedback pat
                  M1 source--Ls--VSS               OUTN = M4 drain, OUTP = M5 drain
 
  bias_gen: constant-gm core, start-up, 5-bit DAC --> bias device (VB) --> M1 gate through 10 kohm
-                                                                     --> replica, cascoded like M1
+           power-down holds (PD), tail steering (LP)                 --> replica, cascoded like M1
  trim_comparator: tester reference mirror into VREP, StrongARM, SR latch --> trim_ctrl (SystemVerilog)
 ```
 
@@ -26,14 +26,26 @@ A cascode common-source stage is matched over the whole band by two feedback pat
 | RFIN | input | RF input, driven from 50 ohm through a 50 fF pad |
 | OUTP, OUTN | output | balanced output into the mixer, 150 fF per side |
 | VDD, VSS | supply | 1.2 V nominal, 1.08 to 1.32 V |
+| PD | input | power-down, active high |
+| LP | input | low-power mode, active high |
 | TRIM_IREF | input | reference current of 2 mA, sunk by the tester, used in test mode only |
 | TEST_MODE | input | high to run the trim, low in normal operation |
 | TRIM_CLK | input | tester clock for the controller, 10 MHz |
 | RST_N | input | asynchronous reset of the controller, active low |
 | FUSE[4:0] | input | fused trim code, taken by the DAC whenever TEST_MODE is low |
 | TRIM_CODE[4:0] | output | code found by the controller |
-| TRIM_DONE | output | high when TRIM_CODE is valid, cleared on TRIM_CLK while TEST_MODE is low |
+| TRIM_DONE | output | high when TRIM_CODE holds a code found since TEST_MODE last rose |
 | TRIM_ERR | output | high when the comparator's flip lies outside the DAC's range |
+
+The four coils stay outside the drawn core and meet it at the pins below. The DC currents are those of full mode at typical, code 16.
+
+| Pin | Connects | DC current |
+|---|---|---|
+| LGIN | Cin to the gate coil Lg | none (Cin blocks DC) |
+| G | the gate coil Lg to M1's gate | none (M1's gate) |
+| S | M1's source to the source coil Ls, returned to VSS | 6.11 mA out of the pin |
+| X | the stage's output to the shunt coil L5 (from VDD) and the series coil L6 | 6.11 mA into the pin through L5 |
+| A | the series coil L6 to the load's C1 and R2 | none (C1 blocks DC) |
 
 ## Operating conditions
 
@@ -45,34 +57,62 @@ A cascode common-source stage is matched over the whole band by two feedback pat
 | Load | 150 fF from each of OUTP and OUTN to VSS (the mixer's input) |
 | Trim | once, at 1.2 V and 27 C, then held at every supply and temperature |
 
-In normal operation TEST_MODE must be low and FUSE[4:0] must carry the fused code. The DAC takes FUSE[4:0] combinationally, so the amplifier runs at its fused code from power-up even if RST_N is never asserted. Hold TRIM_CLK low and leave TRIM_IREF open. The chip bench, which checks normal operation, ties RST_N to VDD and TEST_MODE to VSS through 10 kohm each and loads TRIM_IREF with 1 Mohm only.
+In normal operation TEST_MODE must be low and FUSE[4:0] must carry the fused code. The DAC takes FUSE[4:0] combinationally, so the amplifier runs at its fused code from power-up even if RST_N is never asserted, and TEST_MODE low holds the controller cleared. Hold TRIM_CLK low. TRIM_IREF may be left open or held low, because the comparator cuts the pin off while test mode is off. The chip bench, which checks normal operation, ties RST_N to VDD and TEST_MODE, PD and LP to VSS through 10 kohm each and loads TRIM_IREF with 1 Mohm.
+
+## Modes
+
+PD and LP are static logic inputs, buffered by kit cells inside the macro. LP may change while the amplifier runs. Hold LP static during a trim.
+
+| Mode | PD | LP | Stage | Balun tail | Supply power at typical, code 16 |
+|---|---|---|---|---|---|
+| Full | 0 | 0 | 6.11 mA | 200 uA reference, mirrored 44 times | 18.86 mW |
+| Low power | 0 | 1 | unchanged | 38/64 of full | 14.92 mW |
+| Power-down | 1 | either | off | off | 0.153 uA of supply current |
+
+In low-power mode the bias generator steers 26 of the tail reference's 64 units into a dump diode. The stage, its replica, the DAC and the trim code do not change, so the match and the fused code hold in both modes. The steered units stay on, so the gate line that also biases the DAC sees the same load in both modes, and the stage's current moves by under 1e-6 % when LP changes.
+
+In power-down the bias generator holds its mirrors' gate lines (VP, VPD) and the cascode bias (VC) at VDD and the core's NMOS gate line (VN), M1's bias (VB) and the tail reference (ITAIL) at VSS, so M1 and M6 are held off. The start-up and the cascode bias stack have their paths to VSS opened, and the controller holds the comparator and the replica's cascode off. OUTP and OUTN rest at VDD through R3 and R4.
+
+The supply current in power-down is leakage. It is taken from a transient 20 to 21 us after power-up with PD high, by the powerdown bench in run A, the whole sign-off as `bash .ci/run` ran it on a clean clone at commit 86f5d0c (extracted core, described under Electrical characteristics). The limit is set at typical, and the other corners are given for your budget.
+
+| Corner | tt, 1.2 V, 27 C | ss, 1.08 V, -20 C | ss, 1.08 V, 85 C | ff, 1.32 V, -20 C | ff, high-resistance passives, 1.08 V, 85 C |
+|---|---|---|---|---|---|
+| supply current in power-down (uA), at most 1 at tt | 0.153 | 0.004 | 0.423 | 0.075 | 5.42 |
+| of which the comparator alone (uA) | 0.006 | 0.0002 | 0.017 | 0.006 | 0.279 |
+
+When PD falls, the start-up kicks the core, the cascode bias rises with the core's own mirror, the gate line and the DAC settle, and VB charges M1's gate through the 10 kohm gate resistor into about 5.8 pF (a time constant near 60 ns). That last step sets the wake-up, because the stage's current is the last to settle within 2%. The balun's tail follows ITAIL through its filter in about 25 ns a time constant. The table gives the wake bench at code 16 (run A, extracted): the wake-up after 20 us of power-down, after a 100 ns pulse on PD, and the settling of the supply current after LP rises or falls. Times run from the edge's 50% point to the last moment at which the stage's or the supply's current lies more than 2% from its final value.
+
+| Figure | Limit | tt, 1.2 V, 27 C | ss, 1.08 V, -20 C | ss, 1.08 V, 85 C |
+|---|---|---|---|---|
+| wake-up after 20 us of power-down (us) | at most 2 (aim 0.3) | 0.36 | 0.47 | 0.48 |
+| wake-up after a 100 ns pulse on PD (us) | at most 2 | 0.33 | 0.43 | 0.45 |
+| supply settling after LP changes (us) | at most 1 | 0.063 | 0.075 | 0.075 |
+| supply power in low-power mode (mW) | at most 15 at tt (aim 12) | 14.92 | 8.49 | 13.51 |
+
+The controller waits 21 cycles of TRIM_CLK (2.1 us at 10 MHz) after TEST_MODE rises before its first trial, so a trim that starts right after PD falls never strobes a half-woken bias.
 
 ## Electrical characteristics
 
 Every figure in this section was simulated on the extracted core. The stage, the load and the balun are extracted by Magic with capacitance only, and the bias generator and the comparator are simulated from their schematics. Where the controller acts, it runs as RTL in d_cosim. Because two blocks stay schematic, signoff's own tables label these rows "met on the schematic".
 
-The figures come from two runs:
+The figures come from run A. The corners are typical (tt, 1.2 V, 27 C), slow and cold (ss_1p08V_m20C), slow and hot (ss_1p08V_85C), fast and cold (ff_1p32V_m20C) and fast transistors with high-resistance passives (ff_wcs_1p08V_85C). In-band figures are taken from 3.1 to 10.6 GHz after trim, with the code found at 1.2 V and 27 C held at the corner.
 
-- Run A is the rf bench at each corner, `signoff sim signoff/bedside_balun.toml rf --corner CORNER --samples 0`, at commit 93fe670.
-- Run B is the whole sign-off as `bash .ci/run` ran it on a clean clone at commit 401f6d8.
-
-The corners are typical (tt, 1.2 V, 27 C), slow and cold (ss_1p08V_m20C), slow and hot (ss_1p08V_85C), fast and cold (ff_1p32V_m20C) and fast transistors with high-resistance passives (ff_wcs_1p08V_85C). In-band figures are taken from 3.1 to 10.6 GHz after trim, with the code found at 1.2 V and 27 C held at the corner.
-
-| Parameter | Limit | tt, 1.2 V, 27 C | ss, 1.08 V, -20 C | ss, 1.08 V, 85 C | ff, 1.32 V, -20 C | ff, high-resistance passives, 1.08 V, 85 C | Run, netlist |
-|---|---|---|---|---|---|---|---|
-| abs S11, greatest in band (dB) | at most -8 | -9.94 | -9.45 | -9.73 | -10.63 | -9.81 | A, extracted |
-| differential voltage gain, least in band (dB) | at least 6 | 11.06 | 9.81 | 11.27 | 10.19 | 11.85 | A, extracted |
-| gain flatness, greatest less least in band (dB) | at most 3 | 1.15 | 1.17 | 1.03 | 1.43 | 1.03 | A, extracted |
-| noise figure, greatest in band (dB) | at most 7.5 | 4.93 | 5.00 | 5.76 | 4.68 | 5.35 | A, extracted |
-| phase error from 180 deg, greatest in band (deg) | at most 10 | 3.49 | 4.49 | 4.23 | 2.62 | 2.10 | A, extracted |
-| mu, least from 0.1 to 30 GHz | at least 1 | 1.260 | 1.231 | 1.237 | 1.285 | 1.246 | A, extracted |
-| amplitude imbalance, OUTN over OUTP, greatest in band (dB) | 3, stretch | 4.03 | 5.10 | 4.57 | 3.73 | 4.07 | A, extracted |
-| trim code found at 1.2 V and 27 C, no trim error | | 16 | 22 | 22 | 9 | 20 | A, extracted |
-| whole macro, least gain of three tones at 3.1, 6.85 and 10.6 GHz (dB) | at least 6 | 11.14 | 9.82 | 11.31 | 10.20 | 11.93 | B, extracted |
-| supply power in normal operation (mW) | at most 20, at tt | 18.86 | | | | | B, extracted |
-| trim code, controller against a linear sweep (LSB) | 0 | 0 | 0 | 0 | 0 | 0 | B, extracted |
-| start-up from the start of a 1 us supply ramp (us) | at most 5 | 1.41 | 2.77 | 1.81 | 1.15 | 1.49 | B, extracted |
-| start-up from the end of a 100 us supply ramp (us) | at most 5 | 0 | 0 | 0 | 0 | 0 | B, extracted |
+| Parameter | Limit | tt, 1.2 V, 27 C | ss, 1.08 V, -20 C | ss, 1.08 V, 85 C | ff, 1.32 V, -20 C | ff, high-resistance passives, 1.08 V, 85 C |
+|---|---|---|---|---|---|---|
+| abs S11, greatest in band (dB) | at most -8 | -9.94 | -9.45 | -9.73 | -10.64 | -9.81 |
+| differential voltage gain, least in band (dB) | at least 6 | 11.06 | 9.80 | 11.28 | 10.18 | 11.86 |
+| gain flatness, greatest less least in band (dB) | at most 3 | 1.15 | 1.17 | 1.02 | 1.42 | 1.03 |
+| noise figure, greatest in band (dB) | at most 7.5 | 4.93 | 5.00 | 5.76 | 4.68 | 5.35 |
+| phase error from 180 deg, greatest in band (deg) | at most 10 | 3.49 | 4.48 | 4.23 | 2.62 | 2.09 |
+| mu, least from 0.1 to 30 GHz | at least 1 | 1.260 | 1.231 | 1.237 | 1.285 | 1.246 |
+| amplitude imbalance, OUTN over OUTP, greatest in band (dB) | 3, stretch | 4.03 | 5.11 | 4.57 | 3.74 | 4.07 |
+| trim code found at 1.2 V and 27 C, no trim error |  | 16 | 22 | 22 | 9 | 20 |
+| whole macro, least gain of three tones at 3.1, 6.9 and 10.6 GHz (dB) | at least 6 | 11.13 | 9.81 | 11.31 | 10.18 | 11.94 |
+| supply power in full mode (mW) | at most 20, at tt | 18.86 | 11.43 | 18.05 | 19.90 | 18.97 |
+| controller's TRIM_ERR in the whole-macro trim | 0 | 0 | 0 | 0 | 0 | 0 |
+| trim code, controller against a linear sweep (LSB) | 0 | 0 | 0 | 0 | 0 | 0 |
+| start-up from the start of a 1 us supply ramp (us) | at most 5 | 1.14 | 1.11 | 0.99 | 1.13 | 1.13 |
+| start-up from the end of a 100 us supply ramp (us) | at most 5 | 0 | 0 | 0 | 0 | 0 |
 
 The limits are the specification's, except the amplitude imbalance, which only a stretch row of the project's own holds to 3 dB and which no corner meets. OUTN is the larger output, because C9 trades balance in amplitude for balance in phase. The specification's stretch targets are abs S11 of -10 dB or less, met only at fast and cold, and a noise figure of 6 dB or less, met at every corner. The noise figure follows the IEEE definition with the source at 290 K. The whole-macro gain is measured in one transient with the controller trimming at 1.2 V and 27 C and the macro then running at the corner on that code with TEST_MODE low.
 
@@ -86,41 +126,70 @@ The plots show the rf bench's curves at the five corners of run A, with the spec
 
 ![Phase error against frequency](plots/phase_error.png)
 
+## Low-power mode
+
+The specification's RF limits hold in low-power mode as well. CI runs the low-power mode at typical and the two slow corners (run A), and `make records` at commit 1665902 runs the fast corners (doc/records/rf_lp_fast.txt). Every figure is on the extracted core, with LP held high through the trim and the measurement.
+
+| Parameter | Limit | tt, 1.2 V, 27 C | ss, 1.08 V, -20 C | ss, 1.08 V, 85 C | ff, 1.32 V, -20 C | ff, high-resistance passives, 1.08 V, 85 C |
+|---|---|---|---|---|---|---|
+| abs S11, greatest in band (dB) | at most -8 | -9.95 | -9.49 | -9.81 | -10.61 | -9.87 |
+| differential voltage gain, least in band (dB) | at least 6 | 8.63 | 7.17 | 8.98 | 7.82 | 9.70 |
+| gain flatness, greatest less least in band (dB) | at most 3 | 1.15 | 1.16 | 1.01 | 1.40 | 1.06 |
+| noise figure, greatest in band (dB) | at most 7.5 | 5.36 | 5.64 | 6.23 | 5.09 | 5.66 |
+| phase error from 180 deg, greatest in band (deg) | at most 10 | 3.26 | 6.64 | 4.28 | 2.39 | 3.85 |
+| mu, least from 0.1 to 30 GHz | at least 1 | 1.254 | 1.227 | 1.232 | 1.279 | 1.238 |
+| amplitude imbalance, OUTN over OUTP, greatest in band (dB) | 3, stretch | 5.00 | 6.57 | 5.48 | 4.59 | 4.93 |
+| trim code found with LP high |  | 16 | 22 | 22 | 9 | 20 |
+| run, netlist |  | A, extracted | A, extracted | A, extracted | records, extracted | records, extracted |
+
+The pair's gm falls to about 0.73 of full, so the gain falls by 2.2 to 2.6 dB and the balun's share of the noise grows. The phase and amplitude errors grow as 1/gm. At slow transistors with low-resistance passives, 1.08 V and -20 C, a crossing outside CI, the least gain in low-power mode is 6.15 dB (`make crossings`).
+
+![Differential voltage gain in low-power mode](plots/lp_gain.png)
+
+![Noise figure in low-power mode](plots/lp_nf.png)
+
 ## Mismatch
 
-At slow process, 1.08 V and -20 C, all 20 fixed-seed mismatch samples meet the S11 and gain limits with their own trim codes, where the specification asks for 19 of 20 (run B, extracted). Their codes range from 19 to 25, their abs S11 from -9.53 to -9.31 dB and their least gain from 9.69 to 10.25 dB. Before trim, at the middle code 16, the same samples spread from -9.27 to -8.64 dB in abs S11 and from 9.09 to 10.01 dB in least gain.
+At slow process, 1.08 V and -20 C, all of 20 fixed-seed mismatch samples meet the S11 and gain limits with their own trim codes, where the specification asks for 19 of 20 (run A, extracted). Their codes range from 19 to 24, their abs S11 from -9.51 to -9.30 dB and their least gain from 9.66 to 10.20 dB. Before trim, at the middle code 16, the same samples spread from -9.24 to -8.68 dB in abs S11 and from 9.07 to 9.79 dB in least gain.
 
 ## Model agreement
 
-A real-number model (model/bedside_balun_model.sv) gives the gain, abs S11 and noise figure against frequency and trim code, and the comparator's decision at every code. Its parameters for each corner are measured from block simulations on the extracted stage, load and balun (and the schematic bias generator and comparator), and the model is then compared with the extracted transistors at the same corner and trim code. The figures below come from `make records` at commit 8dc290b, which wrote the model's tables for every code and frequency to doc/records, and `bash .ci/run` at commit 401f6d8 gave the same figures.
+A real-number model (model/bedside_balun_model.sv) gives the gain, abs S11 and noise figure against frequency, trim code and mode, and the comparator's decision at every code. Its parameters for each corner are measured from block simulations on the extracted stage, load and balun (and the schematic bias generator and comparator), and the model is then compared with the extracted transistors at the same corner and trim code, in both modes. The figures below come from `make records` at commit 1665902, which wrote the model's tables for every code, frequency and mode to doc/records.
 
 | Figure | Limit | tt | ss, 1.08 V, -20 C | ss, 1.08 V, 85 C | ff, 1.32 V, -20 C | ff, high-resistance passives, 1.08 V, 85 C |
 |---|---|---|---|---|---|---|
-| trim code, transistors (model) | | 16 (16) | 22 (22) | 22 (22) | 9 (9) | 20 (20) |
-| gain at 6.85 GHz, model (dB) | | 11.23 | 9.94 | 11.39 | 10.23 | 11.96 |
-| gain at 6.85 GHz, extracted transistors (dB) | | 11.16 | 9.85 | 11.33 | 10.22 | 11.96 |
-| gain difference at 6.85 GHz (dB) | at most 1 | 0.07 | 0.09 | 0.07 | 0.01 | 0.01 |
-| greatest abs S11 difference in band (dB) | 2, stretch | 1.25 | 4.04 | 4.11 | 0.92 | 4.62 |
-| greatest noise-figure difference in band (dB) | 0.5, stretch | 0.09 | 0.10 | 0.10 | 0.10 | 0.10 |
+| trim code, transistors (model) |  | 16 (15) | 22 (22) | 22 (22) | 9 (9) | 20 (20) |
+| full mode: gain at 6.85 GHz, model (dB) |  | 11.23 | 9.93 | 11.40 | 10.22 | 11.98 |
+| full mode: gain at 6.85 GHz, extracted transistors (dB) |  | 11.16 | 9.84 | 11.34 | 10.21 | 11.97 |
+| full mode: gain difference at 6.85 GHz (dB) | at most 1 | 0.07 | 0.09 | 0.06 | 0.02 | 0.01 |
+| full mode: greatest abs S11 difference in band (dB) | 2, stretch | 1.22 | 4.03 | 4.13 | 0.92 | 4.62 |
+| full mode: greatest noise-figure difference in band (dB) | 0.5, stretch | 0.09 | 0.10 | 0.10 | 0.10 | 0.10 |
+| low power: gain at 6.85 GHz, model (dB) |  | 8.82 | 7.31 | 9.12 | 7.87 | 9.85 |
+| low power: gain at 6.85 GHz, extracted transistors (dB) |  | 8.75 | 7.21 | 9.05 | 7.85 | 9.84 |
+| low power: gain difference at 6.85 GHz (dB) | at most 1 | 0.08 | 0.10 | 0.07 | 0.02 | 0.01 |
+| low power: greatest abs S11 difference in band (dB) |  | 1.03 | 3.97 | 3.88 | 1.00 | 4.18 |
+| low power: greatest noise-figure difference in band (dB) | 0.5, stretch | 0.09 | 0.09 | 0.09 | 0.09 | 0.10 |
 
-The abs S11 difference is largest at the deep match near 10.6 GHz, where the model reads a few dB lower (for example -20.3 against -15.6 dB at fast transistors, high-resistance passives, 85 C), because the cascode and the balun are each described by one pole. Below 10 GHz the two agree within 1.3 dB. Use the model for trends against code and frequency, and the transistor figures above for limits.
+Near 10.6 GHz, where the transistors match deepest, the model's match is shallower (for example -15.6 dB from the model against -20.3 dB from the transistors at fast transistors, high-resistance passives, 85 C), because the cascode and the balun are each described by one pole. Below 10 GHz the two agree within about 1.3 dB. At typical the model's comparator flips one code early (15), because the transistors' flip lies within a fraction of a step of code 16 there. Use the model for trends against code, frequency and mode, and the transistor figures above for limits.
 
 ## Integration
 
-The four coils are lumped inductors with a series resistance that gives a Q of 8 at 6.85 GHz. They are not part of the drawn core and must be placed outside it, where they meet the core at its labelled pins.
+The four coils are lumped inductors with a series resistance that gives a Q of 8 at 6.85 GHz. They are not part of the drawn core and must be placed outside it, where they meet the core at its labelled pins. The coil model applies that resistance at DC as well, so the design assumes the DC resistances below. A coil with less DC resistance leaves X higher and moves nothing else.
 
-| Coil | Inductance | Connects |
-|---|---|---|
-| Lg | 1.2 nH | LGIN to G (gate coil) |
-| Ls | 0.05 nH | S to VSS (source degeneration) |
-| L5 | 4.0 nH | X to VDD (shunt load) |
-| L6 | 1.85 nH | X to A (series branch of the load) |
+| Coil | Inductance | Connects | DC resistance assumed |
+|---|---|---|---|
+| Lg | 1.2 nH | LGIN to G (gate coil) | 6.46 ohm, no DC current |
+| Ls | 0.05 nH | S to VSS (source degeneration) | 0.27 ohm |
+| L5 | 4.0 nH | X to VDD (shunt load) | 21.5 ohm |
+| L6 | 1.85 nH | X to A (series branch of the load) | 9.95 ohm, no DC current |
+
+The trim copies the DC drop of Ls in the replica's own source resistor, so any extra DC resistance in the return from S to VSS lowers M1's current where the replica cannot see it. Each 0.1 ohm added to the source coil lowers M1's current by 0.40 to 0.56% at code 16 over the five corners (the most at fast, 1.32 V, -20 C; operating points of the extracted core, not kept). Keep the added DC resistance of the S return under 0.1 ohm, which holds M1's current within 0.56% of its trimmed value, a share of the trim's 0.5% source-drop budget.
 
 The match was designed with 50 fF of pad capacitance at RFIN and 150 fF of mixer input on each output. If your pad or mixer differs, the figures above no longer hold and the path must be simulated again with your values.
 
-Ls is only 50 pH, and Magic extracts no inductance, so any strap or ground-return inductance between M1's source and VSS adds to Ls unseen. With 50 pH added in series with the source coil, abs S11 at typical is -8.96 dB and the least gain 10.81 dB (run A at tt, extracted), against -9.94 dB and 11.06 dB without it. Keep the S pin's return to VSS short and wide.
+Ls is only 50 pH, and Magic extracts no inductance, so any strap or ground-return inductance between M1's source and VSS adds to Ls unseen. With 50 pH added in series with the source coil, abs S11 at typical is -8.95 dB and the least gain 10.82 dB (run A, extracted), against -9.94 dB and 11.06 dB without it. Keep the S pin's return to VSS short and wide.
 
-The noise of the clocked parts (the comparator and the controller) is not simulated. ngspice's devices are silent in transient and ngspice has no periodic noise analysis, so no figure above includes it. Outside test mode the comparator's clock is stopped, the reference path is off, and the controller sees no clock when TRIM_CLK is held low.
+The noise of the clocked parts (the comparator and the controller) is not simulated. ngspice's devices are silent in transient and ngspice has no periodic noise analysis, so no figure above includes it. Outside test mode the comparator's clock is stopped, the reference path is off, and the controller is held cleared by TEST_MODE low.
 
 ## Layout
 
@@ -130,21 +199,24 @@ The drawn stage, load and balun are shown below. The replica's four units sit am
 
 ## Production trim
 
-The trim sets the input device's current density, which sets its transit frequency and so the real part of the input impedance. The trim code is the largest DAC code at which the comparator reads the replica's current below the reference. The controller finds it MSB first, holds each trial code for three whole cycles of TRIM_CLK before it strobes the comparator, and then strobes once more above the result (or at code 0 when every bit was cleared) to confirm the flip.
+The trim sets the input device's current density, which sets its transit frequency and so the real part of the input impedance. The trim code is the largest DAC code at which the comparator reads the replica's current below the reference. The controller waits 21 cycles for the bias to wake, finds the code MSB first, holds each trial code for three whole cycles of TRIM_CLK before it strobes the comparator, and then strobes once more above the result (or at code 0 when every bit was cleared) to confirm the flip.
 
-Trim each part once, as follows:
+Trim each part once, in this order:
 
-1. Apply the supply at 1.2 V with the part at 27 C.
-2. Sink 2 mA from TRIM_IREF. The reference must be flowing before the first rising edge of TRIM_CLK.
-3. Assert TEST_MODE. This turns on the replica's cascode, the reference path and the comparator's clock.
-4. With TRIM_CLK held low, pulse RST_N low and then high.
-5. Run TRIM_CLK at 10 MHz for at least 25 rising edges (2.5 us). The first rising edge starts the conversion and TRIM_DONE rises on the 25th. When the search ends at code 31, TRIM_DONE and TRIM_ERR rise on the 22nd edge, because no check strobe is needed.
-6. With TEST_MODE still high, read TRIM_CODE[4:0], TRIM_DONE and TRIM_ERR. They hold while TEST_MODE is high, and TRIM_DONE and TRIM_ERR clear on the first TRIM_CLK edge after TEST_MODE falls.
-7. If TRIM_DONE is low, the conversion did not finish and the reading is invalid. If TRIM_ERR is high, the comparator's flip lies outside the DAC's range (code 31 still reads below the reference, or code 0 already reads above it), and the part cannot be trimmed and must be rejected.
-8. Otherwise blow the fuses that drive FUSE[4:0] with TRIM_CODE[4:0].
-9. Release TEST_MODE. The DAC then takes FUSE[4:0] combinationally, and the reference path and the comparator's clock are off.
-10. Remove the reference from TRIM_IREF.
+1. Apply the supply at 1.2 V with the part at 27 C, with TEST_MODE low and TRIM_CLK low.
+2. Take PD low and hold LP at a static level for the whole trim (low is usual). The code does not depend on LP.
+3. Sink 2 mA from TRIM_IREF.
+4. Pulse RST_N low and then high.
+5. Assert TEST_MODE. This turns on the replica's cascode, the reference path and the comparator, and releases the controller.
+6. Run TRIM_CLK at 10 MHz for at least 46 rising edges (4.6 us). TRIM_DONE rises on the 46th edge. When the search ends at code 31, TRIM_DONE and TRIM_ERR rise on the 43rd edge, because no check strobe is needed.
+7. With TEST_MODE still high, read TRIM_CODE[4:0], TRIM_DONE and TRIM_ERR. They hold for as long as TEST_MODE stays high, whether TRIM_CLK runs or stops.
+8. If TRIM_DONE is low, the conversion did not finish and the reading is invalid. If TRIM_ERR is high, the comparator's flip lies outside the DAC's range (code 31 still reads below the reference, or code 0 already reads above it), and the part cannot be trimmed and must be rejected.
+9. Otherwise blow the fuses that drive FUSE[4:0] with TRIM_CODE[4:0].
+10. Release TEST_MODE. TRIM_CODE, TRIM_DONE and TRIM_ERR clear at once, the DAC takes FUSE[4:0] combinationally, and the reference path and the comparator are off.
+11. Remove the reference from TRIM_IREF.
+
+RST_N low, TEST_MODE low and PD high each clear the controller at once, even with TRIM_CLK stopped, and the controller is released only on rising edges of TRIM_CLK. A PD pulse or a drop of TEST_MODE during a conversion therefore starts the next conversion afresh, and TRIM_DONE never stands over a code found before TEST_MODE last rose. If RST_N is never pulsed, TEST_MODE low at power-up clears the controller just as well.
 
 The DAC spans 0.62 to 1.58 of the nominal current in 31 steps of 3.1%, and the typical code is 16. The reference carries half a step of offset, so the code's rounding leaves no bias. The code found at 1.2 V and 27 C is held at every supply and temperature, because the constant-gm core then holds gm.
 
-The controller is synthesised and placed and routed by the kit's OpenROAD flow (`bash flow/run.sh`), and its routed timing is checked at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate at the 10 MHz TRIM_CLK. With 28 flip-flops and 189 cells, the worst setup slack is 8.61 ns, which belongs to the bound of 10 ns on the release of RST_N, the worst hold slack 0.105 ns, and the router leaves no violation (`signoff sim signoff/bedside_balun.toml flow` at commit 8dc290b and `bash .ci/run` at commit 401f6d8).
+The controller is synthesised and placed and routed by the kit's OpenROAD flow (`bash flow/run.sh`), and its routed timing is checked at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries with a 5% derate at the 10 MHz TRIM_CLK. RST_N, TEST_MODE and PD are asynchronous clears whose release at the synchroniser is bounded at 10 ns. The worst setup slack is 9.22 ns, which belongs to that bound, the worst hold slack 0.127 ns, and the router leaves no violation (run A).

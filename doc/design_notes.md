@@ -157,18 +157,24 @@ The controller goes through the kit's OpenROAD flow (flow/run.sh) with the slow 
 
 ## CPU time
 
-Times are one thread, at typical, from `signoff sim signoff/bedside_balun.toml BENCH --corner tt --samples 0` with the stage, load and balun extracted, taken from the run folders' file times while other runs shared the machine.
+Times are one thread, from `signoff sim signoff/bedside_balun.toml BENCH --corner CORNER --samples 0` with the stage, load and balun extracted, taken with /usr/bin/time while other runs shared the machine. The modes' column is the tree of the modes, at typical unless it names another corner.
 
-| Bench | CPU time, schematic (first cut) | CPU time, extraction |
-|---|---|---|
-| rf | 41 s | 159 s |
-| chip | 212 s | 720 s |
-| trim | 174 s | 464 s |
-| startup | 43 s | 144 s |
-| startup_slow | 58 s | 214 s |
-| logic | under 1 s | under 1 s |
-| balun_alone | under 1 s | under 1 s |
-| model | | 143 s |
-| flow (no corners, two threads) | | 92 s |
+| Bench | CPU time, schematic (first cut) | CPU time, extraction | CPU time, extraction, with the modes |
+|---|---|---|---|
+| rf | 41 s | 159 s | 132 to 147 s |
+| rf, one mismatch sample | | | about 100 s (slow, 1.08 V, -20 C) |
+| rf_lp | | | 126 s |
+| chip | 212 s | 720 s | 419 s |
+| trim | 174 s | 464 s | 204 s |
+| startup | 43 s | 144 s | 72 s (slow, 1.08 V, -20 C) |
+| startup_slow | 58 s | 214 s | 54 s (slow, 1.08 V, -20 C) |
+| powerdown | | | 23 s a corner |
+| wake | | | 71 s |
+| logic | under 1 s | under 1 s | 3 s |
+| balun_alone | under 1 s | under 1 s | under 1 s |
+| model | | 143 s | 145 s |
+| flow (no corners, two threads) | | 92 s | 88 s |
 
-One corner of the models configuration costs about 28 CPU minutes, so its five corners take about 140, the 20 mismatch samples of the rf bench about 53 and the tail-capacitor fault, which reruns the rf bench at five corners, about 13. The analog configuration adds three rf runs, DRC, LVS and extraction, about 9 minutes. The chip bench's three-tone window at a 4 ps step is the largest single cost. The model bench adds about 12 CPU minutes at five corners, and its planted fault reruns it. To pay for that, a mismatch sample of the rf bench runs only the trim, the band and the middle code, because its rows read nothing else, and the strap run is made at typical alone. The whole of `bash .ci/run` then took 29 min 17 s and 176 CPU minutes on 8 cores at commit 401f6d8, against 31 min 37 s and 202 CPU minutes at commit ab7874e without the model and the flow. The same benches took 33 min 46 s and 206 CPU minutes at commit 592b7b0 and 33 min 09 s and 198 CPU minutes at commit 57573d4, with the same figures, so the whole run is three to four minutes over the 30 minute aim.
+The modes add rf_lp at three corners, the power-down deck at five, the wake deck at three, the model's low-power fit, three faults of the modes (two of them on the wake row) and nine cheap logic faults. They were paid for by cuts that leave the figures as they were. The chip bench's tones moved to 3.1, 6.9 and 10.6 GHz, whose common period of 10 ns halves its window, and the trim bench sweeps the controller's code and two codes on each side instead of all 32. The search of the rf and model benches runs on KLU, which also cured its failures at the fast corners. The start-up decks take a 5 ns and a 50 ns print step instead of 2 ns and 10 ns (the 1 us ramp's settling moved by 2 ns at slow, 1.08 V and -20 C, and the 100 us ramp's stayed 0), and the wake deck a 10 ns step. The tail-capacitor fault is caught by the balun's own phase error in balun_alone (about 1 s a corner) instead of the rf bench's (about 150 s a corner).
+
+The whole of `bash .ci/run` on a clean clone at commit 86f5d0c took 31 min 35 s and 155 CPU minutes (9198 s user, 121 s system) on 8 cores, within the 180 CPU minute budget and a minute and a half over the 30 minute aim. Its spec check ran 1016 s and its faults check 730 s of wall time in the models configuration.
