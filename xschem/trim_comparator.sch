@@ -40,7 +40,7 @@ C {lab_pin.sym} -280 320 0 1 {name=l22 lab=NI}
 C {lab_pin.sym} -320 350 0 0 {name=l23 lab=EN}
 C {lab_pin.sym} -280 380 0 1 {name=l24 lab=IREF}
 C {lab_pin.sym} -280 350 0 1 {name=l25 lab=VSS}
-T {EN low: the pin is cut off, so whatever holds it draws nothing through RB. 2 mA drops about 50 mV} -230 330 0 0 0.2 0.2 {}
+T {EN low: the pin is cut off, so whatever holds it draws nothing through RB. 2 mA drops about 90 mV} -230 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 600 0 0 {name=MIH l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 570 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} -320 600 0 0 {name=l27 lab=EN}

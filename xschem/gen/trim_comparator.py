@@ -23,7 +23,7 @@ s.res('rppd', 0, 350, 'RB', 'NG', 'NI', P['wrb'], P['lrb'],
 s.mos('p', -300, -150, 'MEP', 'NG', 'EN', 'VDD', 'VDD', '2u', '0.13u',
       note='EN low: mains and cascodes off')
 s.mos('n', -300, 350, 'MIS', 'NI', 'EN', 'IREF', 'VSS', P['wis'], '0.13u', ng=P['ngis'],
-      note='EN low: the pin is cut off, so whatever holds it draws nothing through RB. 2 mA drops about 50 mV')
+      note='EN low: the pin is cut off, so whatever holds it draws nothing through RB. 2 mA drops about 90 mV')
 s.mos('p', -300, 600, 'MIH', 'NI', 'EN', 'VDD', 'VDD', '1u', '0.13u', note='EN low: cascode gates at VDD')
 
 # reference output branch

@@ -99,7 +99,7 @@ The notes in this section come from the drawn cells' extraction with the bias ge
 
 **Low-power gain at a crossing.** `make crossings` then ran the rf bench in low-power mode at slow transistors with low-resistance passives, 1.08 V and -20 C, where the balun's loads and gm R are lowest, and read a least gain of 5.87 dB with 36 units, below the 6 dB limit. The same crossing gives 6.01 dB with 37 units and 6.15 dB with 38, and the supply power at typical in low-power mode is 14.62, 14.77 and 14.92 mW (`signoff sim benches/crossings/crossings.toml rf_lp --corner ss_bcs_1p08V_m20C --samples 0` and the wake bench at typical, one copy of the project for each share). 38 units (19/32) meet both limits, with 0.15 dB of gain at the crossing and 0.08 mW of power at typical to spare, so they are kept. Neither limit leaves room for more, and the 12 mW stretch aim is out of reach with the stage's current unchanged. At slow, 1.08 V and -20 C the least gain in low-power mode is now 7.17 dB (`signoff sim signoff/bedside_balun.toml rf_lp --corner ss_1p08V_m20C --samples 0`).
 
-**Reference pin drew current with test mode off.** The power-down bench read 1.35 uA at typical, 1.20 uA of it in the comparator. With EN low, MEP holds the mirror's gate line NG at VDD, and RB joined NG to the TRIM_IREF pin, so whatever held the pin low drew current through RB (1.2 V into the bench's 1 Mohm). An NMOS switch (MIS, 40 um) now cuts the pin from the mirror while EN is low and MIH holds the cascode gates at VDD, so the pin draws nothing however it is held. In test mode the switch drops about 50 mV of the 2 mA, on the pin's side of the mirror. The power-down current at typical is 0.153 uA, 0.006 uA of it in the comparator (`signoff sim signoff/bedside_balun.toml powerdown --corner tt`).
+**Reference pin drew current with test mode off.** The power-down bench read 1.35 uA at typical, 1.20 uA of it in the comparator. With EN low, MEP holds the mirror's gate line NG at VDD, and RB joined NG to the TRIM_IREF pin, so whatever held the pin low drew current through RB (1.2 V into the bench's 1 Mohm). An NMOS switch (MIS, 40 um) now cuts the pin from the mirror while EN is low and MIH holds the cascode gates at VDD, so the pin draws nothing however it is held. In test mode the 2 mA drops 89 mV across the switch at typical (0.448 V at the mirror against 0.359 V at the pin, rf bench in run `bash .ci/run` at commit 86f5d0c), on the pin's side of the mirror. The power-down current at typical is 0.153 uA, 0.006 uA of it in the comparator (`signoff sim signoff/bedside_balun.toml powerdown --corner tt`).
 
 **Cascodes starved at release.** The wake-up was measured first at slow, 1.08 V and -20 C: 0.886 us from PD's fall, set by the stage's current (`signoff sim signoff/bedside_balun.toml wake --corner ss_1p08V_m20C`). A transient of the same deck with the bias generator's nodes saved (not kept) showed the cause. VC was held at VDD in power-down, but at release the MQ1 and MQ0 stack reconnected while MQ, whose gate was the gate line VPD, was still off, so VC fell to about 0.3 V within 20 ns. The cascodes MC2 and MC3 then starved, VPD crept down through MC3 for about 400 ns until MQ turned on and the loop snapped, and VB and M1's gate followed through the gate resistor. At typical and at slow, 1.08 V and 85 C the creep lasted 1.5 to 2.3 us, with VC near 0.15 V and NC2 and NC3 near VSS, and the wake-up read 2.05 and 2.86 us against the 2 us limit. MQ is now one unit of the core's own mirror on VP, which the start-up pulls down at once, so VC comes up with the core. The wake-up is now 0.36 us at typical, 0.48 us at slow and hot and 0.47 us at slow and cold (wake bench at the three corners), still set by the stage's current, which follows VB through the 10 kohm gate resistor into M1's gate line (about 60 ns a time constant). Because VC now follows the core, its hold at VDD in power-down no longer decides the wake-up (0.367 us at typical with the hold left out), and the planted fault that leaves it out is listed as a miss. The starved-cascode failure itself is planted as the fault that puts MQ back on VPD. The same starvation had slowed the start-up after a supply ramp: at slow, 1.08 V and -20 C the startup bench now settles 1.11 us after the ramp's start, against 2.77 us before (`signoff sim signoff/bedside_balun.toml startup --corner ss_1p08V_m20C`).
 
