@@ -364,8 +364,9 @@ option sparse
 
 def search_lines(trim_vdd):
     """Control lines of the MSB-first search and its check strobe; leave $result and $check."""
-    strobe = STROBE.format(trim_vdd=trim_vdd, set_trial=set_trial_lines())
-    return TRIM_SEARCH.format(trim_vdd=trim_vdd, set_trial=set_trial_lines(), strobe=strobe)
+    set_trial = set_trial_lines()
+    strobe = STROBE.format(trim_vdd=trim_vdd, set_trial=set_trial)
+    return TRIM_SEARCH.format(trim_vdd=trim_vdd, set_trial=set_trial, strobe=strobe)
 
 
 def band_figures(path):

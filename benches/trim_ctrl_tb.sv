@@ -142,25 +142,25 @@ module trim_ctrl_tb;
         #1;
     endtask
 
-    // Under a clear: nothing running, nothing found, no code shown, the DAC on FUSE outside test mode
-    task automatic check_clean(input string when);
+    // Nothing running, nothing found, no code shown, the DAC on FUSE outside test mode
+    task automatic check_idle(input string when, input logic enabled);
         check(trim_done === 1'b0, {when, ": TRIM_DONE not low"});
         check(trim_err === 1'b0, {when, ": TRIM_ERR not low"});
         check(strobe === 1'b0, {when, ": strobe not low"});
-        check(test_en === 1'b0, {when, ": test enable not low"});
+        check(test_en === enabled, {when, enabled ? ": test enable not high" : ": test enable not low"});
         check(trim_code === 5'd0, {when, ": TRIM_CODE not cleared"});
         if (test_mode === 1'b0) check(dac_code === fuse, {when, ": DAC not on FUSE"});
         count_unknown(when);
     endtask
 
-    // Released in test mode but not yet clocked: waiting, with nothing found
+    // Under a clear
+    task automatic check_clean(input string when);
+        check_idle(when, 1'b0);
+    endtask
+
+    // Released in test mode but not yet clocked: waiting, with test enable high
     task automatic check_waiting(input string when);
-        check(trim_done === 1'b0, {when, ": TRIM_DONE not low"});
-        check(trim_err === 1'b0, {when, ": TRIM_ERR not low"});
-        check(strobe === 1'b0, {when, ": strobe not low"});
-        check(test_en === 1'b1, {when, ": test enable not high"});
-        check(trim_code === 5'd0, {when, ": TRIM_CODE not cleared"});
-        count_unknown(when);
+        check_idle(when, 1'b1);
     endtask
 
     // Work out the search for a flip after code flip_code (-1: code 0 already reads above)
