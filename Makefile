@@ -9,14 +9,15 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-DRAWN := lna_stage lna_load lna_balun
+DRAWN := $(CELLS)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+MERGED := build/merged/bias_gen.spice build/merged/trim_comparator.spice
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout picture rtl sim test pytest signoff crossings records clean
+.PHONY: all netlists layout extracted picture rtl sim test pytest signoff crossings density mismatch records clean
 
-all: netlists layout rtl
+all: netlists layout extracted rtl
 
 netlists: $(NETLISTS)
 
@@ -33,12 +34,24 @@ build/netlists/%.spice: xschem/%.sch
 # each cell in its own folder, because Magic leaves its device cells beside the top
 layout: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/finish_gds.py
+build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/order.tcl layout/finish_gds.py
 	@mkdir -p build/layout/$* $(@D)
+	@rm -f build/layout/$*/$*.gds
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 \
 		|| (tail -20 magic.log; exit 1)
-	@test -s build/layout/$*/$*.gds || (echo "Magic wrote no build/layout/$*/$*.gds"; exit 1)
+	@# Magic exits 0 after an error in the script, such as a failed order check
+	@test -s build/layout/$*/$*.gds || (grep -i "error" build/layout/$*/magic.log | tail -5; \
+		echo "Magic wrote no build/layout/$*/$*.gds"; exit 1)
 	$(PYTHON_EXE) layout/finish_gds.py build/layout/$*/$*.gds $@
+
+# Magic's extraction of the two large cells with their identical parallel fingers merged
+extracted: $(MERGED)
+
+build/merged/%.spice: build/gds/%.gds build/netlists/%.spice layout/merge_fingers.py layout/extract.toml
+	@mkdir -p build/magic $(@D)
+	signoff extract layout/extract.toml $* --out build/magic/log-$* --to build/magic > build/magic/$*.log 2>&1 \
+		|| (tail -20 build/magic/$*.log; exit 1)
+	python3 layout/merge_fingers.py build/magic/$*.spice $@
 
 # the committed picture of the drawn cells
 picture: $(LAYOUTS)
@@ -51,27 +64,35 @@ build/rtl/trim_ctrl.vvp: rtl/trim_ctrl_cosim.sv rtl/trim_ctrl.sv
 	iverilog -g2012 -o $@ $^
 
 # the whole circuit at typical
-sim: netlists layout rtl
+sim: netlists layout extracted rtl
 	signoff sim signoff/bedside_balun.toml chip --corner tt
 
 pytest:
 	python3 -m pytest -v tests
 
-signoff: netlists layout rtl
+signoff: netlists layout extracted rtl
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-test: netlists layout rtl pytest signoff
+test: netlists layout extracted rtl pytest signoff
 
 clean:
 	rm -rf build
 
 # the shortest benches at the crossings of the ranges, outside CI
-crossings: netlists layout rtl
+crossings: netlists layout extracted rtl
 	bash benches/crossings/run.sh
 
+# the replica's density on the stage's resistance extraction, outside CI
+density: netlists layout extracted rtl
+	bash benches/density/run.sh
+
+# 100 fixed-seed mismatch samples of the rf bench at slow, 1.08 V and -20 C, outside CI
+mismatch: netlists layout extracted rtl
+	bash benches/mismatch/run.sh
+
 # the model at every code, frequency and corner, into doc/records
-records: netlists layout rtl
+records: netlists layout extracted rtl
 	python3 model/records.py

@@ -244,20 +244,30 @@ and the test or run that now covers it. Runs are named by configuration and benc
        replica would read its density about 10% low in silicon, which a capacitance-only
        extraction cannot show.
      - serious
-     - The replica's source path is drawn like M1's and shown on a resistance extraction.
-     - not built yet (listed in ``signoff/pending``)
+     - The replica's source track is drawn like M1's (three via1 a stripe, a 2 um stack of
+       Metal2 to Metal4, a Metal5 strap onto Rrep contacted along both terminals). On the
+       stage's resistance extraction the wiring balances and the density reads 0.990 to 0.993
+       at the five corners with Rrep's heads at the kit's value. signoff's extraction gives
+       those heads 1.41 and 1.24 ohm against the kit's 0.22 ohm, so its own figure stays
+       0.957 to 0.961 (0.853 to 0.861 as first drawn).
+     - ``make density`` (rf on the resistance extraction and the heads bench at five
+       corners); the row stands in ``signoff/pending`` with a tool: reason
    * - F2
      - The balun's supply and tail straps carry 2.4 to 15 mA/um against the kit's 1 to 2 mA/um.
      - serious
-     - Stacked upper-metal straps sized for the fast, cold corner, and a strap table.
-     - not built yet (listed in ``signoff/pending``)
+     - Supply and tail straps on stacked upper metal with their pins on it, sized for the
+       corner with the greatest current, in all five cells. The closest strap uses 97% of
+       its limit.
+     - the strap table of the design notes, section Every block drawn (read)
    * - F3
      - The tail's wiring (125 fF, twelve times C3) is the layout's share of the amplitude
        imbalance.
      - serious for the balance aim
-     - M6 under the pair on short rails, C9 retuned.
-     - not built yet (listed in ``signoff/pending``); the imbalance is printed by ``rf``
-       and ``rf_lp``
+     - M6 under the pair on fourteen 9 um rails. TAIL's capacitance lay in the devices'
+       own metal, so three recorded attempts followed: narrower and longer M6 fingers with
+       C9 taken out, then a larger load on OUTP and C10 on OUTN. The imbalance at typical
+       fell from 4.03 to 0.42 dB in full mode and from 5.00 to 0.73 dB in low-power mode.
+     - ``imbalance``, ``imbalance_aim`` and ``lp_imbalance`` from ``rf`` and ``rf_lp``
    * - F4
      - Five altered controllers passed the controller's bench, because it dropped TEST_MODE
        half a cycle after TRIM_DONE, repeated the search's answer at the check strobe and

@@ -49,3 +49,5 @@ proc device {cell kind parameters} {
     sg13g2::${kind}_draw [dict merge [sg13g2::${kind}_defaults] $parameters]
     puts "drew $cell ($kind)"
 }
+
+source [file join [file dirname [info script]] order.tcl]

@@ -5,7 +5,7 @@ source [file join [file dirname [info script]] draw.tcl]
 # Drop a via1 onto a track at x
 proc tap {net x half} {
     lassign [dict get $::tracks $net] y1 y2
-    via 1 [expr {$x - $half}] [expr {$y1 + 0.1}] [expr {$x + $half}] [expr {$y2 - 0.1}]
+    via 1 [expr {$x - $half}] [expr {$y1 + 0.05}] [expr {$x + $half}] [expr {$y2 - 0.05}]
 }
 
 # Draw the devices
@@ -28,9 +28,10 @@ load lna_stage -silent
 set pitch 3.0
 set top 5.6
 set order {D M R M M M R M M M M R M M M R M D}
+check_order "lna_stage unit row" $order {D 2 M 12 R 4}
 set nets {M {G S CASC X VDD} R {VB RS RCASC VREP TEST_EN}}
-set tracks {VB {-3.6 -3.1} G {-2.6 -1.9} S {-1.0 0.3} RS {0.6 1.2} CASC {1.9 2.7}
-    RCASC {3.0 3.5} VREP {4.4 5.0} X {5.3 6.6} VDD {7.5 8.2} TEST_EN {8.7 9.2}}
+set tracks {VB {-3.6 -3.1} G {-2.6 -1.9} S {-1.21 -0.05} RS {0.21 1.37} CASC {1.9 2.7}
+    RCASC {3.0 3.5} VREP {4.3 5.0} X {5.3 6.6} VDD {7.5 8.2} TEST_EN {8.7 9.2}}
 set left [expr {$pitch - 1.3}]
 set right [expr {$pitch * 16 + 1.3}]
 set bottom -11.5
@@ -96,10 +97,21 @@ puts "lna_stage: array and ring done"
 # Strap the source down to its pin
 # Keep S wide on metal 2 to 4 all the way to the pin, because the source coil is
 # only 50 pH and strap inductance is not extracted.
-via 2 $left -0.9 $right 0.2
-via 3 $left -0.9 $right 0.2
-rect m4 $left -1.0 $right 0.3
-rect m4 17 $bottom 31 0.3
+rect m3 $left -1.21 $right -0.05
+via 2 $left -1.16 $right -0.1
+via 3 $left -1.16 $right -0.1
+rect m4 $left -1.21 $right -0.05
+rect m4 17 $bottom 31 -0.05
+
+# Strap the replica's source like M1's
+# The replica must drop what M1 drops on its way to S, so its track gets the same via1
+# count a stripe, a 2 um stack of metal 2 to 4, and a metal 5 strap onto Rrep's whole terminal.
+rect m3 $left 0.21 $right 2.65
+rect m4 $left 0.65 $right 2.65
+via 2 $left 0.26 $right 1.32
+via 3 $left 0.75 $right 2.55
+via 4 40.5 0.75 46.5 2.55
+rect m5 40.5 -7.4 46.5 2.65
 
 # Strap the gate line on metal 3
 via 2 $left -2.5 $right -2.0
@@ -118,7 +130,7 @@ rect m2 11.6 -7.78 12.1 -3.1
 # Bring the bias lines to the bottom edge
 rect m2 -9.0 -3.6 $left -3.1
 rect m2 -9.0 $bottom -8.4 -3.1
-foreach {net x1 x2} {VREP -10.6 -10.0 TEST_EN -12.0 -11.4 VDD -13.6 -12.6} {
+foreach {net x1 x2} {VREP -11.15 -9.35 TEST_EN -12.0 -11.4 VDD -13.6 -12.6} {
     lassign [dict get $tracks $net] y1 y2
     rect m2 $x1 $y1 $left $y2
     via 2 $x1 $y1 $x2 $y2
@@ -126,12 +138,20 @@ foreach {net x1 x2} {VREP -10.6 -10.0 TEST_EN -12.0 -11.4 VDD -13.6 -12.6} {
     rect m4 $x1 $bottom $x2 $y2
 }
 
-# Load the replica with Rrep
+# Stack VREP along the row, since the replica's current leaves at one end
+rect m3 -11.15 4.3 $right 5.0
+rect m4 -11.15 4.3 $right 5.0
+via 2 $left 4.4 $right 4.9
+via 3 $left 4.4 $right 4.9
+
+# Load the replica with Rrep, contacted along both terminals
+# The lower terminal is VSS, taken straight down to its pin and joined to the ring.
 place lna_stage_rrep 43.5 -7.6 v
-rect m1 36.4 -6.97 50.6 -5.0
-rect m2 $right 0.6 56.6 1.2
-rect m2 56.0 -8.6 56.6 1.2
-rect m2 49.5 -8.6 56.6 -8.19
+stack 2 5 33.4 -7.365 53.6 -6.365
+stack 2 4 33.4 -8.835 53.6 -7.835
+rect m4 33.3 $bottom 53.7 -7.735
+rect m1 54.6 -8.47 55.2 -4.9
+rect m1 53.5 -8.47 55.2 -8.2
 
 # Feed X back through Rf to Cf
 via 2 $left 5.4 $right 6.5
@@ -165,10 +185,10 @@ pin S m4 17.0 -11.5 31.0 -10.5
 pin X m6 20.0 7.0 30.0 12.0
 pin OUT m5 24.0 48.6 26.0 49.6
 pin VB m2 -9.0 -11.5 -8.4 -10.5
-pin VREP m4 -10.6 -11.5 -10.0 -10.5
+pin VREP m4 -11.15 -11.5 -9.35 -10.5
 pin TEST_EN m4 -12.0 -11.5 -11.4 -10.5
 pin VDD m4 -13.6 -11.5 -12.6 -10.5
-pin VSS m1 -4.15 -5.35 -3.65 -4.85
+pin VSS m4 33.3 -11.5 53.7 -10.5
 
 gds write lna_stage.gds
 puts "lna_stage: wrote lna_stage.gds"

@@ -459,13 +459,3 @@ C {lab_pin.sym} -1880 570 0 1 {name=l312 lab=LPB}
 C {lab_pin.sym} -1920 600 0 0 {name=l313 lab=LP}
 C {lab_pin.sym} -1880 630 0 1 {name=l314 lab=VSS}
 C {lab_pin.sym} -1880 600 0 1 {name=l315 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -300 400 0 0 {name=CW1 model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} -300 370 0 0 {name=l316 lab=VPD}
-C {lab_pin.sym} -300 430 0 0 {name=l317 lab=VSS}
-T {VPD runs along the DAC} -270 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -300 600 0 0 {name=CW2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} -300 570 0 0 {name=l318 lab=VB}
-C {lab_pin.sym} -300 630 0 0 {name=l319 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -300 800 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -300 770 0 0 {name=l320 lab=ITAIL}
-C {lab_pin.sym} -300 830 0 0 {name=l321 lab=VSS}

@@ -302,14 +302,3 @@ C {lab_pin.sym} 8020 70 0 1 {name=l204 lab=OUT}
 C {lab_pin.sym} 7980 100 0 0 {name=l205 lab=QB}
 C {lab_pin.sym} 8020 130 0 1 {name=l206 lab=VSS}
 C {lab_pin.sym} 8020 100 0 1 {name=l207 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -300 600 0 0 {name=CW1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} -300 570 0 0 {name=l208 lab=VREP}
-C {lab_pin.sym} -300 630 0 0 {name=l209 lab=VSS}
-T {VREP comes from the stage replica} -270 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -300 800 0 0 {name=CW2 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} -300 770 0 0 {name=l210 lab=IREF}
-C {lab_pin.sym} -300 830 0 0 {name=l211 lab=VSS}
-T {pad route} -270 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -100 800 0 0 {name=CW3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} -100 770 0 0 {name=l212 lab=OUT}
-C {lab_pin.sym} -100 830 0 0 {name=l213 lab=VSS}

@@ -8,6 +8,9 @@ out=build/crossings
 record=benches/crossings/results.txt
 mkdir -p "$out"
 
+# --collect only gathers the results of an earlier run
+if [ "${1:-}" != "--collect" ]; then
+
 # Run four at a time, each in its own folder
 for corner in $corners; do
     for bench in $benches; do
@@ -18,10 +21,11 @@ done | xargs -P 4 -n 2 sh -c '
     signoff sim benches/crossings/crossings.toml "$0" --corner "$1" --samples 0 --out "'"$out"'/$0-$1" \
         > "'"$out"'/$0-$1.txt" 2>&1
     echo "exit $?" >> "'"$out"'/$0-$1.txt"'
+fi
 
 # Collect in a fixed order; a run that printed no figures is kept as it failed
 {
-    echo "Shortest benches at the crossings, drawn cells extracted, bias generator and comparator schematic, from make crossings"
+    echo "Shortest benches at the crossings, every cell extracted, from make crossings"
     for corner in $corners; do
         for bench in $benches; do
             echo

@@ -135,9 +135,4 @@ s.mos('n', -1900, 100, 'MNI', 'PDB', 'PD', 'VSS', 'VSS', '0.5u', '0.13u')
 s.mos('p', -1900, 350, 'MLI', 'LPB', 'LP', 'VDD', 'VDD', '1u', '0.13u')
 s.mos('n', -1900, 600, 'MKI', 'LPB', 'LP', 'VSS', 'VSS', '0.5u', '0.13u')
 
-# wire loads
-s.wire_load(-300, 400, 'CW1', 'VPD', '60f', note='VPD runs along the DAC')
-s.wire_load(-300, 600, 'CW2', 'VB', '30f')
-s.wire_load(-300, 800, 'CW3', 'ITAIL', '20f')
-
 s.write(sys.argv[1])

@@ -91,9 +91,4 @@ s.mos('n', x + 700, 350, 'MSH', 'QB', 'Q', 'VSS', 'VSS', '0.5u', '0.13u')
 s.mos('p', x + 1400, -150, 'MOA', 'OUT', 'QB', 'VDD', 'VDD', '2u', '0.13u', note='output driver')
 s.mos('n', x + 1400, 100, 'MOB', 'OUT', 'QB', 'VSS', 'VSS', '1u', '0.13u')
 
-# wire loads
-s.wire_load(-300, 600, 'CW1', 'VREP', '50f', note='VREP comes from the stage replica')
-s.wire_load(-300, 800, 'CW2', 'IREF', '50f', note='pad route')
-s.wire_load(-100, 800, 'CW3', 'OUT', '10f')
-
 s.write(sys.argv[1])

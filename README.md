@@ -25,20 +25,20 @@ A cascode common-source stage is matched by two feedback paths at once: inductiv
 |---|---|---|
 | Cascode stage | xschem/lna_stage.sch | M1 (12 units), cascode M2, Rf and Cf, gate resistor, Cin, Cc, the trim replica and its cascode |
 | Two-resonance load | xschem/lna_load.sch | series C1 and R2 |
-| Active balun | xschem/lna_balun.sch | M4 and M5 (7 units each), loads R3 and R4, tail M6 and its mirror |
+| Active balun | xschem/lna_balun.sch | M4 and M5 (7 units each), loads R3 (on OUTP, the longer) and R4, C10 on OUTN, tail M6 and its mirror |
 | Bias generator | xschem/bias_gen.sch | constant-gm core, start-up, 5-bit steering DAC, bias device, balun tail reference with its low-power steering, power-down holds |
 | Trim comparator | xschem/trim_comparator.sch | reference mirror and its pin switch, threshold divider, StrongARM, SR latch |
 | RF path | spice/lna.spice | stage, load, balun and the four coils |
 | Analog core | spice/core.spice | RF path, bias generator, comparator and the kit buffers from the controller and the mode pins |
 | Macro | spice/bedside_balun.spice | analog core and the controller in d_cosim |
 | Trim controller | rtl/trim_ctrl.sv | asynchronous clears with a release synchroniser, wake-up wait, SAR search, check strobe, TRIM_ERR, fused code path |
-| Drawn core | layout/lna_stage.tcl, layout/lna_load.tcl, layout/lna_balun.tcl | one Magic Tcl script a cell, on the kit's device generators and the shared procs in layout/draw.tcl |
+| Drawn cells | layout/lna_stage.tcl, layout/lna_load.tcl, layout/lna_balun.tcl, layout/bias_gen.tcl, layout/trim_comparator.tcl | one Magic Tcl script a cell, on the kit's device generators and the shared procs in layout/draw.tcl, each checking its order lists (layout/order.tcl) before it draws |
 | Real-number model | model/bedside_balun_model.sv | gain, abs S11 and noise figure against frequency, trim code and mode, and the comparator's decision at every code, from a table of parameters for one corner |
 | Controller flow | flow/ | the kit's OpenROAD flow on the controller, with slow and fast corners and a 5% derate |
 
 The coils are lumped, with a series resistance that gives a Q of 8 at 6.85 GHz (spice/coil.spice), and stay outside the drawn core: Lg 1.2 nH, Ls 0.05 nH, L5 4.0 nH and L6 1.85 nH. The bias generator's and comparator's schematics are typed out by the scripts in xschem/gen.
 
-The stage, the load and the balun are drawn (picture below, written by layout/plot_layout.py with `make picture`), and every row is simulated on their extraction, which Magic makes with capacitance only. The bias generator and the comparator stay schematic. In the stage array the replica's four units sit among M1's twelve (D M R M M M R M M M M R M M M R M D), with M2 and the replica's cascode mirrored above them. The balun's pair is a common-centroid row of seven units a side with dummies, R3 and R4 are four interleaved segments each, and M7 sits at the centre of M6's array. A ptap ring or row keeps every N+ area within 20 um of a tie.
+Every analog cell is drawn (picture below, written by layout/plot_layout.py with `make picture`), and every row is simulated on their extraction, which Magic makes with capacitance only. The kit's buffers between the controller and the analog cells take the kit's own layout. Magic lists every finger as its own transistor, so `make extracted` merges the identical parallel fingers of the bias generator and the comparator into one device with m (layout/merge_fingers.py), which keeps every capacitor and gives the same figures in a fraction of the time. In the stage array the replica's four units sit among M1's twelve (D M R M M M R M M M M R M M M R M D), with M2 and the replica's cascode mirrored above them. The balun's pair is a common-centroid row of seven units a side with dummies, R3 and R4 are four interleaved segments each, and M6's row lies directly under the pair with M7 at its centre. In the bias generator MN2's four units stand two on each side of MN1, MP1 and MP2 are interleaved, the DAC's unit cells form one common-centroid row on the gate line VPD with MD4's sixteen around the centre and MF at both ends, and the tail reference's switched units are interleaved with its fixed ones. In the comparator the StrongARM's pairs are common-centroid with mirrored halves and the reference mirror's units are interleaved with dummies. A ptap ring or row keeps every N+ area within 20 um of a tie, and the supply and tail straps carry their current within the kit's limits (doc/design_notes.md, section Every block drawn).
 
 ![Drawn cells](layout/core.png)
 
@@ -135,10 +135,10 @@ Two commands do all the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make sim` | netlists the cells, draws the core, compiles the controller and runs the whole circuit at typical through the chip bench on the extraction: power-up, trim by the controller, then three tones with the fused code |
+| `make sim` | netlists the cells, draws all five, extracts them, compiles the controller and runs the whole circuit at typical through the chip bench on the extraction: power-up, trim by the controller, then three tones with the fused code |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in signoff/ |
 
-Two longer jobs stay outside CI. `make records` runs the model bench at every corner and writes the model's gain, abs S11 and noise figure in both modes for every code and frequency, with each corner's parameter table, to doc/records, and runs the rf bench in low-power mode at the two fast corners (doc/records/rf_lp_fast.txt). Failures are written there too. The controller's bench reads those tables, so run it again whenever a block changes. `make crossings` runs the shortest benches at the crossings of the ranges. The datasheet's plots are written by doc/plot_datasheet.py from the rf and rf_lp benches' run folders, which needs matplotlib as well.
+Two longer jobs stay outside CI. `make records` runs the model bench at every corner and writes the model's gain, abs S11 and noise figure in both modes for every code and frequency, with each corner's parameter table, to doc/records, and runs the rf bench in low-power mode at the two fast corners (doc/records/rf_lp_fast.txt). Failures are written there too. The controller's bench reads those tables, so run it again whenever a block changes. `make crossings` runs the shortest benches at the crossings of the ranges. `make density` runs the rf bench at the five corners with the stage extracted with wiring resistance, and the heads bench beside it (benches/density/results.txt). `make mismatch` runs 100 fixed-seed mismatch samples of the rf bench at slow, 1.08 V and -20 C (benches/mismatch/results.txt). The datasheet's plots are written by doc/plot_datasheet.py from the rf and rf_lp benches' run folders, which needs matplotlib as well.
 
 `bash .ci/run` installs the Python packages and runs `make test`. signoff/bedside_balun.toml holds every row on the extracted core at five corners. signoff/bedside_balun_core.toml holds the drawn cells to the kit's DRC and to LVS against their schematics, with the core's own gain row at three corners. While you design, run one bench at one corner, for example `signoff sim signoff/bedside_balun.toml rf --corner tt --samples 0`.
 
@@ -158,9 +158,10 @@ Two longer jobs stay outside CI. `make records` runs the model bench at every co
 | flow | flow/run.sh | the kit's OpenROAD flow on the controller, then OpenSTA on the routed design at the slow and fast corners: setup and hold slack and the router's violations |
 | balun_alone | benches/balun_alone.sp | the balun's own gain at 3.1 and 10.6 GHz |
 | core (analog configuration) | benches/rf.py | the least gain after trim, on the extraction |
-| rules (models configuration, no corners) | layout/measure_rules.py | the farthest N+ from a substrate tie (LU.b) and the count of spacings beside wide metal that break the kit's wide-metal rule, measured on the drawn cells' GDS |
+| rules (models configuration, no corners) | layout/measure_rules.py | the farthest N+ from a substrate tie (LU.b) and the count of spacings beside wide metal that break the kit's wide-metal rule, measured on the GDS of all five cells |
+| heads (make density) | benches/density/heads.py | the replica's density at a fixed gate voltage on the stage's resistance extraction, with Rrep's heads as extracted and at the kit's value |
 
-The S-parameter, stability, noise-figure and tone extraction is in rfextract/ and is tested by tests/test_rfextract.py. The noise figure follows the IEEE definition with the source at 290 K, so the source resistor's noise, which ngspice gives at the simulation's temperature, is corrected. Benches read currents only through what the extraction keeps: the coils in spice/lna.spice, their own supply and reference sources, and an ammeter between the replica and the comparator in a copy of the core that the bench makes. Every operating point prints the stage's current and the balun's (with the bias generator's), and a bench fails when either lies outside half to twice its nominal value. The rule measurements are tested by tests/test_measure_rules.py on small GDS cases built in the tests.
+The S-parameter, stability, noise-figure and tone extraction is in rfextract/ and is tested by tests/test_rfextract.py. The noise figure follows the IEEE definition with the source at 290 K, so the source resistor's noise, which ngspice gives at the simulation's temperature, is corrected. Benches read currents only through what the extraction keeps: the coils in spice/lna.spice, their own supply and reference sources, and an ammeter between the replica and the comparator in a copy of the core that the bench makes. Every operating point prints the stage's current and the balun's (with the bias generator's), and a bench fails when either lies outside half to twice its nominal value. The rule measurements are tested by tests/test_measure_rules.py on small GDS cases built in the tests. tests/test_layout_order.py feeds swapped order lists (tests/cases/order_swaps.txt) to copies of the layout scripts and checks that Magic stops with the check's message and writes no GDS.
 
 ## Documents
 
@@ -168,4 +169,5 @@ The S-parameter, stability, noise-figure and tone extraction is in rfextract/ an
 - doc/datasheet.md: the macro's user guide, with its electrical table, plots and the trim procedure.
 - doc/design_notes.md: the failures met in design, with their causes and fixes, and the benches' CPU times.
 - doc/records: the model's tables at every corner, code, frequency and mode, and the fast corners of the low-power mode, written by `make records`.
+- benches/crossings/results.txt, benches/density/results.txt and benches/mismatch/results.txt: the runs outside CI, written by `make crossings`, `make density` and `make mismatch`.
 - signoff/pending: every figure not met yet and every part not built yet.

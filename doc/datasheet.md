@@ -185,6 +185,8 @@ The four coils are lumped inductors with a series resistance that gives a Q of 8
 
 The trim copies the DC drop of Ls in the replica's own source resistor, so any extra DC resistance in the return from S to VSS lowers M1's current where the replica cannot see it. Each 0.1 ohm added to the source coil lowers M1's current by 0.40 to 0.56% at code 16 over the five corners (the most at fast, 1.32 V, -20 C; operating points of the extracted core, not kept). Keep the added DC resistance of the S return under 0.1 ohm, which holds M1's current within 0.56% of its trimmed value, a share of the trim's 0.5% source-drop budget.
 
+The balun's loads are unequal on purpose (57.2 ohm on OUTP against 48.4 ohm on OUTN, with 75 fF from OUTN to VSS), so that the outputs swing alike. OUTP therefore sits about 32 mV below OUTN at DC (31 to 34 mV over the corners), so couple the mixer's inputs through capacitors or allow for that offset.
+
 The match was designed with 50 fF of pad capacitance at RFIN and 150 fF of mixer input on each output. If your pad or mixer differs, the figures above no longer hold and the path must be simulated again with your values.
 
 Ls is only 50 pH, and Magic extracts no inductance, so any strap or ground-return inductance between M1's source and VSS adds to Ls unseen. With 50 pH added in series with the source coil, abs S11 at typical is -8.95 dB and the least gain 10.82 dB (run A, extracted), against -9.94 dB and 11.06 dB without it. Keep the S pin's return to VSS short and wide.
@@ -193,9 +195,9 @@ The noise of the clocked parts (the comparator and the controller) is not simula
 
 ## Layout
 
-The drawn stage, load and balun are shown below. The replica's four units sit among M1's twelve in one array, the balun's pair is a common-centroid row of seven units a side, and every N+ area lies within 20 um of a substrate tie.
+All five analog cells are drawn and shown below. The replica's four units sit among M1's twelve in one array, the balun's pair is a common-centroid row of seven units a side with M6 directly under it, the bias generator's DAC is one common-centroid row of unit cells, and the comparator's pairs are common-centroid with mirrored halves. Every N+ area lies within 20 um of a substrate tie, and every supply and tail strap carries its current within the kit's electromigration limits at the corner where it is greatest.
 
-![Drawn cells of the core](../layout/core.png)
+![Drawn cells](../layout/core.png)
 
 ## Production trim
 

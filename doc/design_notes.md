@@ -1,6 +1,6 @@
 # Design notes
 
-Each note gives a failure met in design, its cause and its fix. The notes up to the trim comparator's come from the first cut and its figures from the schematic netlists with wire loads. The notes under Drawn core and Benches on the extraction come from the drawn core, and their figures from the extraction of the stage, load and balun with the bias generator and comparator schematic. Where a note names a bench (rf, chip, trim, startup), the figure comes from that bench in `signoff sim` or `signoff run`; the other figures come from scratch decks and scans that are not kept in the project.
+Each note gives a failure met in design, its cause and its fix. The notes up to the trim comparator's come from the first cut and its figures from the schematic netlists with wire loads. The notes under Drawn core and Benches on the extraction come from the drawn core, and their figures from the extraction of the stage, load and balun with the bias generator and comparator schematic. The notes under Every block drawn come from the extraction of all five cells. Where a note names a bench (rf, chip, trim, startup), the figure comes from that bench in `signoff sim` or `signoff run`; the other figures come from scratch decks and scans that are not kept in the project.
 
 ## Cascode stage and load
 
@@ -67,7 +67,7 @@ Each note gives a failure met in design, its cause and its fix. The notes up to 
 
 **Balun outputs heavy with wiring.** The balun's first cut carried 389 fF of wiring, 73 fF on each output. The drain vias were kept to the top 40% of each finger and the source vias to the bottom 40%, the output buses were moved apart and IN went up to Metal5, which brought it to 299 fF and 49 to 51 fF an output. About 22 fF from each output to TAIL remains in the generator's full-height Metal1 columns.
 
-**Phase error of 9 degrees on the extraction.** The drawn tail carries 125 fF (53 fF to VSS and 22 fF to each output), so the common source shunted part of M4's current and OUTP lagged. The rf bench read 9.0 degrees at typical and a balun-alone scan of the extraction read 10.8 degrees at slow and cold, against a limit of 10. C3 alone cannot be made smaller than nothing, so C9 (40 fF, cap_cmim 5.11 um) now feeds IN forward to OUTP, and the phase error is 3.5 degrees at typical and 4.5 degrees at slow and cold (rf bench on the extraction). OUTN's lead in amplitude grew from 3.2 to 4.0 dB at typical, which only the imbalance stretch row sees.
+**Phase error of 9 degrees on the extraction.** The drawn tail carries 125 fF (53 fF to VSS and 22 fF to each output), so the common source shunted part of M4's current and OUTP lagged. The rf bench read 9.0 degrees at typical and a balun-alone scan of the extraction read 10.8 degrees at slow and cold, against a limit of 10. C3 alone cannot be made smaller than nothing, so C9 (40 fF, cap_cmim 5.11 um) now feeds IN forward to OUTP, and the phase error is 3.5 degrees at typical and 4.5 degrees at slow and cold (rf bench on the extraction). OUTN's lead in amplitude grew from 3.2 to 4.0 dB at typical, which only the imbalance stretch row sees. C9 was later taken out in the balance work (Every block drawn).
 
 **Match lost to the extraction and to C9.** The extracted stage put about 46 fF on G, 48 fF on S and 54 fF on X, and C9 loads X through Cc. S11 at slow, 1.08 V and -20 C went from -9.89 dB on the schematic to -8.95 dB with the drawn core and -8.17 dB with C9 as well (scans of the extracted netlists). The coils were retuned on the extraction: Lg 1.2 nH, Ls 0.05 nH, L5 4.0 nH and L6 1.85 nH (from 0.97, 0.073, 4.67 and 1.72 nH). S11 at that corner is now -9.45 dB in the rf bench.
 
@@ -123,9 +123,74 @@ The notes in this section come from the drawn cells' extraction with the bias ge
 
 **A step size not in the product.** The 24 to 20 step reads a settling error of 0 at corners where the trim code is far below 20, because the replica's current is then held by the comparator's mirror at both codes. The figure only means something near the flip.
 
-**Core row counted as schematic.** In the analog configuration the core bench trims and measures on the extracted stage, load and balun, with the bias generator and the comparator from their schematics (listed with an empty layout). signoff counts such a row as met only when every cell that its bench lists is drawn, so core_gain read "met on the schematic" and failed at 11.06, 9.81 and 10.19 dB against 6 dB (`bash .ci/run` at commit 549e40c). The command is right to count a bench with undrawn cells as schematic, so the row stays in signoff/pending until the bias generator and the comparator are drawn, and the gain and chip rows of the models configuration, on the same extraction at five corners, stand in meanwhile.
+**Core row counted as schematic.** In the analog configuration the core bench trims and measures on the extracted stage, load and balun, with the bias generator and the comparator from their schematics (listed with an empty layout). signoff counts such a row as met only when every cell that its bench lists is drawn, so core_gain read "met on the schematic" and failed at 11.06, 9.81 and 10.19 dB against 6 dB (`bash .ci/run` at commit 549e40c). The command is right to count a bench with undrawn cells as schematic, so the row stays in signoff/pending until the bias generator and the comparator are drawn, and the gain and chip rows of the models configuration, on the same extraction at five corners, stand in meanwhile. Both are drawn now, and the row is judged on the extraction of all five cells.
 
 **Rule bench without a netlist.** In the analog configuration a command bench must list a cell and read $SIGNOFF_NETLIST, and the rule measurement reads only GDS. It runs in the models configuration instead, as a command bench with no_corners, beside the controller's bench.
+
+## Every block drawn
+
+The notes in this section come from the extraction of all five cells, each run named where it is given. A typical-corner run is `signoff sim signoff/bedside_balun.toml BENCH --corner tt --samples 0` unless the note names another configuration.
+
+**Replica's source drop.** On a resistance extraction of the stage as first drawn (parasitics "rc", scratch configuration, not kept), the rf bench read the replica's density at 0.855 of M1's at typical, 0.861 at both slow corners, where the trim ran out at code 31, 0.855 at fast and cold and 0.853 at fast with high-resistance passives. The replica's source left each stripe through one via1 onto a 0.6 um Metal2 track, which reached one end of Rrep's terminal. The S and RS tracks now share the fingers' contact columns at 1.16 um of Metal2 each, with three via1 a stripe on both. S is stacked on Metal3 and Metal4 of the same width as before. RS is stacked on 2.4 um of Metal3 and 2.0 um of Metal4, and a 6 um Metal5 strap takes it down to Rrep, which is contacted along both terminals through two rows of via2 to via4. Rrep's VSS terminal goes straight down to a 20 um Metal4 pin. One row of vias on Rrep's terminals read 0.951 at typical and two rows 0.961 (rf bench, scratch configurations). The wiring itself now balances. In a DC deck on the resistance extraction with both gates at 0.62 V, the extracted network gives 0.51 ohm from M1's fingers to S and 1.67 ohm from the replica's fingers to Rrep's terminal, against the 1.53 ohm that the replica's third of the current calls for. The rest is Rrep's heads. Magic puts 1.41 and 1.24 ohm between Rrep's two terminals and their metal, where the kit's rsil model gives rzspec/w, 0.22 ohm a head, and leaves it out of an extracted netlist (postsim=1). With those two resistors at the kit's value, the deck reads 0.9904 at typical against 0.9912 on the capacitance extraction, and 0.991 to 0.993 at the other corners (heads bench, `make density`, benches/density/results.txt). The rf bench on signoff's resistance extraction reads 0.957 to 0.961 at the five corners (same run). A Rrep twice as wide and twice as long keeps its value and halves both heads, which would still leave the density near 0.975, so the row stays in signoff/pending with a tool: reason and the heads bench stands in.
+
+**Straps over the kit's current limits.** The balun's VSS return left on 0.4 to 0.6 um of Metal1 at about 15 mA/um, its VDD came in on 1.1 um of Metal3 from one end, and the stage's VREP ran on 0.6 um of Metal2 to a single via2. The supply and tail straps now run on stacked upper metal with their pins on that metal (VDD and VSS of the balun on TopMetal1, VSS of the stage on Metal4). The table gives every DC strap of the five cells against the limits of "SG13G2 Process Specification", section "Maximum Current Density of Metal Lines, Contacts and Vias" (Metal1 1 mA/um, Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, 0.3 mA a contact, 0.4 mA a Via1 to Via4, 1.4 mA a TopVia1). Currents are at the corner where each is greatest. The stage's come from the rf bench of `make density` (M1 7.44 mA at fast with high-resistance passives, the replica a third of it). The balun's come from the rf bench at fast and cold (9.4 mA through the balun and bias generator, taken whole for VDD, TAIL and VSS). The bias generator's come from operating points of its schematic at fast and cold with code 31 and code 0 (0.87 mA from VDD). The comparator's come from the tester's 2 mA through the 2.05 mA mirror. Via counts are read from the GDS of `make layout`.
+
+| Cell | Net and strap | Metal, width | Vias | Current | Density, share of the limit |
+|---|---|---|---|---|---|
+| lna_stage | S, track over the row | Metal2, 3 and 4, 1.16 um each | 3 via1 a stripe (72), 348 via2, 348 via3 | 3.7 mA each side of the strap | 1.07 mA/um (53%), 0.10 mA a via1 (26%) |
+| lna_stage | S, strap to the pin | Metal4, 14 um | | 7.44 mA | 0.53 mA/um (27%) |
+| lna_stage | M1's source stripes | Metal1, 0.26 um | 3 via1 | 0.31 mA, 0.17 mA past the vias | 0.66 mA/um (66%) |
+| lna_stage | RS, track over the row | Metal2 1.16 um, Metal3 2.4 um, Metal4 2.0 um | 3 via1 a stripe (24), 348 via2, 396 via3 | 1.9 mA | 0.34 mA/um (17%), 0.10 mA a via1 (26%) |
+| lna_stage | RS, strap to Rrep | Metal5, 6 um | 52 via4 | 2.5 mA | 0.42 mA/um (21%), 0.05 mA a via (12%) |
+| lna_stage | Rrep's terminals and VSS pin | Metal2 to Metal5 along 20.2 um, Metal4 20.4 um | 98 each of via2, via3, via4 | 2.5 mA | 0.12 mA/um (6%), 0.03 mA a via (6%) |
+| lna_stage | VREP, track and exit | Metal2, 3 and 4, 0.7 um each; exit Metal4 1.8 um | 3 via1 a unit (12), 124 via2 and via3; exit 8 via2, 8 via3 | 2.5 mA | 1.19 mA/um (60%); exit 1.39 mA/um (69%), 0.31 mA a via (78%) |
+| lna_stage | X, track and pin | Metal2 and 3, 1.3 um each; pin TopMetal1 10 um | 108 via1, 348 via2, 69 each of via3, via4 and TopVia1 | 3.7 mA a side, 7.44 mA | 1.43 mA/um (72%), 0.11 mA a via3 (27%), 0.74 mA/um on TopMetal1 (5%) |
+| lna_balun | VDD, feed along the load tops | TopMetal1, 2.34 um | | 9.4 mA | 4.0 mA/um (27%) |
+| lna_balun | VDD, drop to each load segment | TopMetal1 to Metal2 | 4 TopVia1, 16 via4, 16 via3, 18 via2, 9 via1, 11 contacts | 1.18 mA | 0.30 mA a TopVia1 (21%), 0.13 mA a via1 (33%), 0.11 mA a contact (36%) |
+| lna_balun | OUTP and OUTN, load stub | Metal2, 0.8 um | 4 each of via2, via3, via4 | 1.18 mA | 1.47 mA/um (74%), 0.30 mA a via (74%) |
+| lna_balun | OUTP and OUTN, output bus | Metal5, 1.8 um | | 1.35 mA | 0.75 mA/um (38%) |
+| lna_balun | pair drains and sources | Metal1 0.26 um, Metal2 columns 0.2 um | 3 via2 a column | 0.17 mA | 0.84 mA/um (42%) on Metal2, 0.64 mA/um (64%) on Metal1 |
+| lna_balun | TAIL, strap and 14 rails | Metal3 and 4, 0.7 um; rails Metal4 0.6 um | 193 via3 along, 4 via3 a rail | 0.7 mA a rail | 1.2 mA/um (58%), 0.18 mA a via (44%) |
+| lna_balun | M6's drains | Metal3 strap 0.5 um, Metal2 0.2 um, Metal1 0.26 um | 46 via2, 2 via1 a column | 0.21 mA a column | 1.05 mA/um (52%) on Metal2, 0.81 mA/um (81%) on Metal1 |
+| lna_balun | VSS, M6's sources, sheet and pin | Metal1 0.26 um, Metal5 sheet, TopMetal1 4.0 um | 45 via2, 200 via3, 200 via4, 321 TopVia1 | 0.21 mA a column, 9.4 mA | 0.81 mA/um (81%) on Metal1, 2.35 mA/um (16%) on TopMetal1 |
+| lna_balun | ITAIL, M7 to its pin | Metal5, 0.6 um | 2 via2 | 0.2 mA | 0.33 mA/um (17%), 0.10 mA a via (25%) |
+| bias_gen | VDD and VSS buses | Metal3, 3.0 um | 14 via2 or more at each row | 0.87 and 0.68 mA | 0.29 mA/um (14%), 0.06 mA a via (16%) |
+| bias_gen | VDD track of the DAC row | Metal2, 1.2 um | via1 along the tie strip | 0.62 mA | 0.52 mA/um (26%) |
+| bias_gen | VB bus and tracks | Metal3 and Metal2, 1.2 um | 4 via2 or more | 0.57 mA at code 31 | 0.47 mA/um (24%), 0.14 mA a via (36%) |
+| bias_gen | MB's drain stubs | Metal1, 0.26 um | 2 via1 each | 0.19 mA | 0.73 mA/um (73%), 0.10 mA a via (24%) |
+| bias_gen | NS, MB to RS | Metal2 1.2 um, RS stubs Metal1 2.0 um | | 0.57 mA | 0.47 mA/um (24%), 0.28 mA/um (28%) |
+| bias_gen | VX, ITAIL, DS4 and DF buses | Metal3, 1.2 um | 4 via2 or more | 0.35, 0.19, 0.18 and 0.22 mA | 0.29 mA/um (15%) at most |
+| trim_comparator | VDD, spine, pin and mirror band | Metal4 3.0 um; Metal3 3.1 um; Metal3 and 4 2.1 um each in the rows | 24 via3 to the band | 4.1 mA | 1.37 mA/um (69%) on the spine, 1.93 mA/um (97%) on the first 2.5 um of Metal3 in the rows before the Metal4 joins |
+| trim_comparator | NG and NI, bands, spines and RB's straps | Metal3 1.2 to 1.6 um, Metal4 1.6 um | 6 to 9 via3, 23 via2 onto RB | 2.0 mA | 1.67 mA/um (83%) at most, 0.33 mA a via (83%) |
+| trim_comparator | IREF, MIS's stubs and track | Metal2 5 x 0.29 um, Metal3 1.2 um, Metal4 1.6 um | 2 via2 a stub, 6 via3 | 2.0 mA | 1.72 mA/um (86%) on MIS's drain stubs |
+| trim_comparator | VREP, band, spine and pin | Metal3 and Metal4, 1.6 um | 9 via3 | 2.05 mA | 1.28 mA/um (64%) |
+
+Every strap lies within its limit. The closest are the comparator's VDD where it enters the mirror rows (97%), its IREF and NI stubs (83 to 86%), and the device cells' own Metal1 stripes in the balun (81%).
+
+**Tail wiring and the balance.** M6 sat 28 um below the pair on six 33 um rails and TAIL carried 125 fF, and the outputs' imbalance read 4.03 dB at typical. M6 is now one row of 44 fingers with M7 at its centre directly under the pair's tap row, joined to TAIL on fourteen 9 um Metal4 rails. TAIL still carried 130 fF, because most of it lies in the devices' own finger metal (52 fF to VSS in M6 and about 23 fF to each output in the pair's Metal1 columns), not in the rails. In a scratch deck on the extraction with M6 replaced by an ideal current source, the imbalance fell to 0.73 dB, so M6's own drain capacitance and output resistance set it. Three attempts followed, each at typical with the rf bench and balun_alone on the stage and load as landed (scratch configurations, not kept).
+
+| Attempt | Change | Imbalance | Phase error | Least gain | abs S11 | NF | mu |
+|---|---|---|---|---|---|---|---|
+| as landed | | 4.03 dB | 3.49 deg | 11.06 dB | -9.94 dB | 4.93 dB | 1.260 |
+| 1 | M6 and M7 fingers 4 to 2 um wide, C9 40 to 14 fF | 2.45 dB | 0.94 deg | 11.07 dB | -10.57 dB | 4.90 dB | 1.29 |
+| 2 | M6 and M7 0.3 to 0.5 um long, C9 taken out | 1.97 dB | 3.04 deg | 11.18 dB | -10.86 dB | 4.89 dB | 1.32 |
+| 3 | R3 48.4 to 57.2 ohm, C10 of 75 fF from OUTN to VSS | 0.42 dB | 0.66 deg | 11.26 dB | -10.97 dB | 4.87 dB | 1.249 |
+
+TAIL carried 107 fF after the first attempt. The cascode that the Budgets section names starved M6 in the scratch deck (3.6 to 6.8 mA with an ideal gate bias) and still left 2.7 to 5.3 dB at 10.6 GHz, because the tail sits near 0.34 V at slow and cold and two devices have no room there. The third attempt gives OUTP the larger load on purpose, so its swing meets OUTN's, and C10 moves OUTN's pole to OUTP's, so the phase error does not grow. It is kept. Its cost is a DC offset between the outputs, OUTP about 32 mV below OUTN (31 to 34 mV at the three corners of a scratch deck), which a DC-coupled mixer would see. In low-power mode the imbalance at typical is 0.73 dB, against 5.00 dB as landed. The three recorded attempts end the balance work, and the stretch row imbalance_aim prints the best figure against 1 dB.
+
+**Order lists that a swap would break silently.** A swap of two units that keeps the counts passes LVS and moves a centroid. Every layout script now checks the count and the mirror symmetry of each order list with check_order (layout/order.tcl) before it draws: the stage's unit row, the balun's pair row (whose mirror exchanges A and B), load row and tail row, the bias generator's MP row, MN row, DAC array and tail reference, and the comparator's eight rows. Magic exits 0 after an error in a script, so the Makefile removes the old GDS before each run and stops with the script's error when no GDS is written. tests/test_layout_order.py feeds swapped lists from tests/cases/order_swaps.txt to copies of the scripts, and the planted fault load_segment_order is now caught by that check at build time.
+
+**Layout failures in the bias generator.** LVS and DRC could not run at first, because a variable of the switch row overwrote the table that the drawing proc reads. MS1 (0.15 by 10 um) failed M1.b, because the generator widens the diffusion at its pads and left its gate contact 0.145 um from them, so MS1 is drawn with no generator contact and a poly tab of its own, which first stopped 0.045 um short of the gate and left it open in LVS. The switch and small NMOS rows, with 25 or more tracks each, put their tie strips more than 20 um from the devices (LU.a and LU.b), so tie units sit between the devices, and MWF is split into two halves of 42 fingers. R1 in the core row pushed that row's tie 19.12 um away, so R1 has a row of its own (11.65 um). A 0.6 um bus gave a single via2 where up to 0.57 mA crosses, so VB, VX, DS4, DF and ITAIL run on 1.2 um with four via2 or more.
+
+**Layout failures in the comparator.** The left tie stub was placed from the devices' centres and landed on MIS's outer source, which shorted IREF to VSS, so the row's edge is taken from each device's half width. The mirror row's dummies had their gates on NG, which LVS does not drop, so they are shorted to VDD whole. The Metal4 CLK line on the axis stopped short of the PMOS row's CLK track and left the reset gates open. The cascode gate line sat 0.145 um from a dummy's Metal1 (M1.b), and after it moved, the NI hop touched the NG band, which moved up 0.5 um. The first straps had four via3 at 2 mA junctions and 1.95 mA/um on the VDD band, so the spines, via arrays and band were widened.
+
+**Layout failures in the balun and the stage.** The balun's widened load-stub via stack stood 0.215 um from the pair's Metal3 pads, under the 0.24 um that wide metal needs, so the stack keeps its 0.6 um width and takes the bus's height instead. The ITAIL Metal5 strap stood 0.4 um from the wide VSS Metal5 band (M5.f, 0.6 um), and the MIRROR gate's Metal2 0.205 um from M6's end drain column (M2.b). With M6 0.5 um long its row grew to 82 um, past the outer rails, so a rail sits in every gap of the pair row. In the stage, the kit's via procedures draw nothing on a box under 0.2 um, which first left Rrep's terminals unconnected, and the RS stack's Metal4 stood 0.3 um from the 14 um S strap (M4.f, 0.6 um).
+
+**Comparator's own wiring.** The extraction puts 189 fF of the comparator's wiring on VREP, against the 50 fF wire load that CTH was matched to, and OP and ON carry 36.8 and 38.8 fF. The trim row holds at every corner with CTH as it was.
+
+**Simulation time of the drawn bias generator and comparator.** Magic lists every finger as its own transistor, which took the bias generator from 157 to 663 devices and the comparator from 91 to 658. The power-down deck then took 511 s of CPU time at typical against 23 s, the chip bench about 800 s and the rf bench 243 s. On a capacitance-only extraction a device's fingers share their nets, so `make extracted` runs signoff's extraction of the two cells (layout/extract.toml) and merges identical parallel transistors into one with m (layout/merge_fingers.py), and both configurations simulate that netlist. The merged netlists keep every capacitor, and the power-down deck reads 0.12087 against 0.12088 uA in 31 s, and the rf bench every figure the same to four digits in 128 s (typical, scratch configurations with and without the merge). The kit scales each device's threshold mismatch by the square root of m times its area, so a merged device draws the same spread as its fingers together. Its width and length draws stay one a device rather than one a finger.
+
+**Rows counted as schematic because of the kit's buffers.** The deck benches (startup, powerdown, wake) read the kit's buffers between the controller and the analog cells from their schematics, so signoff labelled those rows "met on the schematic". The buffers now take the kit's own layout (sg13g2_stdcell.gds) in the models configuration, and every row there is simulated from an extraction.
 
 ## Real-number model
 
