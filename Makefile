@@ -11,7 +11,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 DRAWN := $(CELLS)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
-MERGED := build/merged/bias_gen.spice build/merged/trim_comparator.spice
+MERGED := build/merged/lna_stage.spice build/merged/lna_balun.spice build/merged/bias_gen.spice build/merged/trim_comparator.spice
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
@@ -44,7 +44,7 @@ build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/order.tcl layout/finish_gds
 		echo "Magic wrote no build/layout/$*/$*.gds"; exit 1)
 	$(PYTHON_EXE) layout/finish_gds.py build/layout/$*/$*.gds $@
 
-# Magic's extraction of the two large cells with their identical parallel fingers merged
+# Magic's extraction of the cells with many fingers, their identical parallel fingers merged
 extracted: $(MERGED)
 
 build/merged/%.spice: build/gds/%.gds build/netlists/%.spice layout/merge_fingers.py layout/extract.toml

@@ -188,7 +188,7 @@ TAIL carried 107 fF after the first attempt. The cascode that the Budgets sectio
 
 **Comparator's own wiring.** The extraction puts 189 fF of the comparator's wiring on VREP, against the 50 fF wire load that CTH was matched to, and OP and ON carry 36.8 and 38.8 fF. The trim row holds at every corner with CTH as it was.
 
-**Simulation time of the drawn bias generator and comparator.** Magic lists every finger as its own transistor, which took the bias generator from 157 to 663 devices and the comparator from 91 to 658. The power-down deck then took 511 s of CPU time at typical against 23 s, the chip bench about 800 s and the rf bench 243 s. On a capacitance-only extraction a device's fingers share their nets, so `make extracted` runs signoff's extraction of the two cells (layout/extract.toml) and merges identical parallel transistors into one with m (layout/merge_fingers.py), and both configurations simulate that netlist. The merged netlists keep every capacitor, and the power-down deck reads 0.12087 against 0.12088 uA in 31 s, and the rf bench every figure the same to four digits in 128 s (typical, scratch configurations with and without the merge). The kit scales each device's threshold mismatch by the square root of m times its area, so a merged device draws the same spread as its fingers together. Its width and length draws stay one a device rather than one a finger.
+**Simulation time of the drawn cells.** Magic lists every finger as its own transistor, which took the bias generator from 157 to 659 devices and the comparator from 91 to 632, beside 144 in the stage and 218 in the balun. The power-down deck then took 511 s of CPU time at typical against 23 s with the two cells schematic, and the first whole run on every extraction took 201 CPU minutes without the analog configuration (`bash .ci/run` at commit f7b5290), over the 180 minute budget. On a capacitance-only extraction a device's fingers share their nets, so `make extracted` runs signoff's extraction of the four cells (layout/extract.toml) and merges identical parallel transistors into one with m (layout/merge_fingers.py), and both configurations simulate those netlists. They keep every capacitor and give the same figures to the printed digit: at typical the rf bench took 36 s against 129 s, the chip bench 138 s against 481 s and the trim bench 79 s against 268 s, and every figure that they print was the same (scratch configurations with and without the merge). The kit scales each device's threshold mismatch by the square root of m times its area, so a merged device draws the same spread as its fingers together, but its width and length draws stay one a device rather than one a finger. The stage in `make density` stays Magic's own, with its wiring resistance.
 
 **Rows counted as schematic because of the kit's buffers.** The deck benches (startup, powerdown, wake) read the kit's buffers between the controller and the analog cells from their schematics, so signoff labelled those rows "met on the schematic". The buffers now take the kit's own layout (sg13g2_stdcell.gds) in the models configuration, and every row there is simulated from an extraction.
 
