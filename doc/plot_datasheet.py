@@ -27,8 +27,8 @@ LOW_POWER_CORNERS = ["tt", "ss_1p08V_m20C", "ss_1p08V_85C"]
 LOW_POWER_PLOTS = ["gain", "nf"]
 BAND = (3.1e9, 10.6e9)
 SOURCE_OHM = 50.0
-SOURCE = ("Extracted core: stage, load and balun from Magic's capacitance-only extraction, "
-          "bias generator and comparator from schematics.")
+SOURCE = ("Extracted: every analog cell from Magic's capacitance-only extraction, "
+          "identical parallel fingers merged.")
 
 # Each plot: file, limit row, bench figure, worst-case function, title, axis label
 PLOTS = [

@@ -74,58 +74,58 @@ The RF rows of the specification are held in low-power mode too, with the specif
 
 ## Results
 
-Every figure below comes from `signoff run` on both configurations as `bash .ci/run` ran it on a clean clone at commit 86f5d0c, in 31 min 35 s and 155 CPU minutes (9198 s user, 121 s system) on 8 cores. The stage, the load and the balun are simulated from their extraction (capacitance only), and the bias generator and the comparator from their schematics, so signoff's own table labels these rows "met on the schematic". The model's rows compare the model with the extracted transistors at the same corner and trim code.
+Every figure below comes from `signoff run` on both configurations as `bash .ci/run` ran it on a clean clone at commit da05c25, in 12 min 25 s and 48 CPU minutes (2817 s user, 38 s system) on 8 cores, while `make mismatch` shared the machine. Every analog cell is simulated from its extraction (capacitance only, identical parallel fingers merged), and the kit's buffers from the kit's own layout, so every row is judged on the extraction. The model's rows compare the model with the extracted transistors at the same corner and trim code.
 
 | Row | Limit | tt, 1.2 V, 27 C | ss, 1.08 V, -20 C | ss, 1.08 V, 85 C | ff, 1.32 V, -20 C | ff, high-resistance passives, 1.08 V, 85 C |
 |---|---|---|---|---|---|---|
-| abs S11, greatest in band (dB) | at most -8 | -9.94 | -9.45 | -9.73 | -10.64 | -9.81 |
-| voltage gain, least in band (dB) | at least 6 | 11.06 | 9.80 | 11.28 | 10.18 | 11.86 |
-| flatness (dB) | at most 3 | 1.15 | 1.17 | 1.02 | 1.42 | 1.03 |
-| noise figure, greatest in band (dB) | at most 7.5 | 4.93 | 5.00 | 5.76 | 4.68 | 5.35 |
-| phase error (deg) | at most 10 | 3.49 | 4.48 | 4.23 | 2.62 | 2.09 |
-| mu, least from 0.1 to 30 GHz | at least 1 | 1.260 | 1.231 | 1.237 | 1.285 | 1.246 |
-| whole macro, least gain of three tones (dB) | at least 6 | 11.13 | 9.81 | 11.31 | 10.18 | 11.94 |
-| supply power (mW) | at most 20, at tt | 18.86 | | | | |
+| abs S11, greatest in band (dB) | at most -8 | -10.87 | -9.34 | -9.67 | -11.42 | -10.65 |
+| voltage gain, least in band (dB) | at least 6 | 11.25 | 10.23 | 11.38 | 10.36 | 11.94 |
+| flatness (dB) | at most 3 | 1.31 | 0.79 | 0.78 | 1.56 | 1.13 |
+| noise figure, greatest in band (dB) | at most 7.5 | 4.87 | 4.94 | 5.75 | 4.61 | 5.24 |
+| phase error (deg) | at most 10 | 0.66 | 2.16 | 2.82 | 0.40 | 0.99 |
+| mu, least from 0.1 to 30 GHz | at least 1 | 1.248 | 1.218 | 1.226 | 1.271 | 1.236 |
+| whole macro, least gain of three tones (dB) | at least 6 | 11.40 | 10.27 | 11.45 | 10.41 | 12.08 |
+| supply power (mW) | at most 20, at tt | 18.53 |  |  |  |  |
 | trim code, controller against sweep (LSB) | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | controller's TRIM_ERR | at most 0 | 0 | 0 | 0 | 0 | 0 |
-| start-up on a 1 us ramp (us) | at most 5 | 1.14 | 1.11 | 0.99 | 1.13 | 1.13 |
+| start-up on a 1 us ramp (us) | at most 5 | 1.13 | 1.17 | 1.26 | 1.14 | 1.06 |
 | start-up after a 100 us ramp (us) | at most 5 | 0 | 0 | 0 | 0 | 0 |
-| replica's current density over M1's | 0.99 to 1.01 | 0.9939 | 0.9960 | 0.9960 | 0.9969 | 0.9931 |
-| the balun's own phase error (deg) | at most 10 | 3.49 | 4.56 | 4.30 | 2.62 | 2.19 |
-| trim code at 1.2 V and 27 C | | 16 | 22 | 22 | 9 | 20 |
-| model's gain at 6.85 GHz less the transistors' (dB), model | at most 1 | 0.07 | 0.09 | 0.06 | 0.02 | 0.01 |
-| the same in low-power mode (dB), model | at most 1 | 0.08 | 0.10 | 0.07 | 0.02 | 0.01 |
-| low-power abs S11, greatest in band (dB) | at most -8 | -9.95 | -9.49 | -9.81 | | |
-| low-power voltage gain, least in band (dB) | at least 6 | 8.63 | 7.17 | 8.98 | | |
-| low-power flatness (dB) | at most 3 | 1.15 | 1.16 | 1.01 | | |
-| low-power noise figure, greatest in band (dB) | at most 7.5 | 5.36 | 5.64 | 6.23 | | |
-| low-power phase error (deg) | at most 10 | 3.26 | 6.64 | 4.28 | | |
-| low-power mu, least from 0.1 to 30 GHz | at least 1 | 1.254 | 1.227 | 1.232 | | |
-| supply current in power-down (uA) | at most 1, at tt | 0.153 | 0.004 | 0.423 | 0.075 | 5.42 |
-| wake-up after 20 us of power-down (us) | at most 2 | 0.36 | 0.47 | 0.48 | | |
-| wake-up after a 100 ns PD pulse (us) | at most 2 | 0.33 | 0.43 | 0.45 | | |
-| supply settling after LP changes (us) | at most 1 | 0.063 | 0.075 | 0.075 | | |
-| stage's current shift while LP changes (%) | at most 2 | under 1e-6 | under 1e-6 | under 1e-6 | | |
-| supply power in low-power mode (mW) | at most 15, at tt | 14.92 | | | | |
-| controller's worst setup slack, slow and fast libraries (ns) | at least 0 | 9.22 | | | | |
-| controller's worst hold slack, slow and fast libraries (ns) | at least 0 | 0.127 | | | | |
-| controller's routing violations | at most 0 | 0 | | | | |
-| amplitude imbalance (dB), stretch | at most 3 | 4.03 | 5.11 | 4.57 | 3.74 | 4.07 |
-| low-power amplitude imbalance (dB), stretch | at most 3 | 5.00 | 6.57 | 5.48 | | |
+| replica's current density over M1's | 0.99 to 1.01 | 0.9938 | 0.9959 | 0.9959 | 0.9968 | 0.9929 |
+| the balun's own phase error (deg) | at most 10 | 0.64 | 2.09 | 2.82 | 0.44 | 0.94 |
+| trim code at 1.2 V and 27 C |  | 16 | 22 | 22 | 9 | 20 |
+| model's gain at 6.85 GHz less the transistors' (dB), model | at most 1 | 0.01 | 0.01 | 0.00 | 0.00 | 0.00 |
+| the same in low-power mode (dB), model | at most 1 | 0.01 | 0.02 | 0.00 | 0.01 | 0.00 |
+| low-power abs S11, greatest in band (dB) | at most -8 | -10.82 | -9.33 | -9.64 |  |  |
+| low-power voltage gain, least in band (dB) | at least 6 | 8.82 | 7.66 | 9.29 |  |  |
+| low-power flatness (dB) | at most 3 | 1.30 | 0.84 | 0.76 |  |  |
+| low-power noise figure, greatest in band (dB) | at most 7.5 | 5.34 | 5.55 | 6.19 |  |  |
+| low-power phase error (deg) | at most 10 | 0.88 | 2.19 | 2.53 |  |  |
+| low-power mu, least from 0.1 to 30 GHz | at least 1 | 1.237 | 1.210 | 1.216 |  |  |
+| supply current in power-down (uA) | at most 1, at tt | 0.121 | 0.005 | 0.358 | 0.057 | 3.795 |
+| wake-up after 20 us of power-down (us) | at most 2 | 0.30 | 0.43 | 0.44 |  |  |
+| wake-up after a 100 ns PD pulse (us) | at most 2 | 0.26 | 0.37 | 0.39 |  |  |
+| supply settling after LP changes (us) | at most 1 | 0.071 | 0.093 | 0.083 |  |  |
+| stage's current shift while LP changes (%) | at most 2 | 2.5e-05 | 2.8e-05 | 1.9e-05 |  |  |
+| supply power in low-power mode (mW) | at most 15, at tt | 14.65 |  |  |  |  |
+| controller's worst setup slack, slow and fast libraries (ns) | at least 0 | 9.22 |  |  |  |  |
+| controller's worst hold slack, slow and fast libraries (ns) | at least 0 | 0.127 |  |  |  |  |
+| controller's routing violations | at most 0 | 0 |  |  |  |  |
+| amplitude imbalance (dB), stretch | at most 3 | 0.42 | 0.55 | 1.06 | 0.45 | 0.31 |
+| low-power amplitude imbalance (dB), stretch | at most 3 | 0.73 | 1.46 | 0.93 |  |  |
 
-The low-power rows run at typical and the two slow corners in CI. `make records` at commit 1665902 ran the low-power mode at the fast corners too, where every row holds (least gain 7.82 and 9.70 dB, abs S11 -10.61 and -9.87 dB, doc/records/rf_lp_fast.txt). The power-down current is limited at typical and printed at the other corners, where leakage grows with temperature and at fast process.
+The low-power rows run at typical and the two slow corners in CI. `make records` on the tree of commit da05c25 ran the low-power mode at the fast corners too, where every row holds (least gain 7.93 and 9.80 dB, abs S11 -11.31 and -10.61 dB, doc/records/rf_lp_fast.txt). The power-down current is limited at typical and printed at the other corners, where leakage grows with temperature and at fast process.
 
-At slow process, 1.08 V and -20 C, all 20 fixed-seed mismatch samples meet the S11 and gain rows with their own trim codes (codes 19 to 24, the row asks for 19 of 20), with abs S11 from -9.51 to -9.30 dB and least gain from 9.66 to 10.20 dB. Before trim, at the middle code 16, the samples' abs S11 spreads from -9.24 to -8.68 dB and their least gain from 9.07 to 9.79 dB. The controller's bench and reset test find no failure and no unknown output. The project's own measurement of the drawn cells puts the farthest N+ area 8.53 um from a substrate tie (LU.b allows 20 um) and finds no spacing beside wide metal that breaks the kit's rule.
+At slow process, 1.08 V and -20 C, all 20 fixed-seed mismatch samples of the CI run meet the S11 and gain rows with their own trim codes (the row asks for 19 of 20). `make mismatch` ran 100 samples on the tree of commit da05c25 (benches/mismatch/results.txt): all 100 pass, with codes 19 to 27, no TRIM_ERR, abs S11 no worse than -9.10 dB and least gain no lower than 9.77 dB. Before trim, at the middle code 16, the same samples spread from -9.26 to -8.25 dB in abs S11 and from 9.01 to 10.28 dB in least gain. The controller's bench and reset test find no failure and no unknown output. The project's own measurement of all five cells puts the farthest N+ area 11.65 um from a substrate tie (LU.b allows 20 um), in the bias generator, and finds no spacing beside wide metal that breaks the kit's rule.
 
-Of the stretch rows, the noise figure of 6 dB is met at every corner in full mode, and abs S11 of -10 dB is met only at fast and cold. The outputs' amplitude imbalance is 3.7 to 5.1 dB in full mode and 5.0 to 6.6 dB in low-power mode, OUTN the larger, above the 3 dB that the project aims at, because C9 trades balance in amplitude for balance in phase. The wake-up misses its 300 ns aim (0.36 to 0.48 us, set by M1's gate line through the 10 kohm gate resistor), and the low-power mode misses the 12 mW aim. With 50 pH added in series with the source coil, which stands for strap inductance that Magic does not extract, abs S11 at typical is -8.95 dB and the least gain 10.82 dB.
+Of the stretch rows, the noise figure of 6 dB is met at every corner in full mode, and abs S11 of -10 dB at typical and at both fast corners. The outputs' amplitude imbalance is 0.31 to 1.06 dB in full mode and 0.73 to 1.46 dB in low-power mode, within the project's 3 dB aim. The balance work's 1 dB aim is met at four corners and missed at slow and hot (1.06 dB), after the three recorded attempts that ended the work (doc/design_notes.md, section Every block drawn). The wake-up misses its 300 ns aim (0.30 to 0.44 us, set by M1's gate line through the 10 kohm gate resistor), and the low-power mode misses the 12 mW aim. With 50 pH added in series with the source coil, which stands for strap inductance that Magic does not extract, abs S11 at typical is -9.71 dB and the least gain 10.96 dB.
 
 The controller's slacks are timed on its routed layout at the slow and fast libraries with a 5% derate at 10 MHz, so they stand in the first column alone; the worst setup slack belongs to the 10 ns bound on the release of the asynchronous clears. The controller's bench also converts against the model's comparator at each corner's table. The model's abs S11 differs from the transistors' by up to 4.6 dB near 10.6 GHz, where its match is shallower (the datasheet, section "Model agreement"), above the 2 dB that the project aims at.
 
-Every planted fault but one is caught: the ten controller slips by the logic bench, the tail capacitor by the balun's own phase error (34.9 to 39.1 deg), the load's series coil returned to VDD by the model row (1.81 to 2.28 dB), the start-up switch's polarity by the power-down current (217 uA at typical) and the cascode bias on the gate line by the wake row (2.86 us at slow and hot). The slip that leaves VC's power-down hold out no longer moves the wake-up (0.36 to 0.48 us with it), because the cascode bias now rises with the core, so it stays in signoff/pending as a listed miss.
+Every planted fault but two is caught: the ten controller slips by the logic bench, the tail capacitor by the balun's own phase error (40.1 to 44.6 deg), the load's series coil returned to VDD by the model row (1.99 to 2.42 dB), and the start-up switch's polarity by the power-down current (217 uA at typical). On the drawn bias generator, the cascode bias on the gate line slows the wake-up to 0.51 to 0.69 us but no longer past the 2 us limit, and the slip that leaves VC's power-down hold out no longer moves it (0.28 to 0.42 us), so both stand in signoff/pending as listed misses.
 
-In the analog configuration the drawn cells pass the kit's DRC with no error and match their schematics in LVS, and the planted layout fault fails LVS. The core bench reads a least gain of 11.06, 9.80 and 10.18 dB at tt, slow and cold, and fast and cold, but the bench lists the bias generator and the comparator, which are not drawn yet, so signoff judges core_gain on the schematic and it waits in signoff/pending for their layouts. signoff/pending also lists the listed fault and the layout repairs that come with that work. Both configurations end SIGNOFF OPEN.
+In the analog configuration all five cells pass the kit's DRC with no error and match their schematics in LVS, and core_gain reads 11.25, 10.23 and 10.36 dB at tt, slow and cold, and fast and cold on the extraction of all five. A DAC strap exchanged in the bias generator's layout fails LVS, and a load segment typed twice in the balun's order list stops the build at its order check. That configuration ends SIGNOFF PASS. The models configuration ends SIGNOFF OPEN, with the two listed faults in signoff/pending. signoff/pending also holds the replica's density on the stage's resistance extraction with a tool: reason: `make density` reads 0.957 to 0.961 there, because Magic gives Rrep's heads 1.41 and 1.24 ohm against the kit model's 0.22 ohm, and 0.990 to 0.993 with the kit's value (benches/density/results.txt, on the tree of commit f7b5290).
 
-The shortest benches, with the low-power, power-down and wake benches, were also run outside CI at the crossings of the ranges with the core extracted (`make crossings` on the tree of commit 5745c41, results in benches/crossings/results.txt). Every RF, start-up, trim and wake row holds there. The power-down current (5.4 uA) and the low-power supply power (19.1 mW) at fast transistors with low-resistance passives, 1.08 V and 85 C read above limits that are set at typical only.
+The shortest benches, with the low-power, power-down and wake benches, were also run outside CI at the crossings of the ranges with every cell extracted (`make crossings` on the tree of commit f7b5290, results in benches/crossings/results.txt). Every RF, start-up, trim and wake row holds there, and the low-power gain at slow transistors with low-resistance passives, 1.08 V and -20 C is 6.75 dB. The power-down current (3.8 uA) and the low-power supply power (18.7 mW) at fast transistors with low-resistance passives, 1.08 V and 85 C read above limits that are set at typical only.
 
 ## Getting started
 

@@ -73,48 +73,48 @@ In low-power mode the bias generator steers 26 of the tail reference's 64 units 
 
 In power-down the bias generator holds its mirrors' gate lines (VP, VPD) and the cascode bias (VC) at VDD and the core's NMOS gate line (VN), M1's bias (VB) and the tail reference (ITAIL) at VSS, so M1 and M6 are held off. The start-up and the cascode bias stack have their paths to VSS opened, and the controller holds the comparator and the replica's cascode off. OUTP and OUTN rest at VDD through R3 and R4.
 
-The supply current in power-down is leakage. It is taken from a transient 20 to 21 us after power-up with PD high, by the powerdown bench in run A, the whole sign-off as `bash .ci/run` ran it on a clean clone at commit 86f5d0c (extracted core, described under Electrical characteristics). The limit is set at typical, and the other corners are given for your budget.
+The supply current in power-down is leakage. It is taken from a transient 20 to 21 us after power-up with PD high, by the powerdown bench in run A, the whole sign-off as `bash .ci/run` ran it on a clean clone at commit da05c25 (every cell extracted, described under Electrical characteristics). The limit is set at typical, and the other corners are given for your budget.
 
 | Corner | tt, 1.2 V, 27 C | ss, 1.08 V, -20 C | ss, 1.08 V, 85 C | ff, 1.32 V, -20 C | ff, high-resistance passives, 1.08 V, 85 C |
 |---|---|---|---|---|---|
-| supply current in power-down (uA), at most 1 at tt | 0.153 | 0.004 | 0.423 | 0.075 | 5.42 |
-| of which the comparator alone (uA) | 0.006 | 0.0002 | 0.017 | 0.006 | 0.279 |
+| supply current in power-down (uA), at most 1 at tt | 0.121 | 0.00465 | 0.358 | 0.0575 | 3.8 |
+| of which the comparator alone (uA) | 0.0046 | 0.00013 | 0.017 | 0.0044 | 0.28 |
 
 When PD falls, the start-up kicks the core, the cascode bias rises with the core's own mirror, the gate line and the DAC settle, and VB charges M1's gate through the 10 kohm gate resistor into about 5.8 pF (a time constant near 60 ns). That last step sets the wake-up, because the stage's current is the last to settle within 2%. The balun's tail follows ITAIL through its filter in about 25 ns a time constant. The table gives the wake bench at code 16 (run A, extracted): the wake-up after 20 us of power-down, after a 100 ns pulse on PD, and the settling of the supply current after LP rises or falls. Times run from the edge's 50% point to the last moment at which the stage's or the supply's current lies more than 2% from its final value.
 
 | Figure | Limit | tt, 1.2 V, 27 C | ss, 1.08 V, -20 C | ss, 1.08 V, 85 C |
 |---|---|---|---|---|
-| wake-up after 20 us of power-down (us) | at most 2 (aim 0.3) | 0.36 | 0.47 | 0.48 |
-| wake-up after a 100 ns pulse on PD (us) | at most 2 | 0.33 | 0.43 | 0.45 |
-| supply settling after LP changes (us) | at most 1 | 0.063 | 0.075 | 0.075 |
-| supply power in low-power mode (mW) | at most 15 at tt (aim 12) | 14.92 | 8.49 | 13.51 |
+| wake-up after 20 us of power-down (us) | at most 2 (aim 0.3) | 0.30 | 0.43 | 0.44 |
+| wake-up after a 100 ns pulse on PD (us) | at most 2 | 0.26 | 0.37 | 0.39 |
+| supply settling after LP changes (us) | at most 1 | 0.071 | 0.093 | 0.083 |
+| supply power in low-power mode (mW) | at most 15 at tt (aim 12) | 14.65 | 8.49 | 13.38 |
 
 The controller waits 21 cycles of TRIM_CLK (2.1 us at 10 MHz) after TEST_MODE rises before its first trial, so a trim that starts right after PD falls never strobes a half-woken bias.
 
 ## Electrical characteristics
 
-Every figure in this section was simulated on the extracted core. The stage, the load and the balun are extracted by Magic with capacitance only, and the bias generator and the comparator are simulated from their schematics. Where the controller acts, it runs as RTL in d_cosim. Because two blocks stay schematic, signoff's own tables label these rows "met on the schematic".
+Every figure in this section was simulated on the extraction of all five analog cells, which Magic makes with capacitance only, with the kit's buffers from the kit's own layout. Where the controller acts, it runs as RTL in d_cosim.
 
-The figures come from run A. The corners are typical (tt, 1.2 V, 27 C), slow and cold (ss_1p08V_m20C), slow and hot (ss_1p08V_85C), fast and cold (ff_1p32V_m20C) and fast transistors with high-resistance passives (ff_wcs_1p08V_85C). In-band figures are taken from 3.1 to 10.6 GHz after trim, with the code found at 1.2 V and 27 C held at the corner.
+The figures come from run A, the whole sign-off as `bash .ci/run` ran it on a clean clone at commit da05c25. The corners are typical (tt, 1.2 V, 27 C), slow and cold (ss_1p08V_m20C), slow and hot (ss_1p08V_85C), fast and cold (ff_1p32V_m20C) and fast transistors with high-resistance passives (ff_wcs_1p08V_85C). In-band figures are taken from 3.1 to 10.6 GHz after trim, with the code found at 1.2 V and 27 C held at the corner.
 
 | Parameter | Limit | tt, 1.2 V, 27 C | ss, 1.08 V, -20 C | ss, 1.08 V, 85 C | ff, 1.32 V, -20 C | ff, high-resistance passives, 1.08 V, 85 C |
 |---|---|---|---|---|---|---|
-| abs S11, greatest in band (dB) | at most -8 | -9.94 | -9.45 | -9.73 | -10.64 | -9.81 |
-| differential voltage gain, least in band (dB) | at least 6 | 11.06 | 9.80 | 11.28 | 10.18 | 11.86 |
-| gain flatness, greatest less least in band (dB) | at most 3 | 1.15 | 1.17 | 1.02 | 1.42 | 1.03 |
-| noise figure, greatest in band (dB) | at most 7.5 | 4.93 | 5.00 | 5.76 | 4.68 | 5.35 |
-| phase error from 180 deg, greatest in band (deg) | at most 10 | 3.49 | 4.48 | 4.23 | 2.62 | 2.09 |
-| mu, least from 0.1 to 30 GHz | at least 1 | 1.260 | 1.231 | 1.237 | 1.285 | 1.246 |
-| amplitude imbalance, OUTN over OUTP, greatest in band (dB) | 3, stretch | 4.03 | 5.11 | 4.57 | 3.74 | 4.07 |
+| abs S11, greatest in band (dB) | at most -8 | -10.87 | -9.34 | -9.67 | -11.42 | -10.65 |
+| differential voltage gain, least in band (dB) | at least 6 | 11.25 | 10.23 | 11.38 | 10.36 | 11.94 |
+| gain flatness, greatest less least in band (dB) | at most 3 | 1.31 | 0.79 | 0.78 | 1.56 | 1.13 |
+| noise figure, greatest in band (dB) | at most 7.5 | 4.87 | 4.94 | 5.75 | 4.61 | 5.24 |
+| phase error from 180 deg, greatest in band (deg) | at most 10 | 0.66 | 2.16 | 2.82 | 0.40 | 0.99 |
+| mu, least from 0.1 to 30 GHz | at least 1 | 1.248 | 1.218 | 1.226 | 1.271 | 1.236 |
+| amplitude imbalance, OUTN over OUTP, greatest in band (dB) | 3, stretch | 0.42 | 0.55 | 1.06 | 0.45 | 0.31 |
 | trim code found at 1.2 V and 27 C, no trim error |  | 16 | 22 | 22 | 9 | 20 |
-| whole macro, least gain of three tones at 3.1, 6.9 and 10.6 GHz (dB) | at least 6 | 11.13 | 9.81 | 11.31 | 10.18 | 11.94 |
-| supply power in full mode (mW) | at most 20, at tt | 18.86 | 11.43 | 18.05 | 19.90 | 18.97 |
+| whole macro, least gain of three tones at 3.1, 6.9 and 10.6 GHz (dB) | at least 6 | 11.40 | 10.27 | 11.45 | 10.41 | 12.08 |
+| supply power in full mode (mW) | at most 20, at tt | 18.53 | 11.47 | 17.66 | 19.30 | 18.45 |
 | controller's TRIM_ERR in the whole-macro trim | 0 | 0 | 0 | 0 | 0 | 0 |
 | trim code, controller against a linear sweep (LSB) | 0 | 0 | 0 | 0 | 0 | 0 |
-| start-up from the start of a 1 us supply ramp (us) | at most 5 | 1.14 | 1.11 | 0.99 | 1.13 | 1.13 |
+| start-up from the start of a 1 us supply ramp (us) | at most 5 | 1.13 | 1.17 | 1.26 | 1.14 | 1.06 |
 | start-up from the end of a 100 us supply ramp (us) | at most 5 | 0 | 0 | 0 | 0 | 0 |
 
-The limits are the specification's, except the amplitude imbalance, which only a stretch row of the project's own holds to 3 dB and which no corner meets. OUTN is the larger output, because C9 trades balance in amplitude for balance in phase. The specification's stretch targets are abs S11 of -10 dB or less, met only at fast and cold, and a noise figure of 6 dB or less, met at every corner. The noise figure follows the IEEE definition with the source at 290 K. The whole-macro gain is measured in one transient with the controller trimming at 1.2 V and 27 C and the macro then running at the corner on that code with TEST_MODE low.
+The limits are the specification's, except the amplitude imbalance, which a stretch row of the project's own holds to 3 dB and which every corner meets. The project's 1 dB aim is met at every corner but slow and hot (1.06 dB). The specification's stretch targets are abs S11 of -10 dB or less, met at typical and at both fast corners, and a noise figure of 6 dB or less, met at every corner. The noise figure follows the IEEE definition with the source at 290 K. The whole-macro gain is measured in one transient with the controller trimming at 1.2 V and 27 C and the macro then running at the corner on that code with TEST_MODE low.
 
 The plots show the rf bench's curves at the five corners of run A, with the specification's limit as a dashed line. They are written by doc/plot_datasheet.py from run A's raw files.
 
@@ -128,21 +128,21 @@ The plots show the rf bench's curves at the five corners of run A, with the spec
 
 ## Low-power mode
 
-The specification's RF limits hold in low-power mode as well. CI runs the low-power mode at typical and the two slow corners (run A), and `make records` at commit 1665902 runs the fast corners (doc/records/rf_lp_fast.txt). Every figure is on the extracted core, with LP held high through the trim and the measurement.
+The specification's RF limits hold in low-power mode as well. CI runs the low-power mode at typical and the two slow corners (run A), and `make records` on the tree of commit da05c25 runs the fast corners (doc/records/rf_lp_fast.txt). Every figure is on the extracted core, with LP held high through the trim and the measurement.
 
 | Parameter | Limit | tt, 1.2 V, 27 C | ss, 1.08 V, -20 C | ss, 1.08 V, 85 C | ff, 1.32 V, -20 C | ff, high-resistance passives, 1.08 V, 85 C |
 |---|---|---|---|---|---|---|
-| abs S11, greatest in band (dB) | at most -8 | -9.95 | -9.49 | -9.81 | -10.61 | -9.87 |
-| differential voltage gain, least in band (dB) | at least 6 | 8.63 | 7.17 | 8.98 | 7.82 | 9.70 |
-| gain flatness, greatest less least in band (dB) | at most 3 | 1.15 | 1.16 | 1.01 | 1.40 | 1.06 |
-| noise figure, greatest in band (dB) | at most 7.5 | 5.36 | 5.64 | 6.23 | 5.09 | 5.66 |
-| phase error from 180 deg, greatest in band (deg) | at most 10 | 3.26 | 6.64 | 4.28 | 2.39 | 3.85 |
-| mu, least from 0.1 to 30 GHz | at least 1 | 1.254 | 1.227 | 1.232 | 1.279 | 1.238 |
-| amplitude imbalance, OUTN over OUTP, greatest in band (dB) | 3, stretch | 5.00 | 6.57 | 5.48 | 4.59 | 4.93 |
+| abs S11, greatest in band (dB) | at most -8 | -10.82 | -9.33 | -9.64 | -11.31 | -10.61 |
+| differential voltage gain, least in band (dB) | at least 6 | 8.82 | 7.66 | 9.29 | 7.93 | 9.80 |
+| gain flatness, greatest less least in band (dB) | at most 3 | 1.30 | 0.84 | 0.76 | 1.53 | 1.17 |
+| noise figure, greatest in band (dB) | at most 7.5 | 5.34 | 5.55 | 6.19 | 5.08 | 5.65 |
+| phase error from 180 deg, greatest in band (deg) | at most 10 | 0.88 | 2.19 | 2.53 | 0.64 | 1.20 |
+| mu, least from 0.1 to 30 GHz | at least 1 | 1.237 | 1.210 | 1.216 | 1.260 | 1.222 |
+| amplitude imbalance, OUTN over OUTP, greatest in band (dB) | 3, stretch | 0.73 | 1.46 | 0.93 | 0.71 | 0.58 |
 | trim code found with LP high |  | 16 | 22 | 22 | 9 | 20 |
 | run, netlist |  | A, extracted | A, extracted | A, extracted | records, extracted | records, extracted |
 
-The pair's gm falls to about 0.73 of full, so the gain falls by 2.2 to 2.6 dB and the balun's share of the noise grows. The phase and amplitude errors grow as 1/gm. At slow transistors with low-resistance passives, 1.08 V and -20 C, a crossing outside CI, the least gain in low-power mode is 6.15 dB (`make crossings`).
+The pair's gm falls to about 0.73 of full, so the gain falls by 2.1 to 2.6 dB and the balun's share of the noise grows. The phase and amplitude errors grow as 1/gm. At slow transistors with low-resistance passives, 1.08 V and -20 C, a crossing outside CI, the least gain in low-power mode is 6.75 dB (`make crossings` on the tree of commit f7b5290).
 
 ![Differential voltage gain in low-power mode](plots/lp_gain.png)
 
@@ -150,27 +150,27 @@ The pair's gm falls to about 0.73 of full, so the gain falls by 2.2 to 2.6 dB an
 
 ## Mismatch
 
-At slow process, 1.08 V and -20 C, all of 20 fixed-seed mismatch samples meet the S11 and gain limits with their own trim codes, where the specification asks for 19 of 20 (run A, extracted). Their codes range from 19 to 24, their abs S11 from -9.51 to -9.30 dB and their least gain from 9.66 to 10.20 dB. Before trim, at the middle code 16, the same samples spread from -9.24 to -8.68 dB in abs S11 and from 9.07 to 9.79 dB in least gain.
+At slow process, 1.08 V and -20 C, all of 20 fixed-seed mismatch samples meet the S11 and gain limits with their own trim codes, where the specification asks for 19 of 20 (run A, extracted). A longer run of 100 fixed-seed samples (`make mismatch` on the tree of commit da05c25, benches/mismatch/results.txt) passes all 100, with codes from 19 to 27 and no trim error, abs S11 no worse than -9.10 dB and least gain no lower than 9.77 dB. Before trim, at the middle code 16, the 100 samples spread from -9.26 to -8.25 dB in abs S11 and from 9.01 to 10.28 dB in least gain.
 
 ## Model agreement
 
-A real-number model (model/bedside_balun_model.sv) gives the gain, abs S11 and noise figure against frequency, trim code and mode, and the comparator's decision at every code. Its parameters for each corner are measured from block simulations on the extracted stage, load and balun (and the schematic bias generator and comparator), and the model is then compared with the extracted transistors at the same corner and trim code, in both modes. The figures below come from `make records` at commit 1665902, which wrote the model's tables for every code, frequency and mode to doc/records.
+A real-number model (model/bedside_balun_model.sv) gives the gain, abs S11 and noise figure against frequency, trim code and mode, and the comparator's decision at every code. Its parameters for each corner are measured from block simulations on the extraction of every cell, and the model is then compared with the extracted transistors at the same corner and trim code, in both modes. The figures below come from `make records` on the tree of commit da05c25, which wrote the model's tables for every code, frequency and mode to doc/records.
 
 | Figure | Limit | tt | ss, 1.08 V, -20 C | ss, 1.08 V, 85 C | ff, 1.32 V, -20 C | ff, high-resistance passives, 1.08 V, 85 C |
 |---|---|---|---|---|---|---|
 | trim code, transistors (model) |  | 16 (15) | 22 (22) | 22 (22) | 9 (9) | 20 (20) |
-| full mode: gain at 6.85 GHz, model (dB) |  | 11.23 | 9.93 | 11.40 | 10.22 | 11.98 |
-| full mode: gain at 6.85 GHz, extracted transistors (dB) |  | 11.16 | 9.84 | 11.34 | 10.21 | 11.97 |
-| full mode: gain difference at 6.85 GHz (dB) | at most 1 | 0.07 | 0.09 | 0.06 | 0.02 | 0.01 |
-| full mode: greatest abs S11 difference in band (dB) | 2, stretch | 1.22 | 4.03 | 4.13 | 0.92 | 4.62 |
-| full mode: greatest noise-figure difference in band (dB) | 0.5, stretch | 0.09 | 0.10 | 0.10 | 0.10 | 0.10 |
-| low power: gain at 6.85 GHz, model (dB) |  | 8.82 | 7.31 | 9.12 | 7.87 | 9.85 |
-| low power: gain at 6.85 GHz, extracted transistors (dB) |  | 8.75 | 7.21 | 9.05 | 7.85 | 9.84 |
-| low power: gain difference at 6.85 GHz (dB) | at most 1 | 0.08 | 0.10 | 0.07 | 0.02 | 0.01 |
-| low power: greatest abs S11 difference in band (dB) |  | 1.03 | 3.97 | 3.88 | 1.00 | 4.18 |
-| low power: greatest noise-figure difference in band (dB) | 0.5, stretch | 0.09 | 0.09 | 0.09 | 0.09 | 0.10 |
+| full mode: gain at 6.85 GHz, model (dB) |  | 11.45 | 10.31 | 11.48 | 10.43 | 12.12 |
+| full mode: gain at 6.85 GHz, extracted transistors (dB) |  | 11.43 | 10.30 | 11.48 | 10.43 | 12.12 |
+| full mode: gain difference at 6.85 GHz (dB) | at most 1 | 0.01 | 0.01 | 0.00 | 0.00 | 0.00 |
+| full mode: greatest abs S11 difference in band (dB) | 2, stretch | 0.75 | 4.43 | 4.63 | 0.69 | 3.59 |
+| full mode: greatest noise-figure difference in band (dB) | 0.5, stretch | 0.13 | 0.15 | 0.16 | 0.13 | 0.15 |
+| low power: gain at 6.85 GHz, model (dB) |  | 9.06 | 7.77 | 9.43 | 8.04 | 10.05 |
+| low power: gain at 6.85 GHz, extracted transistors (dB) |  | 9.04 | 7.75 | 9.43 | 8.04 | 10.05 |
+| low power: gain difference at 6.85 GHz (dB) | at most 1 | 0.01 | 0.02 | 0.00 | 0.01 | 0.00 |
+| low power: greatest abs S11 difference in band (dB) |  | 0.68 | 3.60 | 3.34 | 0.81 | 2.44 |
+| low power: greatest noise-figure difference in band (dB) | 0.5, stretch | 0.13 | 0.15 | 0.15 | 0.13 | 0.15 |
 
-Near 10.6 GHz, where the transistors match deepest, the model's match is shallower (for example -15.6 dB from the model against -20.3 dB from the transistors at fast transistors, high-resistance passives, 85 C), because the cascode and the balun are each described by one pole. Below 10 GHz the two agree within about 1.3 dB. At typical the model's comparator flips one code early (15), because the transistors' flip lies within a fraction of a step of code 16 there. Use the model for trends against code, frequency and mode, and the transistor figures above for limits.
+Near 10.6 GHz, where the transistors match deepest, the model's match is shallower, because the cascode and the balun are each described by one pole, and the abs S11 difference is greatest there. At typical the model's comparator flips one code early (15), because the transistors' flip lies within a fraction of a step of code 16 there. The model's stage parameters are taken through 1 F ports, which carry about 0.1 dB of the solver's rounding into the gain difference (the design notes, section Every block drawn). Use the model for trends against code, frequency and mode, and the transistor figures above for limits.
 
 ## Integration
 
@@ -189,7 +189,7 @@ The balun's loads are unequal on purpose (57.2 ohm on OUTP against 48.4 ohm on O
 
 The match was designed with 50 fF of pad capacitance at RFIN and 150 fF of mixer input on each output. If your pad or mixer differs, the figures above no longer hold and the path must be simulated again with your values.
 
-Ls is only 50 pH, and Magic extracts no inductance, so any strap or ground-return inductance between M1's source and VSS adds to Ls unseen. With 50 pH added in series with the source coil, abs S11 at typical is -8.95 dB and the least gain 10.82 dB (run A, extracted), against -9.94 dB and 11.06 dB without it. Keep the S pin's return to VSS short and wide.
+Ls is only 50 pH, and Magic extracts no inductance, so any strap or ground-return inductance between M1's source and VSS adds to Ls unseen. With 50 pH added in series with the source coil, abs S11 at typical is -9.71 dB and the least gain 10.96 dB (run A, extracted), against -10.87 dB and 11.25 dB without it. Keep the S pin's return to VSS short and wide.
 
 The noise of the clocked parts (the comparator and the controller) is not simulated. ngspice's devices are silent in transient and ngspice has no periodic noise analysis, so no figure above includes it. Outside test mode the comparator's clock is stopped, the reference path is off, and the controller is held cleared by TEST_MODE low.
 
