@@ -6,7 +6,7 @@ from collections import OrderedDict
 
 # Magic lists every finger of a multi-finger device as its own transistor. On a capacitance-only
 # extraction the fingers of one device share their nets, so identical ones are exactly one device
-# with m, and the simulation of the bias generator and the comparator runs on a fraction of the devices.
+# with m, and the benches simulate a fraction of the devices.
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 
 
@@ -54,10 +54,11 @@ def merge(text):
 
 
 def main(source, target):
-    # The extraction ties floating nets down through 1e15 ohm, which carries nothing
     text = open(source).read()
     if not re.search(r"(?m)^\.subckt ", text):
         sys.exit(f"merge_fingers: no subcircuit in {source}")
+
+    # The extraction ties floating nets down through 1e15 ohm, which carries nothing
     wiring = [line for line in text.splitlines() if line[:1] in "Rr" and float(line.split()[3]) < 1e12]
     if wiring:
         sys.exit(f"merge_fingers: {source} has wiring resistance, so its fingers do not share their nets")

@@ -5,20 +5,20 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from common import ROOT, BenchError, corner, entry, figure, read_values, units  # noqa: E402
+from common import ROOT, BenchError, coil_nh, corner, entry, figure, read_values, units  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
 from rfextract.ngspice import run  # noqa: E402
 
 # The kit's rsil model gives each head rzspec / w and leaves it out of an extracted netlist (postsim=1)
 HEAD_OHM_M = 4.5e-6
-SOURCE_COIL_OHM = 2 * 3.14159265358979 * 6.85e9 * 0.05e-9 / 8
 GATE_V = 0.62
 REPLICA_DRAIN_V = 0.9
 
 DECK = """replica density at a fixed gate
 {header}
 .include {netlist}
+.include {coil_model}
 xstage rfin lgin g s x out vb vrep ten vdd 0 lna_stage
 vsupply vdd 0 {vdd}
 vten ten 0 {vdd}
@@ -28,7 +28,7 @@ vg g 0 {gate}
 vb vb 0 {gate}
 vlgin lgin 0 0
 vsense s coil 0
-rcoil coil 0 {coil}
+xsource_coil coil 0 coil l={source_coil}n
 .control
 set num_threads=1
 op
@@ -82,7 +82,8 @@ def density(folder, header, netlist_text, name, settings, width_ratio):
     netlist.write_text(netlist_text)
     deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(header=header.read_text(), netlist=netlist, vdd=settings["vdd"],
-                                drain=REPLICA_DRAIN_V, gate=GATE_V, coil=SOURCE_COIL_OHM))
+                                drain=REPLICA_DRAIN_V, gate=GATE_V, coil_model=ROOT / "spice/coil.spice",
+                                source_coil=coil_nh("xls")))
     values = read_values(run(deck), ["replica_ma", "input_ma"])
     return width_ratio * values["replica_ma"] / values["input_ma"]
 

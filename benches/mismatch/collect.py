@@ -4,7 +4,6 @@ import re
 import sys
 from pathlib import Path
 
-SAMPLES = 100
 FIGURES = ["match_pass", "trim_code", "trim_err", "s11_max_db", "gain_min_db", "s11_untrimmed_db",
            "gain_untrimmed_db"]
 
@@ -19,7 +18,7 @@ def sample_figures(log):
     return values
 
 
-def main(out):
+def main(out, samples):
     runs = sorted(Path(out, "runs", "spec", "rf").glob("*_sample_*"),
                   key=lambda folder: int(folder.name.rsplit("_", 1)[1]))
     rows, failed = [], []
@@ -31,7 +30,7 @@ def main(out):
             rows.append((int(folder.name.rsplit("_", 1)[1]), values))
 
     print("Mismatch samples of the rf bench at ss_1p08V_m20C, every cell extracted, from make mismatch")
-    print(f"Command: signoff sim signoff/bedside_balun.toml rf --corner ss_1p08V_m20C --samples {SAMPLES} -j 4")
+    print(f"Command: signoff sim signoff/bedside_balun.toml rf --corner ss_1p08V_m20C --samples {samples} -j 4")
     print(Path(out, "time.txt").read_text().strip() if Path(out, "time.txt").exists() else "no time recorded")
     print()
     print("| Sample | Code | S11 (dB) | Least gain (dB) | Passes |")
@@ -43,8 +42,8 @@ def main(out):
     if rows:
         codes = [values["trim_code"] for _, values in rows]
         passed = sum(1 for _, values in rows if values["match_pass"])
-        print(f"samples run: {len(runs)} of {SAMPLES}, with figures: {len(rows)}")
-        print(f"passing both the s11 and gain rows with their own code: {passed} of {SAMPLES}")
+        print(f"samples run: {len(runs)} of {samples}, with figures: {len(rows)}")
+        print(f"passing both the s11 and gain rows with their own code: {passed} of {samples}")
         print(f"trim codes: {min(codes):.0f} to {max(codes):.0f}")
         print(f"TRIM_ERR raised: {sum(1 for _, values in rows if values['trim_err'])}")
         print(f"worst S11 after trim: {max(values['s11_max_db'] for _, values in rows):.2f} dB")
@@ -54,8 +53,10 @@ def main(out):
               f"{min(v['gain_untrimmed_db'] for _, v in rows):.2f} to {max(v['gain_untrimmed_db'] for _, v in rows):.2f} dB")
     if failed:
         print(f"samples that gave no figures ({len(failed)}): {', '.join(failed)}")
-    return 0 if len(rows) == SAMPLES else 1
+    return 0 if len(rows) == samples else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1]))
+    if len(sys.argv) != 3:
+        sys.exit("usage: python3 benches/mismatch/collect.py OUT SAMPLES")
+    sys.exit(main(sys.argv[1], int(sys.argv[2])))
