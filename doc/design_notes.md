@@ -186,6 +186,10 @@ TAIL carried 107 fF after the first attempt. The cascode that the Budgets sectio
 
 **Layout failures in the balun and the stage.** The balun's widened load-stub via stack stood 0.215 um from the pair's Metal3 pads, under the 0.24 um that wide metal needs, so the stack keeps its 0.6 um width and takes the bus's height instead. The ITAIL Metal5 strap stood 0.4 um from the wide VSS Metal5 band (M5.f, 0.6 um), and the MIRROR gate's Metal2 0.205 um from M6's end drain column (M2.b). With M6 0.5 um long its row grew to 82 um, past the outer rails, so a rail sits in every gap of the pair row. In the stage, the kit's via procedures draw nothing on a box under 0.2 um, which first left Rrep's terminals unconnected, and the RS stack's Metal4 stood 0.3 um from the 14 um S strap (M4.f, 0.6 um).
 
+**A layout fault that broke its own build.** dac_straps_exchanged was first built with `make layout extracted`, and the extraction step runs signoff's LVS match, which refused the exchanged straps, so the fault's build failed before LVS could judge it, which signoff counts as no catch (`signoff run signoff/bedside_balun_core.toml` on the tree of commit f7b5290). A layout fault needs only the GDS, so its build is `make layout`, and LVS now fails on it.
+
+**A planted fault lost on the drawn bias generator.** The slip that puts the cascode bias device MQ on the gate line VPD gave a wake-up of 2.86 us at slow and hot on the bias generator's schematic, but on its extraction only 0.513, 0.515 and 0.688 us at typical and the two slow corners against 0.303, 0.434 and 0.438 us without it (`bash .ci/run` at commit f7b5290), inside the 2 us limit. It stands in signoff/pending as a listed miss. Why the cascodes starve for a shorter time on the extraction was not traced.
+
 **Comparator's own wiring.** The extraction puts 189 fF of the comparator's wiring on VREP, against the 50 fF wire load that CTH was matched to, and OP and ON carry 36.8 and 38.8 fF. The trim row holds at every corner with CTH as it was.
 
 **Simulation time of the drawn cells.** Magic lists every finger as its own transistor, which took the bias generator from 157 to 659 devices and the comparator from 91 to 632, beside 144 in the stage and 218 in the balun. The power-down deck then took 511 s of CPU time at typical against 23 s with the two cells schematic, and the first whole run on every extraction took 201 CPU minutes without the analog configuration (`bash .ci/run` at commit f7b5290), over the 180 minute budget. On a capacitance-only extraction a device's fingers share their nets, so `make extracted` runs signoff's extraction of the four cells (layout/extract.toml) and merges identical parallel transistors into one with m (layout/merge_fingers.py), and both configurations simulate those netlists. They keep every capacitor and give the same figures to the printed digit: at typical the rf bench took 36 s against 129 s, the chip bench 138 s against 481 s and the trim bench 79 s against 268 s, and every figure that they print was the same (scratch configurations with and without the merge). The kit scales each device's threshold mismatch by the square root of m times its area, so a merged device draws the same spread as its fingers together, but its width and length draws stay one a device rather than one a finger. The stage in `make density` stays Magic's own, with its wiring resistance.
