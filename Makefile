@@ -13,11 +13,13 @@ DRAWN := $(CELLS)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MERGED := build/merged/lna_stage.spice build/merged/lna_balun.spice build/merged/bias_gen.spice build/merged/trim_comparator.spice
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+MACRO_DIR := build/macro
+MACRO := $(MACRO_DIR)/bedside_balun.gds $(MACRO_DIR)/bedside_balun.lef $(MACRO_DIR)/bedside_balun.spice
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout extracted picture rtl flow sim test pytest signoff crossings density mismatch records clean
+.PHONY: all netlists layout extracted picture rtl flow macro views sim test pytest signoff crossings density mismatch records clean
 
-all: netlists layout extracted rtl flow
+all: netlists layout extracted rtl flow macro
 
 netlists: $(NETLISTS)
 
@@ -49,9 +51,10 @@ build/merged/%.spice: build/gds/%.gds build/netlists/%.spice layout/merge_finger
 		|| (tail -20 build/magic/$*.log; exit 1)
 	python3 layout/merge_fingers.py build/magic/$*.spice $@
 
-# the committed picture of the drawn cells
-picture: $(LAYOUTS)
+# the committed pictures of the drawn cells and the macro
+picture: $(LAYOUTS) $(MACRO_DIR)/bedside_balun.gds
 	klayout -zz -r layout/plot_layout.py -rd gds="$(LAYOUTS)" -rd out=layout/core.png
+	klayout -zz -r layout/plot_layout.py -rd gds=$(MACRO_DIR)/bedside_balun.gds -rd out=layout/macro.png
 
 rtl: build/rtl/trim_ctrl.vvp
 
@@ -67,6 +70,25 @@ build/flow/figures.txt: rtl/trim_ctrl.sv $(wildcard flow/*)
 	bash flow/run.sh > $@.new
 	mv $@.new $@
 
+# the assembled macro, apart from the leaf layouts, so a fault copy that redraws a leaf cell leaves it alone
+macro: $(MACRO)
+
+$(MACRO_DIR)/bedside_balun.gds $(MACRO_DIR)/bedside_balun.lef &: layout/bedside_balun.tcl layout/draw.tcl $(LAYOUTS) build/flow/figures.txt
+	@mkdir -p $(MACRO_DIR)
+	@rm -f $(MACRO_DIR)/bedside_balun.gds $(MACRO_DIR)/bedside_balun.lef
+	cd $(MACRO_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 \
+		|| (tail -20 magic.log; exit 1)
+	@test -s $(MACRO_DIR)/bedside_balun.gds -a -s $(MACRO_DIR)/bedside_balun.lef || \
+		(grep -i "error" $(MACRO_DIR)/magic.log | tail -5; echo "Magic wrote no macro GDS or LEF"; exit 1)
+
+$(MACRO_DIR)/bedside_balun.spice: layout/macro_netlist.py $(NETLISTS) build/flow/figures.txt
+	@mkdir -p $(MACRO_DIR)
+	$(PYTHON_EXE) layout/macro_netlist.py $@
+
+# the macro's GDS and LEF with the Touchstone views of the last signoff and records runs
+views: macro
+	bash layout/views.sh build/views
+
 # the whole circuit at typical
 sim: netlists layout extracted rtl
 	signoff sim signoff/bedside_balun.toml chip --corner tt
@@ -74,13 +96,13 @@ sim: netlists layout extracted rtl
 pytest:
 	python3 -m pytest -v tests
 
-signoff: netlists layout extracted rtl flow
+signoff: netlists layout extracted rtl flow macro
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
 
-test: netlists layout extracted rtl flow pytest signoff
+test: netlists layout extracted rtl flow macro pytest signoff
 
 clean:
 	rm -rf build

@@ -13,12 +13,17 @@ from common import (BALUN_LP_NOMINAL_MA, BALUN_NOMINAL_MA, BAND, MIXER_LOAD_FARA
                     read_values, search_lines, sensed_core, set_trial_lines, trim_verdict, units)
 
 sys.path.insert(0, str(ROOT))
-from rfextract import band, noise, rawfile, sparams  # noqa: E402
+from rfextract import band, noise, rawfile, sparams, strap  # noqa: E402
 from rfextract.ngspice import run  # noqa: E402
 
 MIDDLE_CODE = 16
 SOURCE_COIL = "l.xcore.xlna.xls.l1"
-STRAP_NH = 0.05
+
+# S's run to the macro's edge, which Magic extracts no inductance for: Metal4 from the stage's S
+# track down to the pin, its return the VSS strap beside it (layout/bedside_balun.tcl)
+S_STRAP = {"length": 26.9e-6, "width": 14e-6, "return_width": 20.4e-6, "distance": 19.5e-6, "thickness": 0.49e-6}
+STRAP_NH = strap.loop_inductance(**S_STRAP) * 1e9
+STRAP_CORNERS = ("tt", "ss_1p08V_m20C")
 
 # 25 MHz steps over the band, so a channel holds about twenty group-delay points
 BAND_POINTS = 301
@@ -119,7 +124,7 @@ alter rsrc = 50
 alter vsrc acmag = 1
 """
 
-STRAP = """* extra strap inductance in series with the source coil
+STRAP = """* S strap's inductance in series with the source coil
 alter {source_coil} = {strapped_coil}
 ac lin {band_points} 3.1e9 10.6e9
 write strapped.raw v(src) v(rfin) v(outp) v(outn)
@@ -208,7 +213,7 @@ def delay_figures(path):
 
 
 def corner_figures(folder, temp, strapped, settings, mode, band_worst):
-    """Noise figure, block shares, stability and, at typical, the strap sensitivity."""
+    """Noise figure, block shares, stability, the Touchstone view and the S strap's run."""
     noise_plot = rawfile.read_one(folder / "noise.raw")
     nf_db = noise.noise_figure_db(noise_plot["inoise_spectrum"], 50.0, temp)
     figure("nf_max_db", band.greatest(noise_plot["frequency"], nf_db, *BAND))
@@ -233,7 +238,7 @@ def corner_figures(folder, temp, strapped, settings, mode, band_worst):
         raise BenchError(f"the Touchstone view gives S11 and gain {s11_error:.3f} and {gain_error:.3f} dB from the "
                          f"band run's, more than {VIEW_AGREEMENT_DB} dB")
 
-    # Extra source inductance, printed at typical only
+    # S strap's estimate in series with the source coil, at typical and slow cold
     if strapped:
         frequency, s11_db, gain_db, _, _ = band_figures(folder / "strapped.raw")
         figure("s11_strap_db", band.greatest(frequency, s11_db, *BAND))
@@ -257,7 +262,7 @@ def main():
     s11_limit = os.environ.get("SIGNOFF_S11_LIMIT_DB", "")
     gain_limit = os.environ.get("SIGNOFF_GAIN_LIMIT_DB", "")
     sample = bool(s11_limit and gain_limit)
-    strapped = settings["name"] == "tt" and not sample and not low_power
+    strapped = settings["name"] in STRAP_CORNERS and not sample and not low_power
     corner_analyses = "" if sample else CORNER_ANALYSES
     if strapped:
         corner_analyses += STRAP.format(source_coil=SOURCE_COIL, source_coil_value=f"{source_coil:g}n",

@@ -9,8 +9,8 @@ real-number model and the controller's flow added M1 to M4. A reading of the dra
 model and the controller as landed added F1 to F9, and a reading of the plan for the low-power
 mode and power-down added E1 to E5. E6 to E8 were found while the modes were built and measured.
 A reading of the modes as built added G1 to G4, and a reading of the plan for the receiver
-figures and the assembled macro added H1 to H5, of which H4 is built only as far as the
-controller's block. G5 was found while the receiver figures were built.
+figures and the assembled macro added H1 to H5. G5 was found while the receiver figures were
+built, and J1 while the macro was assembled.
 Each case below held for the plan or the design as it then stood, and the table gives the fix
 and the test or run that now covers it. Runs are named by configuration and bench, so
 ``rf`` is the bench of that name in ``signoff/bedside_balun.toml``.
@@ -436,9 +436,13 @@ and the test or run that now covers it. Runs are named by configuration and benc
      - make builds the flow once into build/flow, before any configuration runs, and the flow
        bench reads its reports there. The die is fixed at 142.8 um square, and the pins sit
        4.32 um apart on Metal4, CODE[4:0] in the DAC's order with STROBE, TEST_EN and CMP on
-       the north edge and the tester's pins on the south edge. The top cell, its reading of
-       the DEF and the netlist with power pins are not built yet.
-     - ``flow_setup``, ``flow_hold`` and ``flow_route``; signoff/pending (assembled_macro)
+       the north edge and the tester's pins on the south edge. The macro has its own make
+       target, its script reads every controller pin from the DEF and stops on a missing one
+       or one off its edge, and layout/macro_netlist.py writes the controller's cells with
+       VDD and VSS.
+     - ``flow_setup``, ``flow_hold`` and ``flow_route``; drc, lvs, pex and lef of
+       ``signoff/bedside_balun_macro.toml``, ``macro_gain``, ``code_straps_exchanged`` and
+       tests/test_macro_netlist.py
    * - H5
      - A Touchstone view taken from the rf bench's Z matrix would hold the pad and the mixer's
        loads twice once an integrator adds them.
@@ -449,3 +453,11 @@ and the test or run that now covers it. Runs are named by configuration and benc
        gain and worst S11 lie within 0.05 dB of the band run's.
      - ``rf`` and ``rf_lp`` at every corner (``view_gain_error_db``, ``view_s11_error_db``) and
        ``test_touchstone_round_trip_with_loads``
+   * - J1
+     - The macro's operating point, with the controller as transistors, stayed in gmin
+       stepping for over 12 minutes at typical with the default solver, so ``macro_gain``
+       could not run in CI.
+     - moderate
+     - The macro configuration runs with KLU and source stepping (gminsteps=0), which ramps
+       every source as a supply would and converges in under a minute to the same gain.
+     - ``macro_gain`` at typical

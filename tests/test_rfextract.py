@@ -1,13 +1,15 @@
 """Tests of the RF extraction"""
 
+import re
 import shutil
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 import skrf
 
-from rfextract import band, noise, rawfile, sparams, tones
+from rfextract import band, noise, rawfile, sparams, strap, tones
 from rfextract.ngspice import SimulationError, run
 
 CASES = Path(__file__).parent / "cases"
@@ -288,3 +290,28 @@ def test_missing_controller_fails(tmp_path):
                     ".control\ntran 1n 20n\n.endc\n.end\n")
     with pytest.raises(SimulationError):
         run(deck)
+
+
+def test_bar_inductance_of_a_millimetre():
+    # 1 mm of 10 um by 1 um: 0.2 nH/mm x (ln(2000/11) + 0.5 + 0.2235 x 0.011), about 1.141 nH
+    assert strap.self_inductance(1e-3, 10e-6, 1e-6) == pytest.approx(1.141e-9, rel=0.002)
+
+
+def test_mutual_inductance_far_apart_falls_to_zero():
+    assert strap.mutual_inductance(10e-6, 1.0) < 1e-15
+    assert strap.mutual_inductance(10e-6, 1e-6) < strap.self_inductance(10e-6, 1e-9, 1e-9)
+
+
+def test_loop_inductance_grows_with_the_gap():
+    close = strap.loop_inductance(30e-6, 10e-6, 10e-6, 12e-6, 0.5e-6)
+    apart = strap.loop_inductance(30e-6, 10e-6, 10e-6, 40e-6, 0.5e-6)
+    assert 0 < close < apart
+
+
+def test_macro_deck_carries_the_strap_estimate():
+    # the macro bench's deck types in the rf bench's estimate of the S strap
+    sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
+    import rf
+    deck = (Path(__file__).parent.parent / "benches/macro.sp").read_text()
+    value = float(re.search(r"\.param ls_strap = ([0-9.]+)p", deck).group(1))
+    assert value == pytest.approx(rf.STRAP_NH * 1000, abs=0.05)
