@@ -34,6 +34,7 @@ A cascode common-source stage is matched by two feedback paths at once: inductiv
 | Macro | spice/bedside_balun.spice | analog core and the controller in d_cosim |
 | Trim controller | rtl/trim_ctrl.sv | asynchronous clears with a release synchroniser, wake-up wait, SAR search, check strobe, TRIM_ERR, fused code path |
 | Drawn cells | layout/lna_stage.tcl, layout/lna_load.tcl, layout/lna_balun.tcl, layout/bias_gen.tcl, layout/trim_comparator.tcl | one Magic Tcl script a cell, on the kit's device generators and the shared procs in layout/draw.tcl, each checking its order lists (layout/order.tcl) before it draws |
+| Assembled macro | layout/bedside_balun.tcl, layout/macro_netlist.py | the top cell: the five cells, nine kit buffers and the controller's routed block joined by straight straps, with its rings, pins and LEF; and its transistor netlist for LVS, the controller written as kit cells with VDD and VSS |
 | Real-number model | model/bedside_balun_model.sv | gain, abs S11 and noise figure against frequency, trim code and mode, and the comparator's decision at every code, from a table of parameters for one corner |
 | Controller flow | flow/ | the kit's OpenROAD flow on the controller, with slow and fast corners and a 5% derate |
 
@@ -42,6 +43,10 @@ The coils are lumped, with a series resistance that gives a Q of 8 at 6.85 GHz (
 Every analog cell is drawn (picture below, written by layout/plot_layout.py with `make picture`), and every row is simulated on their extraction, which Magic makes with capacitance only. The kit's buffers between the controller and the analog cells take the kit's own layout. Magic lists every finger as its own transistor, so `make extracted` merges the identical parallel fingers of the bias generator and the comparator into one device with m (layout/merge_fingers.py), which keeps every capacitor and gives the same figures in a fraction of the time. In the stage array the replica's four units sit among M1's twelve (D M R M M M R M M M M R M M M R M D), with M2 and the replica's cascode mirrored above them. The balun's pair is a common-centroid row of seven units a side with dummies, R3 and R4 are four interleaved segments each, and M6's row lies directly under the pair with M7 at its centre. In the bias generator MN2's four units stand two on each side of MN1, MP1 and MP2 are interleaved, the DAC's unit cells form one common-centroid row on the gate line VPD with MD4's sixteen around the centre and MF at both ends, and the tail reference's switched units are interleaved with its fixed ones. In the comparator the StrongARM's pairs are common-centroid with mirrored halves and the reference mirror's units are interleaved with dummies. A ptap ring or row keeps every N+ area within 20 um of a tie, and the supply and tail straps carry their current within the kit's limits (doc/design_notes.md, section Every block drawn).
 
 ![Drawn cells](layout/core.png)
+
+The assembled macro (`make macro`, apart from `make layout`) is 705 by 456 um. The RF path runs from RFIN and the coil pins on the south edge to OUTP and OUTN on the north edge, and the controller and buffers sit in the south-west corner behind the bias generator. The datasheet gives its pin map.
+
+![Assembled macro](layout/macro.png)
 
 ## Ports
 
@@ -122,18 +127,21 @@ Every figure below comes from `signoff run` on both configurations as `bash .ci/
 | low-power amplitude imbalance (dB), stretch | at most 3 | 1.85 | 2.90 | 2.26 |  |  |
 | output common mode over differential (dB), stretch | at most -20 | -29.4 | -25.4 | -23.7 | -31.0 | -27.0 |
 | low-power output common mode (dB), stretch | at most -20 | -25.0 | -21.1 | -23.5 |  |  |
+| macro_gain, least gain on the extraction of the whole macro, FUSE at 16 (dB); macro configuration, SIGNOFF PASS, on the tree of commit 4eb0d47 | at least 6, at tt | 10.68 |  |  |  |  |
 
 The low-power rows run at typical and the two slow corners in CI, and `make records` runs the fast corners (doc/records/rf_lp_fast.txt). The IIP3 row runs at typical and at slow, 1.08 V and -20 C, where `make records` finds the least IIP3 of the five corners (doc/records/linearity.txt, on the tree of commit ff5d246, the same circuit): -4.64, -6.45, -4.94, -3.92 and -5.95 dBm in full mode and -6.05, -7.90, -6.03, -5.37 and -6.31 dBm in low-power mode at the five corners in the order of the table. The input P1dB at 5.5 GHz is -13.90, -15.58, -14.14, -13.30 and -15.28 dBm in full mode and -15.09, -16.86, -15.04, -14.50 and -15.46 dBm in low-power mode, against the project's aim of -20 dBm. The power-down current is limited at typical and printed at the other corners, where leakage grows with temperature and at fast process.
 
 At slow process, 1.08 V and -20 C, all 20 fixed-seed mismatch samples of the CI run meet the S11 and gain rows with their own trim codes (the row asks for 19 of 20). `make mismatch` ran 100 samples on the tree of commit 804ec89, the same circuit (benches/mismatch/results.txt): all 100 pass, with codes 19 to 27, no TRIM_ERR, abs S11 no worse than -9.11 dB and least gain no lower than 9.73 dB. In the CI run, before trim, at the middle code 16, the same samples spread from -9.17 to -8.45 dB in abs S11 and from 8.99 to 10.11 dB in least gain. The controller's bench and reset test find no failure and no unknown output. The project's own measurement of all five cells puts the farthest N+ area 11.65 um from a substrate tie (LU.b allows 20 um), in the bias generator, and finds no spacing beside wide metal that breaks the kit's rule.
 
-Of the stretch rows, the noise figure of 6 dB is met at every corner in full mode, and abs S11 of -10 dB only at fast and cold, because R2 was lengthened to steady the group delay (doc/design_notes.md, section Receiver figures). The outputs' amplitude imbalance is 0.95 to 2.28 dB in full mode and 1.85 to 2.90 dB in low-power mode, within the project's 3 dB aim, and the balance work's 1 dB aim is met only at fast and cold since C9 returned for reverse isolation. The output common mode stays below -20 dB in both modes (-21.1 dB at worst). The wake-up misses its 300 ns aim (0.30 to 0.44 us, set by M1's gate line through the 10 kohm gate resistor), and the low-power mode misses the 12 mW aim. With 50 pH added in series with the source coil, which stands for strap inductance that Magic does not extract, abs S11 at typical is -8.81 dB and the least gain 11.01 dB.
+Of the stretch rows, the noise figure of 6 dB is met at every corner in full mode, and abs S11 of -10 dB only at fast and cold, because R2 was lengthened to steady the group delay (doc/design_notes.md, section Receiver figures). The outputs' amplitude imbalance is 0.95 to 2.28 dB in full mode and 1.85 to 2.90 dB in low-power mode, within the project's 3 dB aim, and the balance work's 1 dB aim is met only at fast and cold since C9 returned for reverse isolation. The output common mode stays below -20 dB in both modes (-21.1 dB at worst). The wake-up misses its 300 ns aim (0.30 to 0.44 us, set by M1's gate line through the 10 kohm gate resistor), and the low-power mode misses the 12 mW aim. With the S strap's estimated 12.5 pH added in series with the source coil, because Magic extracts no inductance, abs S11 is -9.54 dB and the least gain 11.20 dB at typical, and -9.20 and 10.13 dB at slow, 1.08 V and -20 C (`signoff sim` of the rf bench on the tree of commit 4eb0d47).
 
 The controller's slacks are timed on its routed layout at the slow and fast libraries with a 5% derate at 10 MHz, so they stand in the first column alone; the worst setup slack belongs to the 10 ns bound on the release of the asynchronous clears. The controller's bench also converts against the model's comparator at each corner's table. The model's abs S11 differs from the transistors' by up to 4.5 dB near 10.6 GHz, where its match is shallower (the datasheet, section "Model agreement"), above the 2 dB that the project aims at.
 
 Every planted fault but one is caught: the ten controller slips by the logic bench, the tail capacitor by the balun's own phase error, the load's series coil returned to VDD by the model row, the start-up switch's polarity by the power-down current, and the two power-down holds left out by the held-node count. Without VB's pull-down, VB sits 0.13 to 0.31 V up 21 us after PD rose, and without VC's hold, VC sits at 6 to 255 mV, at the five corners. On the drawn bias generator, the cascode bias on the gate line slows the wake-up but no longer past the 2 us limit, so it stands in signoff/pending as a listed miss.
 
-In the analog configuration all five cells pass the kit's DRC with no error and match their schematics in LVS, and core_gain reads 11.25, 10.17 and 10.37 dB at tt, slow and cold, and fast and cold on the extraction of all five. A DAC strap exchanged in the bias generator's layout fails LVS, and a load segment typed twice in the balun's order list stops the build at its order check. That configuration ends SIGNOFF PASS. The models configuration ends SIGNOFF OPEN, with the listed fault in signoff/pending. signoff/pending also holds the replica's density on the stage's resistance extraction with a tool: reason (`make density` on the tree of commit f7b5290 reads 0.957 to 0.961 there, because Magic gives Rrep's heads 1.41 and 1.24 ohm against the kit model's 0.22 ohm, and 0.990 to 0.993 with the kit's value, benches/density/results.txt), and the assembled macro, which is not built yet.
+In the analog configuration all five cells pass the kit's DRC with no error and match their schematics in LVS, and core_gain reads 11.25, 10.17 and 10.37 dB at tt, slow and cold, and fast and cold on the extraction of all five. A DAC strap exchanged in the bias generator's layout fails LVS, and a load segment typed twice in the balun's order list stops the build at its order check. That configuration ends SIGNOFF PASS. The models configuration ends SIGNOFF OPEN, with the listed fault in signoff/pending. signoff/pending also holds the replica's density on the stage's resistance extraction with a tool: reason (`make density` on the tree of commit f7b5290 reads 0.957 to 0.961 there, because Magic gives Rrep's heads 1.41 and 1.24 ohm against the kit model's 0.22 ohm, and 0.990 to 0.993 with the kit's value, benches/density/results.txt).
+
+The macro configuration ends SIGNOFF PASS (`signoff run signoff/bedside_balun_macro.toml` on the tree of commit 4eb0d47). The assembled macro passes the kit's DRC, LVS against its whole transistor netlist and the LEF check, and macro_gain, the least gain over the band on the extraction of the whole macro with FUSE at code 16 and TEST_MODE low, reads 10.68 dB at typical against the 6 dB limit, with the S strap's 12.5 pH added to Ls. Two CODE straps exchanged in the top script fail LVS.
 
 The shortest benches, with the low-power, power-down and wake benches, were also run outside CI at the crossings of the ranges (`make crossings` on the tree of commit ff5d246, results in benches/crossings/results.txt). Every RF, start-up, trim, wake and receiver row holds there. The low-power gain at slow transistors with low-resistance passives, 1.08 V and -20 C is 6.70 dB, and the group delay changes by at most 8.72 ps within a channel. The power-down current (3.8 uA) and the low-power supply power (18.7 mW) at fast transistors with low-resistance passives, 1.08 V and 85 C read above limits that are set at typical only.
 
@@ -146,11 +154,11 @@ Two commands do all the work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make sim` | netlists the cells, draws all five, extracts them, compiles the controller and runs the whole circuit at typical through the chip bench on the extraction: power-up, trim by the controller, then three tones with the fused code |
-| `make test` | builds what `make sim` builds and the controller's routed block (`make flow`, into build/flow), runs the Python tests, then `signoff run` on every configuration in signoff/ |
+| `make test` | builds what `make sim` builds, the controller's routed block (`make flow`, into build/flow) and the assembled macro (`make macro`, into build/macro), runs the Python tests, then `signoff run` on every configuration in signoff/ |
 
 Longer jobs stay outside CI. `make records` runs the model bench at every corner and writes the model's gain, abs S11 and noise figure in both modes for every code and frequency, with each corner's parameter table, to doc/records, runs the rf bench in low-power mode at the two fast corners (doc/records/rf_lp_fast.txt), and runs the linearity bench for IIP3 and P1dB at every corner in both modes (doc/records/linearity.txt; `python3 model/records.py --only linearity` runs that part alone). Failures are written there too. The controller's bench reads those tables, so run it again whenever a block changes. `make crossings` runs the shortest benches at the crossings of the ranges. `make density` runs the rf bench at the five corners with the stage extracted with wiring resistance, and the heads bench beside it (benches/density/results.txt). `make mismatch` runs 100 fixed-seed mismatch samples of the rf bench at slow, 1.08 V and -20 C (benches/mismatch/results.txt). The datasheet's plots are written by doc/plot_datasheet.py from the rf and rf_lp benches' run folders, which needs matplotlib as well.
 
-`bash .ci/run` installs the Python packages and runs `make test`. signoff/bedside_balun.toml holds every row on the extracted core at five corners. signoff/bedside_balun_core.toml holds the drawn cells to the kit's DRC and to LVS against their schematics, with the core's own gain row at three corners. While you design, run one bench at one corner, for example `signoff sim signoff/bedside_balun.toml rf --corner tt --samples 0`.
+`bash .ci/run` installs the Python packages and runs `make test`. signoff/bedside_balun.toml holds every row on the extracted core at five corners. signoff/bedside_balun_core.toml holds the drawn cells to the kit's DRC and to LVS against their schematics, with the core's own gain row at three corners. signoff/bedside_balun_macro.toml holds the assembled macro, flattened and extracted as one, to DRC, LVS, the LEF check and macro_gain. After `make test` and `make records`, `make views` gathers the macro's GDS and LEF and the Touchstone files of every corner and mode into build/views, and stops if one is missing. While you design, run one bench at one corner, for example `signoff sim signoff/bedside_balun.toml rf --corner tt --samples 0`.
 
 ## Benches
 

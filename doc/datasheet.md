@@ -218,9 +218,36 @@ The balun's loads are unequal on purpose (57.2 ohm on OUTP against 48.4 ohm on O
 
 The match was designed with 50 fF of pad capacitance at RFIN and 150 fF of mixer input on each output. If your pad or mixer differs, the figures above no longer hold and the path must be simulated again with your values. The rf bench writes the macro's own network at each corner and mode as a Touchstone file (bedside_balun_CORNER_MODE.s3p in its run folder): ports RFIN, OUTP and OUTN, single-ended at 50 ohm, 0.1 to 30 GHz in 25 MHz steps, after trim, with the four coils in place and with the pad and the mixer's loads taken out, as its header says. Add your own pad and mixer to it. The bench reads each file back with the 50 fF pad and 150 fF loads added and checks that it gives the least gain and the worst S11 of the band run within 0.05 dB (0.0000 dB at every corner and mode of run A).
 
-Ls is only 50 pH, and Magic extracts no inductance, so any strap or ground-return inductance between M1's source and VSS adds to Ls unseen. With 50 pH added in series with the source coil, abs S11 at typical is -8.81 dB and the least gain 11.01 dB (run A, extracted), against -9.78 dB and 11.25 dB without it. Keep the S pin's return to VSS short and wide.
+Ls is only 50 pH, and Magic extracts no inductance, so any strap or ground-return inductance between M1's source and VSS adds to Ls unseen. The macro's own S strap, from the stage to the S pin over its VSS return, is estimated at 12.5 pH (section Macro). With it added in series with the source coil, abs S11 is -9.54 dB and the least gain 11.20 dB at typical, and -9.20 dB and 10.13 dB at slow, 1.08 V and -20 C, against -9.78 and 11.25 dB and -9.34 and 10.17 dB without it (`signoff sim` of the rf bench on the tree of commit 4eb0d47, extracted). Add your coil from S to the VSS pin beside it, and keep that return short and wide, because its inductance adds to Ls as well.
 
 The noise of the clocked parts (the comparator and the controller) is not simulated. ngspice's devices are silent in transient and ngspice has no periodic noise analysis, so no figure above includes it. Outside test mode the comparator's clock is stopped, the reference path is off, and the controller is held cleared by TEST_MODE low.
+
+## Macro
+
+The macro is a hard block of 705 by 456 um (0.321 mm2) with every pin at its edge. The RF path runs from the south edge, where RFIN and the coil pins sit, through the stage, X and the balun to OUTP and OUTN on the north edge. The controller and its buffers sit in the south-west corner, behind the bias generator as seen from the RF path, so no logic strap crosses it. VDD is the outer ring, 5 um wide on TopMetal2 across and TopMetal1 up, and VSS the ring inside it, brought to the south edge on a TopMetal1 tab and on S's return. The LEF abstract (`make macro` writes build/macro/bedside_balun.lef) covers all other metal with obstructions. Positions are along the edge from the macro's south-west corner.
+
+| Pin | Edge | Layer | Position (um) |
+|---|---|---|---|
+| LP | south | Metal2 | 16.6 to 17.0 |
+| TRIM_CLK, RST_N, PD, TEST_MODE, FUSE4 to FUSE0, TRIM_CODE4 to TRIM_CODE0, TRIM_DONE, TRIM_ERR | south | Metal4, 0.2 um wide | centres from 101.04 to 165.84 in this order, 4.32 um apart |
+| VSS | south | TopMetal1 | 280.0 to 290.0 |
+| VDD | south (the ring's south side) | TopMetal2 | 5.0 to 552.9 |
+| TRIM_IREF | south | Metal5 | 413.9 to 415.5 |
+| RFIN | south | TopMetal1 | 505.0 to 509.0 |
+| LGIN | south | Metal5 | 550.0 to 551.0 |
+| G | south | Metal3 | 559.6 to 561.6 |
+| S | south | Metal4 | 584.0 to 598.0 |
+| VSS (S's return) | south | Metal4 | 600.3 to 620.7 |
+| X | south | TopMetal1, over S's return | 601.0 to 608.0 |
+| A | south | TopMetal1 | 677.0 to 681.0 |
+| OUTP | north | TopMetal1 | 610.5 to 612.5 |
+| OUTN | north | TopMetal1 | 616.0 to 618.0 |
+
+Add the four coils of section Integration at these pins: Lg 1.2 nH from LGIN to G, Ls 50 pH from S to the VSS pin beside it, L5 4.0 nH from X to VDD and L6 1.85 nH from X to A. Magic extracts no inductance, and the macro's S strap, 26.9 um of Metal4 from the stage's S track to the pin over its VSS return, is estimated at 12.5 pH from the partial inductances of the two bars, which the rf bench's strap rows and the macro bench add to Ls.
+
+On the extraction of the whole macro, with these coils, the 50 ohm source with its 50 fF pad, 150 fF on each output, FUSE at code 16 and TEST_MODE low, the least gain over the band at typical is 10.68 dB at 15.46 mA, against the core's 11.25 dB after trim (`signoff run signoff/bedside_balun_macro.toml` on the tree of commit 4eb0d47, and the CI run at da0e04b for the core). The 0.57 dB between them is the S strap's estimate, which costs 0.05 dB in the core (the strap rows above), and the macro's own straps. The macro passes the kit's DRC, LVS against its transistor netlist and the LEF check in the same run.
+
+![Assembled macro](../layout/macro.png)
 
 ## Layout
 

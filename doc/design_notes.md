@@ -164,8 +164,23 @@ The notes in this section come from the extraction of all five cells, each run n
 | trim_comparator | NG and NI, bands, spines and RB's straps | Metal3 1.2 to 1.6 um, Metal4 1.6 um | 6 to 9 via3, 23 via2 onto RB | 2.0 mA | 1.67 mA/um (83%) at most, 0.33 mA a via (83%) |
 | trim_comparator | IREF, MIS's stubs and track | Metal2 5 x 0.29 um, Metal3 1.2 um, Metal4 1.6 um | 2 via2 a stub, 6 via3 | 2.0 mA | 1.72 mA/um (86%) on MIS's drain stubs |
 | trim_comparator | VREP, band, spine and pin | Metal3 and Metal4, 1.6 um | 9 via3 | 2.05 mA | 1.28 mA/um (64%) |
+| bedside_balun | VDD and VSS rings | TopMetal1 up, TopMetal2 across, 5 um | 4 TopVia2 a corner | 13.6 mA (VDD in test mode) | 2.72 mA/um (18%) on TopMetal1, 3.4 mA a TopVia2 (34%) |
+| bedside_balun | balun's VDD, strap from the east side | TopMetal2, 8 um | 8 TopVia2 at the ring, 7 onto the balun's strip | 9.4 mA | 1.18 mA/um (7%), 1.34 mA a TopVia2 (13%) |
+| bedside_balun | balun's VSS, strap to the north side | TopMetal1, 4 um | 4 TopVia2 | 9.4 mA | 2.35 mA/um (16%), 2.35 mA a TopVia2 (24%) |
+| bedside_balun | S, stage to the south edge | Metal4, 14 um | | 5.23 mA (7.22 mA at fast with high-resistance passives) | 0.37 mA/um (19%), 0.52 mA/um (26%) |
+| bedside_balun | S's VSS return and its join to the VSS ring | Metal4, four 4.5 um fingers | 64 via4, 20 TopVia1, 4 TopVia2 | 7.3 mA (S and VREP) | 0.41 mA/um (20%), 0.11 mA a via4 (29%), 0.37 mA a TopVia1 (26%) |
+| bedside_balun | VSS tab to the south edge | TopMetal1, 10 um | 10 TopVia2 | 11.6 mA | 1.16 mA/um (8%), 1.16 mA a TopVia2 (12%) |
+| bedside_balun | supply trunks over the bias generator | TopMetal2, 4 um | 4 TopVia2 at each ring | 5.0 mA | 1.24 mA/um (8%), 1.24 mA a TopVia2 (12%) |
+| bedside_balun | bias generator's VDD and VSS up to the trunks | Metal3 3 um, stack to TopMetal1 or TopMetal2 | 24 via3, 24 via4, 6 TopVia1, 1 TopVia2 | 0.87 mA | 0.29 mA/um (15%), 0.04 mA a via (9%), 0.15 mA a TopVia1 (10%) |
+| bedside_balun | comparator's VDD up to its trunk | Metal4, 3 um | 16 via4, 4 TopVia1, 1 TopVia2 | 4.1 mA | 1.37 mA/um (68%), 0.26 mA a via4 (64%), 1.03 mA a TopVia1 (73%), 4.1 mA a TopVia2 (41%) |
+| bedside_balun | VREP, comparator to the stage | Metal4 1.6 um, Metal2 3 um, Metal5 1.8 um | 18 each of via2, via3 and via4 at each end, 30 via4 at the stage | 2.05 mA | 1.28 mA/um (64%) on Metal4, 1.14 mA/um (57%) on Metal5, 0.11 mA a via (28%) |
+| bedside_balun | TRIM_IREF, comparator to the south edge | Metal5, 1.6 um | 21 via4 | 2.0 mA | 1.25 mA/um (63%), 0.10 mA a via (24%) |
+| bedside_balun | ITAIL, bias generator to the balun | Metal2 0.4 um, Metal5 1.0 and 0.6 um | 2 or 3 vias a level | 0.19 mA | 0.48 mA/um (24%) on Metal2, 0.10 mA a via (24%) |
+| bedside_balun | controller's VDD and VSS | TopMetal2, 4 um | 4 TopVia2 at the ring, 2 at the controller | 24 uA | under 1% |
 
 Every strap lies within its limit. The closest are the comparator's VDD where it enters the mirror rows (97%), its IREF and NI stubs (83 to 86%), and the device cells' own Metal1 stripes in the balun (81%).
+
+The macro's rows take the limits above with 16 mA/um on TopMetal2 and 10 mA a TopVia2, and the currents at fast, 1.32 V and -20 C (rf bench of `bash .ci/run` at commit 715c161: 5.23 mA through M1 and 9.51 mA through the balun and the bias generator), with the tester's 4.1 mA through the comparator in test mode. M1's current comes in at X through L5 and leaves at S through Ls, so it never flows in the VDD ring, which carries at most 9.51 mA and the comparator's 4.1 mA. S's return carries M1's current only where the board returns Ls to the VSS pin beside S, and VREP's 2.05 mA in test mode. The controller draws 24 uA at the fast library (31.7 uW at 1.32 V in the flow's power report). Via counts are read from the GDS of `make macro`. The comparator's VDD stack is the closest of the macro's straps (73% on its TopVia1).
 
 **Tail wiring and the balance.** M6 sat 28 um below the pair on six 33 um rails and TAIL carried 125 fF, and the outputs' imbalance read 4.03 dB at typical. M6 is now one row of 44 fingers with M7 at its centre directly under the pair's tap row, joined to TAIL on fourteen 9 um Metal4 rails. TAIL still carried 130 fF, because most of it lies in the devices' own finger metal (52 fF to VSS in M6 and about 23 fF to each output in the pair's Metal1 columns), not in the rails. In a scratch deck on the extraction with M6 replaced by an ideal current source, the imbalance fell to 0.73 dB, so M6's own drain capacitance and output resistance set it. Three attempts followed, each at typical with the rf bench and balun_alone on the stage and load as landed (scratch configurations, not kept).
 
@@ -251,6 +266,24 @@ The controller goes through the kit's OpenROAD flow (flow/run.sh) with the slow 
 **Flow run inside its bench's folder.** The flow bench ran the flow in its own run folder, which every signoff run empties, so the routed block could not be used by anything else, and the pin placer spread the pins over all four edges (CODE pins among the tester's on the north edge, one on the east). make now builds the flow once into build/flow (`make flow`, before any configuration runs) and the bench reads the reports there. The die is fixed at 142.8 um square with a 107.8 um core, and flow/pins.tcl puts CODE[4:0] in the DAC's order with STROBE, TEST_EN and CMP on the north edge and the tester's pins in order on the south edge, all on Metal4 and 4.32 um apart. The slacks moved from 9.22 and 0.127 ns to 9.23 and 0.127 ns, with no routing violation (`make flow` at commit 03e04c9 with the new configuration).
 
 **Synthesis clock period.** The flow reads the synthesis clock from the SDC with a pattern that knows only `set clk_period` or a literal period, and any other variable name synthesised against a 0 ps clock, so the SDC keeps that name.
+
+## Assembled macro
+
+The macro's top cell is drawn by layout/bedside_balun.tcl, which reads the five leaf GDS files, the kit's standard cells and the flow's GDS (all read-only, so each is written back as it was read), places them and joins their pins with straight straps. The outline is 705 by 456 um. The RF path runs from the south edge to the north edge: the stage sits 16 um above the south edge with RFIN, LGIN, G, S and S's VSS return going straight down, X leaves Cc's TopMetal1 pad and runs down over the VSS return, and the load stands east of the stage with A below it. The balun, turned so that its input faces the stage and its outputs face north, takes OUT on a TopMetal2 strap onto its input plate, and OUTP and OUTN leave on equal Metal5 runs that spread 1 um each way onto TopMetal1 up to the north edge. The bias generator fills the north-west, with its pins facing south onto a channel between it and the row of controller, buffers and comparator. The controller sits in the south-west corner with its tester pins straight down to the south edge and its analog pins facing the channel, where each buffer stands over its controller pin. The buffers' outputs climb to the bias generator's pins on one Metal2 level each, stepping up from west to east, so that no two straps meet. VB, VREP and TEST_EN cross the stage on its free Metal5 column between Cin and Cc, because their pins lie between LGIN and G, and ITAIL runs round the balun's west side to its pin. No logic strap crosses RFIN, LGIN, G, S, X, OUT or the outputs. TRIM_IREF runs down over the comparator to the south edge.
+
+VDD and VSS run as two 5 um rings, VDD outside, on TopMetal2 across and TopMetal1 up, with four TopVia2 at each corner. The bias generator and the comparator take their supplies from two TopMetal2 trunks over the bias generator, which has no metal above Metal3, and the controller from TopMetal2 straps onto its own rings where it has no TopMetal2. VSS reaches the south edge on a TopMetal1 tab and on S's return. layout/macro_netlist.py writes the macro's netlist for LVS from the cells' xschem netlists and the flow's Verilog, each kit cell with VDD and VSS added (the flow's netlist has none), and layout/views.sh gathers the GDS, the LEF and the Touchstone files.
+
+**S strap's inductance.** Magic extracts no inductance, so S's run from the stage's S track to the macro's edge (26.9 um of Metal4, 14 um wide) is estimated as a loop with the VSS return beside it (20.4 um wide, 19.5 um centre to centre) from Ruehli's partial inductances of two bars (rfextract/strap.py): 12.48 pH, a quarter of Ls. The rf bench adds it to the source coil at typical and at slow, 1.08 V and -20 C (rows strap_s11 and strap_gain), and the macro bench adds it to Ls. Before the strap was drawn, the strap rows added 50 pH at typical alone as a sensitivity.
+
+**Via boxes of 0.2 um.** LVS found all nine buffer inputs open, because Magic puts no cut in a via box of exactly 0.2 um square and the stacks onto the buffers' A pins were empty. A 0.26 um square box then grew the via's Metal1 0.015 um past the pin, 0.165 um from the cell's own Metal1 (M1.b). Each box is now 0.3 by 0.2 um laid along its pin (0.2 by 0.26 um on the larger buffer), which keeps the Metal1 on the pin.
+
+**X strap short of its pad.** X's TopMetal1 strap ended under Cc's plate, 7.5 um below it and east of the stage's X pad, so it met no X metal, and LVS found X's port without the cascode's drains, Rf and Cf. A TopMetal1 bridge now joins the strap to the X pad.
+
+**Wide metal made by a strap.** One 20.4 um Metal4 strap under the stage's VSS pin turned the pin's pad into wide metal, 0.27 um from Rrep's terminal above it (M4.f, 0.6 um). The return runs as four 4.5 um fingers. The bias generator's VSS strap was 0.05 um narrower than its via stack's pad, a notch on TopMetal2 (TM2.b), and now takes the pad's width.
+
+**VREP at the tester's current.** VREP first ran on 0.4 um of Metal2 with three vias at each end, which the tester's 2.05 mA would have run at 5.1 mA/um. The table below was written from the GDS, which showed it, and VREP now runs 3 um wide with 18 vias a level at each end.
+
+**Operating point of the whole macro.** With the controller as transistors, the default solver stayed in gmin stepping for over 12 minutes at typical without an answer. KLU converged in under two minutes with gmin stepping or with source stepping, to the same least gain (10.76 dB without the strap estimate) and supply currents 0.05 mA apart (scratch decks on the macro's extraction, not kept). The macro configuration runs with KLU and source stepping (gminsteps=0), which ramps every source as a supply would, and the bench takes 56 s.
 
 ## CPU time
 
