@@ -59,7 +59,7 @@ gds read $flow/6_final.gds
 set pins [def_pins $flow/6_final.def]
 load bedside_balun -silent
 
-# Outline, supply rings and cell origins
+# Outline and cell origins
 # The stage sits against the south edge, so that S, G, LGIN and RFIN leave it on short straps.
 set width 705.0
 set height 456.0
@@ -131,7 +131,8 @@ foreach finger {0 1 2 3} {
     rect m4 $x1 0 [expr {$x1 + 4.5}] [expr {$stage_bottom + 0.5}]
 }
 pin VSS m4 [expr {$stage_x + 33.3}] 0 [expr {$stage_x + 53.7}] 1
-# X leaves its TopMetal1 piece east of Cc's plate, clear of S, and runs down over S's return
+
+# Bridge X's TopMetal1 pad east under Cc's plate, then down over S's return, clear of S
 set x [expr {$stage_x + 37.5}]
 rect m6 [expr {$x - 3.5}] 0 [expr {$x + 3.5}] [expr {$stage_y + 8.0}]
 rect m6 [expr {$stage_x + 29.0}] [expr {$stage_y + 5.2}] [expr {$x + 3.5}] [expr {$stage_y + 8.0}]

@@ -329,4 +329,6 @@ The chip and trim benches read shorter at commit 22a3e61 with no change to eithe
 
 The whole of `bash .ci/run` on a clean clone at commit f7b5290, with every cell extracted and the bias generator and comparator merged, took 201 CPU minutes (12065 s user, 89 s system) without reaching the analog configuration, over the 180 minute budget. With the stage and the balun merged as well, the whole run at commit da05c25 took 12 min 25 s and 48 CPU minutes (2817 s user, 38 s system) on 8 cores, while `make mismatch` shared the machine. Its spec check ran 451 s and its faults check 196 s of wall time in the models configuration. Nothing was cut from CI.
 
+With the assembled macro and its configuration, the whole of `bash .ci/run` on a clean clone at commit 3862517 took 12 min 44 s and 51 CPU minutes (3044 s user, 41 s system) on 8 cores. The macro configuration's bench took 35 s at typical, its DRC 23 s, its LVS and extraction 12 s each and its fault 21 s of wall time, and `make macro` draws the top cell in about 9 s. The flow bench reads the flow's reports in under a second, since make builds the flow once before the configurations run. Every bench together took 2416 s (benches/run_times.py on that run's folders). Nothing was cut.
+
 Earlier runs: on the drawn core with the modes, `bash .ci/run` at commit 86f5d0c took 31 min 35 s and 155 CPU minutes (9198 s user, 121 s system). The modes added rf_lp at three corners, the power-down deck at five, the wake deck at three, the model's low-power fit, three faults of the modes and nine cheap logic faults, paid for by cuts that left the figures as they were: the chip bench's tones at 3.1, 6.9 and 10.6 GHz (a 10 ns common period), the trim bench's sweep over the controller's code and two codes on each side, KLU for the searches, 5 and 50 ns print steps in the start-up decks and 10 ns in the wake deck, and the tail-capacitor fault caught by balun_alone.
