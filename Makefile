@@ -73,7 +73,8 @@ build/flow/figures.txt: rtl/trim_ctrl.sv $(wildcard flow/*)
 # the assembled macro, apart from the leaf layouts, so a fault copy that redraws a leaf cell leaves it alone
 macro: $(MACRO)
 
-$(MACRO_DIR)/bedside_balun.gds $(MACRO_DIR)/bedside_balun.lef &: layout/bedside_balun.tcl layout/draw.tcl $(LAYOUTS) build/flow/figures.txt
+$(MACRO_DIR)/bedside_balun.gds $(MACRO_DIR)/bedside_balun.lef &: layout/bedside_balun.tcl layout/draw.tcl layout/order.tcl \
+		$(LAYOUTS) build/flow/figures.txt
 	@mkdir -p $(MACRO_DIR)
 	@rm -f $(MACRO_DIR)/bedside_balun.gds $(MACRO_DIR)/bedside_balun.lef
 	cd $(MACRO_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > magic.log 2>&1 \

@@ -315,3 +315,13 @@ def test_macro_deck_carries_the_strap_estimate():
     deck = (Path(__file__).parent.parent / "benches/macro.sp").read_text()
     value = float(re.search(r"\.param ls_strap = ([0-9.]+)p", deck).group(1))
     assert value == pytest.approx(rf.STRAP_NH * 1000, abs=0.05)
+
+
+def test_macro_deck_carries_the_rf_path_coils():
+    # the macro bench's deck types in the coils that spice/lna.spice gives the rf path
+    sys.path.insert(0, str(Path(__file__).parent.parent / "benches"))
+    import common
+    deck = (Path(__file__).parent.parent / "benches/macro.sp").read_text()
+    for instance in ("xlg", "xls", "xl5", "xl6"):
+        value = float(re.search(rf"(?m)^{instance} \S+ \S+ coil l=\{{?([0-9.]+)n", deck).group(1))
+        assert value == pytest.approx(common.coil_nh(instance), rel=1e-9)
