@@ -133,7 +133,7 @@ The low-power rows run at typical and the two slow corners in CI, and `make reco
 
 At slow process, 1.08 V and -20 C, all 20 fixed-seed mismatch samples of the CI run meet the S11 and gain rows with their own trim codes (the row asks for 19 of 20). `make mismatch` ran 100 samples on the tree of commit 804ec89, the same circuit (benches/mismatch/results.txt): all 100 pass, with codes 19 to 27, no TRIM_ERR, abs S11 no worse than -9.11 dB and least gain no lower than 9.73 dB. In the CI run, before trim, at the middle code 16, the same samples spread from -9.17 to -8.45 dB in abs S11 and from 8.99 to 10.11 dB in least gain. The controller's bench and reset test find no failure and no unknown output. The project's own measurement of all five cells puts the farthest N+ area 11.65 um from a substrate tie (LU.b allows 20 um), in the bias generator, and finds no spacing beside wide metal that breaks the kit's rule.
 
-Of the stretch rows, the noise figure of 6 dB is met at every corner in full mode, and abs S11 of -10 dB only at fast and cold, because R2 was lengthened to steady the group delay (doc/design_notes.md, section Receiver figures). The outputs' amplitude imbalance is 0.95 to 2.28 dB in full mode and 1.85 to 2.90 dB in low-power mode, within the project's 3 dB aim, and the balance work's 1 dB aim is met only at fast and cold since C9 returned for reverse isolation. The output common mode stays below -20 dB in both modes (-21.1 dB at worst). The wake-up misses its 300 ns aim (0.30 to 0.44 us, set by M1's gate line through the 10 kohm gate resistor), and the low-power mode misses the 12 mW aim. With the S strap's estimated 12.5 pH added in series with the source coil, because Magic extracts no inductance, abs S11 is -9.54 dB and the least gain 11.20 dB at typical, and -9.20 and 10.13 dB at slow, 1.08 V and -20 C (`signoff sim` of the rf bench on the tree of commit 4eb0d47).
+Of the stretch rows, the noise figure of 6 dB is met at every corner in full mode, and abs S11 of -10 dB only at fast and cold, because R2 was lengthened to steady the group delay (doc/design_notes.md, section Receiver figures). The outputs' amplitude imbalance is 0.95 to 2.28 dB in full mode and 1.85 to 2.90 dB in low-power mode, within the project's 3 dB aim, and the balance work's 1 dB aim is met only at fast and cold since C9 returned for reverse isolation. The output common mode stays below -20 dB in both modes (-21.1 dB at worst). The wake-up misses its 300 ns aim (0.30 to 0.44 us, set by M1's gate line through the 10 kohm gate resistor), and the low-power mode misses the 12 mW aim. With the S strap's estimated 12.5 pH added in series with the source coil, because Magic extracts no inductance, abs S11 is -9.54 dB and the least gain 11.20 dB at typical, and -9.20 and 10.13 dB at slow, 1.08 V and -20 C (`signoff sim` of the rf bench on the tree of commit 4eb0d47, every cell extracted).
 
 The controller's slacks are timed on its routed layout at the slow and fast libraries with a 5% derate at 10 MHz, so they stand in the first column alone; the worst setup slack belongs to the 10 ns bound on the release of the asynchronous clears. The controller's bench also converts against the model's comparator at each corner's table. The model's abs S11 differs from the transistors' by up to 4.5 dB near 10.6 GHz, where its match is shallower (the datasheet, section "Model agreement"), above the 2 dB that the project aims at.
 

@@ -245,7 +245,7 @@ The macro is a hard block of 705 by 456 um (0.321 mm2) with every pin at its edg
 
 Add the four coils of section Integration at these pins: Lg 1.2 nH from LGIN to G, Ls 50 pH from S to the VSS pin beside it, L5 4.0 nH from X to VDD and L6 1.85 nH from X to A. Magic extracts no inductance, and the macro's S strap, 26.9 um of Metal4 from the stage's S track to the pin over its VSS return, is estimated at 12.5 pH from the partial inductances of the two bars, which the rf bench's strap rows and the macro bench add to Ls.
 
-On the extraction of the whole macro, with these coils, the 50 ohm source with its 50 fF pad, 150 fF on each output, FUSE at code 16 and TEST_MODE low, the least gain over the band at typical is 10.68 dB at 15.46 mA, against the core's 11.25 dB after trim (`signoff run signoff/bedside_balun_macro.toml` on the tree of commit 4eb0d47, and the CI run at da0e04b for the core). The 0.57 dB between them is the S strap's estimate, which costs 0.05 dB in the core (the strap rows above), and the macro's own straps. The macro passes the kit's DRC, LVS against its transistor netlist and the LEF check in the same run.
+On the extraction of the whole macro, with these coils, the 50 ohm source with its 50 fF pad, 150 fF on each output, FUSE at code 16 and TEST_MODE low, the least gain over the band at typical is 10.68 dB at 15.46 mA, against the core's 11.25 dB after trim on the extraction of its five cells (`signoff run signoff/bedside_balun_macro.toml` on the tree of commit 4eb0d47, and the CI run at da0e04b for the core). The 0.57 dB between them is the S strap's estimate, which costs 0.05 dB in the core (the strap rows above), and the macro's own straps. The macro passes the kit's DRC, LVS against its transistor netlist and the LEF check in the same run.
 
 ![Assembled macro](../layout/macro.png)
 

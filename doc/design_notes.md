@@ -180,7 +180,7 @@ The notes in this section come from the extraction of all five cells, each run n
 
 Every strap lies within its limit. The closest are the comparator's VDD where it enters the mirror rows (97%), its IREF and NI stubs (83 to 86%), and the device cells' own Metal1 stripes in the balun (81%).
 
-The macro's rows take the limits above with 16 mA/um on TopMetal2 and 10 mA a TopVia2, and the currents at fast, 1.32 V and -20 C (rf bench of `bash .ci/run` at commit 715c161: 5.23 mA through M1 and 9.51 mA through the balun and the bias generator), with the tester's 4.1 mA through the comparator in test mode. M1's current comes in at X through L5 and leaves at S through Ls, so it never flows in the VDD ring, which carries at most 9.51 mA and the comparator's 4.1 mA. S's return carries M1's current only where the board returns Ls to the VSS pin beside S, and VREP's 2.05 mA in test mode. The controller draws 24 uA at the fast library (31.7 uW at 1.32 V in the flow's power report). Via counts are read from the GDS of `make macro`. The comparator's VDD stack is the closest of the macro's straps (73% on its TopVia1).
+The macro's rows take the limits above with 16 mA/um on TopMetal2 and 10 mA a TopVia2, and the currents at fast, 1.32 V and -20 C (rf bench of `bash .ci/run` at commit 715c161, every cell extracted: 5.23 mA through M1 and 9.51 mA through the balun and the bias generator), with the tester's 4.1 mA through the comparator in test mode. M1's current comes in at X through L5 and leaves at S through Ls, so it never flows in the VDD ring, which carries at most 9.51 mA and the comparator's 4.1 mA. S's return carries M1's current only where the board returns Ls to the VSS pin beside S, and VREP's 2.05 mA in test mode. The controller draws 24 uA at the fast library (31.7 uW at 1.32 V in the power report of `make flow` on its routed layout). Via counts are read from the GDS of `make macro`. The comparator's VDD stack is the closest of the macro's straps (73% on its TopVia1).
 
 **Tail wiring and the balance.** M6 sat 28 um below the pair on six 33 um rails and TAIL carried 125 fF, and the outputs' imbalance read 4.03 dB at typical. M6 is now one row of 44 fingers with M7 at its centre directly under the pair's tap row, joined to TAIL on fourteen 9 um Metal4 rails. TAIL still carried 130 fF, because most of it lies in the devices' own finger metal (52 fF to VSS in M6 and about 23 fF to each output in the pair's Metal1 columns), not in the rails. In a scratch deck on the extraction with M6 replaced by an ideal current source, the imbalance fell to 0.73 dB, so M6's own drain capacitance and output resistance set it. Three attempts followed, each at typical with the rf bench and balun_alone on the stage and load as landed (scratch configurations, not kept).
 
