@@ -70,6 +70,8 @@ echo trim_replica_ma = $&now
 
 * corner's supply and temperature, test mode and tester off
 {corner_point}
+let offset = (v(outn) - v(outp)) * 1000
+echo output_offset_mv = $&offset
 ac lin {band_points} 3.1e9 10.6e9
 write band.raw v(src) v(rfin) v(outp) v(outn)
 {corner_analyses}
@@ -282,7 +284,8 @@ def main():
 
     # Trim result
     values = read_values(log, ["search_result", "check_decision", "trim_stage_ma", "trim_input_ma",
-                               "trim_replica_ma", "again_replica_ma", "stage_ma", "balun_and_bias_ma"])
+                               "trim_replica_ma", "again_replica_ma", "stage_ma", "balun_and_bias_ma",
+                               "output_offset_mv"])
     width_ratio = sum(width for _, width in inputs) / sum(width for _, width in replica)
     density_ratio = width_ratio * values["trim_replica_ma"] / values["trim_input_ma"]
     code = int(values["search_result"])
@@ -296,6 +299,9 @@ def main():
     check_current("balun_and_bias", values["balun_and_bias_ma"], BALUN_LP_NOMINAL_MA if low_power else BALUN_NOMINAL_MA)
     figure("trim_stage_ma", values["trim_stage_ma"])
     figure("replica_density_ratio", density_ratio)
+
+    # OUTN above OUTP at DC, set by R3 less R4 times half the tail current
+    figure("output_offset_mv", values["output_offset_mv"], 1)
 
     # Same mismatch draw in the search and the measurement
     drift = abs(values["again_replica_ma"] / values["trim_replica_ma"] - 1)
