@@ -300,7 +300,7 @@ def main():
     figure("trim_stage_ma", values["trim_stage_ma"])
     figure("replica_density_ratio", density_ratio)
 
-    # OUTN above OUTP at DC, set by R3 less R4 times half the tail current
+    # OUTN above OUTP at DC, from R3 against R4 and the tail current
     figure("output_offset_mv", values["output_offset_mv"], 1)
 
     # Same mismatch draw in the search and the measurement

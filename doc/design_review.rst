@@ -10,7 +10,8 @@ model and the controller as landed added F1 to F9, and a reading of the plan for
 mode and power-down added E1 to E5. E6 to E8 were found while the modes were built and measured.
 A reading of the modes as built added G1 to G4, and a reading of the plan for the receiver
 figures and the assembled macro added H1 to H5. G5 was found while the receiver figures were
-built, and J1 while the macro was assembled.
+built, and J1 while the macro was assembled. J2 came from a reading of the datasheet
+against operating points of the extracted core.
 Each case below held for the plan or the design as it then stood, and the table gives the fix
 and the test or run that now covers it. Runs are named by configuration and bench, so
 ``rf`` is the bench of that name in ``signoff/bedside_balun.toml``.
@@ -461,3 +462,9 @@ and the test or run that now covers it. Runs are named by configuration and benc
      - The macro configuration runs with KLU and source stepping (gminsteps=0), which ramps
        every source as a supply would and converges in under a minute to the same gain.
      - ``macro_gain`` at typical
+   * - J2
+     - The datasheet gave the analog core's power-down current as the macro's, and the outputs'
+       DC offset of the balun alone with an ideal tail reference.
+     - minor
+     - Both now say what they hold, and the rf bench prints the offset.
+     - ``powerdown``, ``output_offset_mv`` of ``rf`` and ``rf_lp``

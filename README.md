@@ -106,7 +106,7 @@ Every figure below comes from `signoff run` on both configurations as `bash .ci/
 | low-power noise figure, greatest in band (dB) | at most 7.5 | 5.32 | 5.52 | 6.15 |  |  |
 | low-power phase error (deg) | at most 10 | 4.17 | 7.21 | 3.57 |  |  |
 | low-power mu, least from 0.1 to 30 GHz | at least 1 | 1.215 | 1.189 | 1.194 |  |  |
-| supply current in power-down (uA) | at most 1, at tt | 0.121 | 0.004 | 0.358 | 0.057 | 3.795 |
+| supply current in power-down, analog core and its buffers without the controller (uA) | at most 1, at tt | 0.121 | 0.004 | 0.358 | 0.057 | 3.795 |
 | held nodes off their power-down level | at most 0 | 0 | 0 | 0 | 0 | 0 |
 | wake-up after 20 us of power-down (us) | at most 2 | 0.30 | 0.43 | 0.44 |  |  |
 | wake-up after a 100 ns PD pulse (us) | at most 2 | 0.27 | 0.38 | 0.38 |  |  |
@@ -143,7 +143,7 @@ In the analog configuration all five cells pass the kit's DRC with no error and 
 
 The macro configuration ends SIGNOFF PASS (`signoff run signoff/bedside_balun_macro.toml` on the tree of commit 4eb0d47). The assembled macro passes the kit's DRC, LVS against its whole transistor netlist and the LEF check, and macro_gain, the least gain over the band on the extraction of the whole macro with FUSE at code 16 and TEST_MODE low, reads 10.68 dB at typical against the 6 dB limit, with the S strap's 12.5 pH added to Ls. Two CODE straps exchanged in the top script fail LVS.
 
-The shortest benches, with the low-power, power-down and wake benches, were also run outside CI at the crossings of the ranges (`make crossings` on the tree of commit ff5d246, results in benches/crossings/results.txt). Every RF, start-up, trim, wake and receiver row holds there. The low-power gain at slow transistors with low-resistance passives, 1.08 V and -20 C is 6.70 dB, and the group delay changes by at most 8.72 ps within a channel. The power-down current (3.8 uA) and the low-power supply power (18.7 mW) at fast transistors with low-resistance passives, 1.08 V and 85 C read above limits that are set at typical only.
+The shortest benches, with the low-power, power-down and wake benches, were also run outside CI at the crossings of the ranges (`make crossings` on the tree of commit ff5d246, results in benches/crossings/results.txt). Every RF, start-up, trim, wake and receiver row holds there. The low-power gain at slow transistors with low-resistance passives, 1.08 V and -20 C is 6.70 dB, and the group delay changes by at most 8.72 ps within a channel. The analog core's power-down current without the controller (3.8 uA) and the low-power supply power (18.7 mW) at fast transistors with low-resistance passives, 1.08 V and 85 C read above limits that are set at typical only.
 
 ## Getting started
 

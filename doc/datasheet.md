@@ -68,17 +68,17 @@ PD and LP are static logic inputs, buffered by kit cells inside the macro. LP ma
 |---|---|---|---|---|---|
 | Full | 0 | 0 | 6.12 mA | 200 uA reference, mirrored 44 times | 18.53 mW |
 | Low power | 0 | 1 | unchanged | 38/64 of full | 14.65 mW |
-| Power-down | 1 | either | off | off | 0.121 uA of supply current |
+| Power-down | 1 | either | off | off | 0.121 uA of supply current, analog core and its buffers without the controller |
 
 In low-power mode the bias generator steers 26 of the tail reference's 64 units into a dump diode. The stage, its replica, the DAC and the trim code do not change, so the match and the fused code hold in both modes. The steered units stay on, so the gate line that also biases the DAC sees the same load in both modes, and the stage's current moves by under 1e-6 % when LP changes.
 
 In power-down the bias generator holds its mirrors' gate lines (VP, VPD) and the cascode bias (VC) at VDD and the core's NMOS gate line (VN), M1's bias (VB) and the tail reference (ITAIL) at VSS, so M1 and M6 are held off. The start-up and the cascode bias stack have their paths to VSS opened, and the controller holds the comparator and the replica's cascode off. OUTP and OUTN rest at VDD through R3 and R4.
 
-The supply current in power-down is leakage. The powerdown bench enters power-down from operation, as the patch does between ranging rounds: the supply comes up with PD low, the amplifier runs, and PD rises 5 us later. The current and the levels of the held nodes are read 20 to 21 us after that, against the corner's own supply, in run A, the whole sign-off as `bash .ci/run` ran it on a clean clone at commit da0e04b (every cell extracted, described under Electrical characteristics). The current's limit is set at typical, and the other corners are given for your budget. Every held node lies within 50 mV of its level at every corner.
+The supply current in power-down is leakage. The powerdown bench enters power-down from operation, as the patch does between ranging rounds: the supply comes up with PD low, the amplifier runs, and PD rises 5 us later. The current and the levels of the held nodes are read 20 to 21 us after that, against the corner's own supply, in run A, the whole sign-off as `bash .ci/run` ran it on a clean clone at commit da0e04b (every cell extracted, described under Electrical characteristics). The bench ties the controller's outputs off with resistors, as on a fused part, so the controller is not in the deck. The current is that of the analog core and its kit buffers, and the controller's own leakage adds to it. The current's limit is set at typical, and the other corners are given for your budget. Every held node lies within 50 mV of its level at every corner.
 
 | Corner | tt, 1.2 V, 27 C | ss, 1.08 V, -20 C | ss, 1.08 V, 85 C | ff, 1.32 V, -20 C | ff, high-resistance passives, 1.08 V, 85 C |
 |---|---|---|---|---|---|
-| supply current in power-down (uA), at most 1 at tt | 0.121 | 0.0045 | 0.358 | 0.0573 | 3.8 |
+| supply current in power-down, analog core and its buffers without the controller (uA), at most 1 at tt | 0.121 | 0.0045 | 0.358 | 0.0573 | 3.8 |
 | of which the comparator alone (uA) | 0.0049 | 0.00012 | 0.017 | 0.0045 | 0.28 |
 | held nodes more than 50 mV from their level, at most 0 | 0 | 0 | 0 | 0 | 0 |
 
@@ -214,7 +214,7 @@ The four coils are lumped inductors with a series resistance that gives a Q of 8
 
 The trim copies the DC drop of Ls in the replica's own source resistor, so any extra DC resistance in the return from S to VSS lowers M1's current where the replica cannot see it. Each 0.1 ohm added to the source coil lowers M1's current by 0.40 to 0.56% at code 16 over the five corners (the most at fast, 1.32 V, -20 C; operating points of the extracted core, not kept). Keep the added DC resistance of the S return under 0.1 ohm, which holds M1's current within 0.56% of its trimmed value, a share of the trim's 0.5% source-drop budget.
 
-The balun's loads are unequal on purpose (57.2 ohm on OUTP against 48.4 ohm on OUTN, with 45 fF from OUTN to VSS), so that the outputs swing more nearly alike, and 28 fF from the balun's input to OUTP cancels most of M4's gate-drain capacitance, which holds the outputs off the input. OUTP therefore sits about 32 mV below OUTN at DC (31 to 34 mV at typical and the two extreme corners, operating points of the extracted balun in a scratch deck, not kept), so couple the mixer's inputs through capacitors or allow for that offset.
+The balun's loads are unequal on purpose (57.2 ohm on OUTP against 48.4 ohm on OUTN, with 45 fF from OUTN to VSS), so that the outputs swing more nearly alike, and 28 fF from the balun's input to OUTP cancels most of M4's gate-drain capacitance, which holds the outputs off the input. OUTP therefore sits below OUTN at DC, because R3 is 8.8 ohm larger than R4 and each carries about half the balun's tail current. At typical the offset is 32.4 mV in full mode and 20.6 mV in low-power mode, and 20 fixed-seed mismatch samples in full mode spread it from 22.4 to 41.4 mV (`signoff sim` of the rf and rf_lp benches at tt on the tree of commit f612f4d, every cell extracted, figure output_offset_mv). The tail current comes from the bias generator and moves with the corner, so the offset moves with it, and it falls in low-power mode, where the tail is cut to 38/64 of full. Couple the mixer's inputs through capacitors.
 
 The match was designed with 50 fF of pad capacitance at RFIN and 150 fF of mixer input on each output. If your pad or mixer differs, the figures above no longer hold and the path must be simulated again with your values. The rf bench writes the macro's own network at each corner and mode as a Touchstone file (bedside_balun_CORNER_MODE.s3p in its run folder): ports RFIN, OUTP and OUTN, single-ended at 50 ohm, 0.1 to 30 GHz in 25 MHz steps, after trim, with the four coils in place and with the pad and the mixer's loads taken out, as its header says. Add your own pad and mixer to it. The bench reads each file back with the 50 fF pad and 150 fF loads added and checks that it gives the least gain and the worst S11 of the band run within 0.05 dB (0.0000 dB at every corner and mode of run A).
 

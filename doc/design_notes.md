@@ -191,7 +191,7 @@ The macro's rows take the limits above with 16 mA/um on TopMetal2 and 10 mA a To
 | 2 | M6 and M7 0.3 to 0.5 um long, C9 taken out | 1.97 dB | 3.04 deg | 11.18 dB | -10.86 dB | 4.89 dB | 1.32 |
 | 3 | R3 48.4 to 57.2 ohm, C10 of 75 fF from OUTN to VSS | 0.42 dB | 0.66 deg | 11.26 dB | -10.97 dB | 4.87 dB | 1.249 |
 
-TAIL carried 107 fF after the first attempt. The cascode that the Budgets section names starved M6 in the scratch deck (3.6 to 6.8 mA with an ideal gate bias) and still left 2.7 to 5.3 dB at 10.6 GHz, because the tail sits near 0.34 V at slow and cold and two devices have no room there. The third attempt gives OUTP the larger load on purpose, so its swing meets OUTN's, and C10 moves OUTN's pole to OUTP's, so the phase error does not grow. It is kept. Its cost is a DC offset between the outputs, OUTP about 32 mV below OUTN (31 to 34 mV at the three corners of a scratch deck), which a DC-coupled mixer would see. In low-power mode the imbalance at typical is 0.73 dB, against 5.00 dB as landed. The three recorded attempts end the balance work, and the stretch row imbalance_aim prints the best figure against 1 dB.
+TAIL carried 107 fF after the first attempt. The cascode that the Budgets section names starved M6 in the scratch deck (3.6 to 6.8 mA with an ideal gate bias) and still left 2.7 to 5.3 dB at 10.6 GHz, because the tail sits near 0.34 V at slow and cold and two devices have no room there. The third attempt gives OUTP the larger load on purpose, so its swing meets OUTN's, and C10 moves OUTN's pole to OUTP's, so the phase error does not grow. It is kept. Its cost is a DC offset between the outputs, OUTP about 32 mV below OUTN (31 to 34 mV at the three corners of a scratch deck of the balun alone, whose 200 uA tail reference was ideal), which a DC-coupled mixer would see. In low-power mode the imbalance at typical is 0.73 dB, against 5.00 dB as landed. The three recorded attempts end the balance work, and the stretch row imbalance_aim prints the best figure against 1 dB.
 
 **Order lists that a swap would break silently.** A swap of two units that keeps the counts passes LVS and moves a centroid. Every layout script now checks the count and the mirror symmetry of each order list with check_order (layout/order.tcl) before it draws: the stage's unit row, the balun's pair row (whose mirror exchanges A and B), load row and tail row, the bias generator's MP row, MN row, DAC array and tail reference, and the comparator's eight rows. Magic exits 0 after an error in a script, so the Makefile removes the old GDS before each run and stops with the script's error when no GDS is written. tests/test_layout_order.py feeds swapped lists from tests/cases/order_swaps.txt to copies of the scripts, and the planted fault load_segment_order is now caught by that check at build time.
 
