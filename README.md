@@ -80,7 +80,7 @@ The RF rows of the specification are held in low-power mode too, with the specif
 
 ## Results
 
-Every figure below comes from `signoff run` on both configurations as `bash .ci/run` ran it on a clean clone at commit da0e04b, in 13 min 32 s and 57 CPU minutes (3390 s user, 51 s system) on 8 cores, with the controller's flow built once by make before the configurations ran. The run at commit 03e04c9 gave every figure to the printed digit but the controller's slacks (9.22 and 0.127 ns before the die and pins were fixed), and the runs at commits 22a3e61 and 66af549 gave them all but abs S12 as well, which they took from a Z matrix at 40 points a decade instead of 25 MHz steps (up to 0.35 dB lower). Every analog cell is simulated from its extraction (capacitance only, identical parallel fingers merged), and the kit's buffers from the kit's own layout, so every row is judged on the extraction. The model's rows compare the model with the extracted transistors at the same corner and trim code. The rows from the group delay down are the receiver's figures, which the project holds as rows of its own.
+Every figure below comes from `signoff run` on both configurations as `bash .ci/run` ran it on a clean clone at commit da0e04b, in 13 min 32 s and 57 CPU minutes (3390 s user, 51 s system) on 8 cores, with the controller's flow built once by make before the configurations ran. The run at commit 03e04c9 gave every figure to the printed digit but the controller's slacks (9.22 and 0.127 ns before the die and pins were fixed), and the runs at commits 22a3e61 and 66af549 gave them all but abs S12 as well, which they took from a Z matrix at 40 points a decade instead of 25 MHz steps (up to 0.35 dB lower). Every analog cell is simulated from its extraction (capacitance only, identical parallel fingers merged), and the kit's buffers from the kit's own layout, so every row is judged on the extraction. Every bench feeds VDD and VSS as ideal rails at the macro's pins, because the package model and the macro's decoupling are not built yet (signoff/pending). The model's rows compare the model with the extracted transistors at the same corner and trim code. The rows from the group delay down are the receiver's figures, which the project holds as rows of its own.
 
 | Row | Limit | tt, 1.2 V, 27 C | ss, 1.08 V, -20 C | ss, 1.08 V, 85 C | ff, 1.32 V, -20 C | ff, high-resistance passives, 1.08 V, 85 C |
 |---|---|---|---|---|---|---|

@@ -95,7 +95,7 @@ The controller waits 21 cycles of TRIM_CLK (2.1 us at 10 MHz) after TEST_MODE ri
 
 ## Electrical characteristics
 
-Every figure in this section was simulated on the extraction of all five analog cells, which Magic makes with capacitance only, with the kit's buffers from the kit's own layout. Where the controller acts, it runs as RTL in d_cosim.
+Every figure in this section was simulated on the extraction of all five analog cells, which Magic makes with capacitance only, with the kit's buffers from the kit's own layout. VDD and VSS are ideal rails at the macro's pins in every bench. No package inductance is included, and the macro has no decoupling of its own yet, so these figures leave out the effect of a bonded package's supply inductance. Where the controller acts, it runs as RTL in d_cosim.
 
 The figures come from run A, the whole sign-off as `bash .ci/run` ran it on a clean clone at commit da0e04b. The corners are typical (tt, 1.2 V, 27 C), slow and cold (ss_1p08V_m20C), slow and hot (ss_1p08V_85C), fast and cold (ff_1p32V_m20C) and fast transistors with high-resistance passives (ff_wcs_1p08V_85C). In-band figures are taken from 3.1 to 10.6 GHz after trim, with the code found at 1.2 V and 27 C held at the corner.
 
